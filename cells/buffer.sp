@@ -1,0 +1,3 @@
+* placeholder until the block is designed
+.subckt buffer gp gn dp dn vss
+.ends buffer

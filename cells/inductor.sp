@@ -1,0 +1,3 @@
+* placeholder until the block is designed
+.subckt inductor a b
+.ends inductor

@@ -1,0 +1,3 @@
+* placeholder until the block is designed
+.subckt load outp outn rfout_p rfout_n vdd
+.ends load
