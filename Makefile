@@ -15,7 +15,7 @@ build/ctrl/words.vvp: $(CTRL) rtl/tb/words.sv
 	$(IVERILOG) -o $@ $^
 
 build/ctrl/words.txt: build/ctrl/words.vvp
-	vvp -n $< +out=$@ | grep -v '\$$finish'
+	vvp -n $< +out=$@ > $@.log
 
 build/ctrl/words.spice: build/ctrl/words.txt thips/words.py thips/codetable.py
 	$(PYTHON) -m thips.words --from-dump $< $@
@@ -33,7 +33,7 @@ build/ctrl/ctrl_tb.vvp: $(CTRL) rtl/tb/ctrl_tb.sv
 	$(IVERILOG) -o $@ $^
 
 logic: build/ctrl/ctrl_tb.vvp build/ctrl/table_words.hex
-	vvp -n build/ctrl/ctrl_tb.vvp | grep -v '\$$finish'
+	vvp -n build/ctrl/ctrl_tb.vvp | sed '/\$$finish/d'
 
 test: ctrl
 	$(PYTHON) -m pytest -q tests

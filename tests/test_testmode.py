@@ -1,0 +1,73 @@
+import math
+
+import numpy as np
+import pytest
+
+from thips import testmode
+
+BETA = 100.0
+
+
+def pass_readings(phases_deg, beta_deg=BETA, shifter=1.0, reference=0.3, dark=0.02, gain=2.0):
+    """Readings of a pass for states of given phase against ref_i, ref_q leading ref_i by beta."""
+    ref_i = reference
+    ref_q = reference * 1.1 * np.exp(1j * math.radians(beta_deg))
+    sequence = [dark, dark + gain * abs(ref_i + ref_q) ** 2]
+    for phase in phases_deg:
+        state = shifter * np.exp(1j * math.radians(phase))
+        for vector in (state, ref_i, state + ref_i, ref_q, state + ref_q):
+            sequence.append(dark + gain * abs(vector) ** 2)
+    return sequence
+
+
+PHASES = 40.0 + 45.0 * np.arange(8) + np.array([0, 1.5, -2, 0.5, 3, -1, 0, 2])
+
+
+def test_recovers_phases_with_a_reference_angle_of_100_degrees():
+    recovered, beta = testmode.recover(*testmode.split_pass(pass_readings(PHASES)))
+    assert beta == pytest.approx(BETA, abs=1e-9)
+    assert testmode.error_rms(recovered, PHASES) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_assuming_90_degrees_would_be_wrong():
+    dark, references, states = testmode.split_pass(pass_readings(PHASES, beta_deg=110.0))
+    recovered, beta = testmode.recover(dark, references, states)
+    assert beta == pytest.approx(110.0, abs=1e-9)
+    assert testmode.error_rms(recovered, PHASES) == pytest.approx(0.0, abs=1e-9)
+    shifter, ref_i, with_i, ref_q, with_q = testmode.powers(states, dark).T
+    c_i = testmode.cosine(with_i, shifter, ref_i)
+    c_q = testmode.cosine(with_q, shifter, ref_q)
+    naive = np.degrees(np.arctan2(c_q, c_i))
+    assert testmode.error_rms(naive, PHASES) > 4.0
+
+
+def test_known_error_against_ac_phases():
+    recovered, _ = testmode.recover(*testmode.split_pass(pass_readings(PHASES)))
+    shifted = PHASES + np.tile([3.0, -3.0], 4)
+    assert testmode.error_rms(recovered, shifted) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_phases_across_the_wrap():
+    phases = 179.0 + 45.0 * np.arange(8)
+    recovered, _ = testmode.recover(*testmode.split_pass(pass_readings(phases)))
+    assert testmode.error_rms(recovered, phases) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("level", [0.0, -0.01])
+def test_power_at_or_below_zero_is_refused(level):
+    sequence = pass_readings(PHASES)
+    sequence[3] = sequence[0] + level
+    with pytest.raises(ValueError):
+        testmode.recover(*testmode.split_pass(sequence))
+
+
+def test_a_short_pass_fails():
+    with pytest.raises(ValueError):
+        testmode.split_pass(pass_readings(PHASES)[:-1])
+
+
+def test_garbled_reading_fails():
+    sequence = pass_readings(PHASES)
+    sequence[5] = float("nan")
+    with pytest.raises(ValueError):
+        testmode.recover(*testmode.split_pass(sequence))
