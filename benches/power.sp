@@ -1,0 +1,37 @@
+THIPS power: the idle circuit in normal mode, code 0, clock stopped
+.include ../cells/thips.sp
+.include ctrl_cosim.sp
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* terminated ports, no signal
+rin_p rfin_p 0 50
+rin_n rfin_n 0 50
+rout_p rfout_p 0 50
+rout_n rfout_n 0 50
+rdo det_out 0 1meg
+rdr det_ref 0 1meg
+
+* ctrl inputs: code 0, test low, reset released at 1 ns
+vphase4 phase4 0 0
+vphase3 phase3 0 0
+vphase2 phase2 0 0
+vphase1 phase1 0 0
+vphase0 phase0 0 0
+vstride1 stride1 0 0
+vstride0 stride0 0 0
+vtest test 0 0
+vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
+vclk clk 0 0
+
+xdut rfin_p rfin_n rfout_p rfout_n
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
++ det_out det_ref vdd vss thips
+
+.tran 10p 40n
+.meas tran supply_current_ma avg par('-1000*i(vdd)') from=30n to=40n
+.meas tran supply_mw param='supply_current_ma*vdd'
+.meas tran output_dc_p_v avg v(xdut.outp) from=30n to=40n
+.meas tran output_dc_n_v avg v(xdut.outn) from=30n to=40n
+.meas tran output_dc_v param='min(output_dc_p_v, output_dc_n_v)'

@@ -1,0 +1,180 @@
+"""The testmode bench: AC phases of eight states, then one test-mode pass with ctrl in the run.
+
+Runs from the project's root as a signoff command bench, in $SIGNOFF_DIR, with the corner's
+$SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from thips import codetable, rf, testmode
+
+ROOT = Path(__file__).resolve().parent.parent
+F0 = 19.5e9
+INPUT_DBM = -20.0
+STRIDE = 2
+CODES = tuple(range(0, codetable.STATES, 1 << STRIDE))
+PERIOD_S = 2e-9
+FIRST_EDGE_S = 3e-9
+TEST_RISE_S = FIRST_EDGE_S + PERIOD_S - 0.25e-9
+READINGS = 2 + 5 * len(CODES)
+AVERAGED_PERIODS = 9
+BEFORE_EDGE_S = 0.05e-9
+# ref_i's b line (g17) rises on the edge that starts the reading of both references
+LATENCY_LINE = "xdut.gi34"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|mismatched|simulation\(s\) aborted|no such vector|cannot open", re.I | re.M)
+
+DUT = """xdut rfin_p rfin_n rfout_p rfout_n
++ {gates}
++ det_out det_ref vdd vss thips
+""".format(gates=" ".join(f"g{k}" for k in range(40)))
+
+
+def header(folder):
+    return "\n".join([
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells' / 'thips.sp'}",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "rdo det_out 0 1meg",
+        "rdr det_ref 0 1meg",
+    ])
+
+
+def ac_deck(folder):
+    ks = " ".join(str(k) for k in range(40))
+    sparams = " ".join(f"S_{a}_{b}" for a in range(1, 5) for b in range(1, 5))
+    return f"""THIPS testmode, AC phases of the eight states
+{header(folder)}
+.include {ROOT / 'benches' / 'gate_sources.sp'}
+vp1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
+vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
+vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
+{DUT}
+.control
+{(ROOT / 'build' / 'ctrl' / 'words.spice').read_text()}op
+let vddv = v(vdd)
+foreach code {" ".join(map(str, CODES))}
+  let w = word$code
+  foreach k {ks}
+    let level = w[$k]*vddv
+    alter vg$k dc = $&level
+  end
+  sp lin 1 {F0:g} {F0:g}
+  wrdata sp_$code.txt {sparams}
+end
+.endc
+.end
+"""
+
+
+def transient_deck(folder, stop):
+    amplitude = math.sqrt(8 * 100 * 1e-3 * 10 ** (INPUT_DBM / 10)) / 2
+    stride = [STRIDE >> 1 & 1, STRIDE & 1]
+    return f"""THIPS testmode, one pass at {INPUT_DBM:g} dBm with ctrl in the run
+{header(folder)}
+.include {ROOT / 'benches' / 'ctrl_cosim.sp'}
+vsrc_p src_p 0 sin(0 {amplitude:.6e} {F0:g})
+vsrc_n src_n 0 sin(0 {-amplitude:.6e} {F0:g})
+rsrc_p src_p rfin_p 50
+rsrc_n src_n rfin_n 50
+rout_p rfout_p 0 50
+rout_n rfout_n 0 50
+vphase4 phase4 0 0
+vphase3 phase3 0 0
+vphase2 phase2 0 0
+vphase1 phase1 0 0
+vphase0 phase0 0 0
+vstride1 stride1 0 {{vdd*{stride[0]}}}
+vstride0 stride0 0 {{vdd*{stride[1]}}}
+vtest test 0 pwl(0 0 {TEST_RISE_S:.4e} 0 {TEST_RISE_S + 50e-12:.4e} {{vdd}})
+vrst rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
+vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE_S - 25e-12:.4e} 50p 50p {PERIOD_S / 2 - 50e-12:.4e} {PERIOD_S:.4e})
+{DUT}
+.save v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
+.tran 2p {stop:.4e} 0 2.5p
+.control
+run
+wrdata pass.txt v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    found = ERRORS.search(done.stdout + done.stderr)
+    if done.returncode or found:
+        raise SystemExit(f"testmode: ngspice failed on {deck}: {found[0] if found else f'exit {done.returncode}'} (see {log})")
+
+
+def window_mean(times, values, start, stop):
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate([[start], times[inside], [stop]])
+    samples = np.interp(grid, times, values)
+    return np.trapezoid(samples, grid) / (stop - start)
+
+
+def crossing(times, values, level, after):
+    index = np.flatnonzero((times[1:] > after) & (values[:-1] < level) & (values[1:] >= level))
+    if len(index) == 0:
+        raise ValueError(f"no rising crossing of {level:.3f} V after {after * 1e9:.2f} ns")
+    i = index[0]
+    return times[i] + (level - values[i]) * (times[i + 1] - times[i]) / (values[i + 1] - values[i])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+    simulate(folder, "ac", ac_deck(folder))
+    ac_phases = [math.degrees(np.angle(rf.sdd21(rf.read_sweep(folder / f"sp_{code}.txt"), F0))) for code in CODES]
+
+    stop = FIRST_EDGE_S + PERIOD_S * (READINGS + 1) + 0.2e-9
+    simulate(folder, "pass", transient_deck(folder, stop))
+    table = np.loadtxt(folder / "pass.txt")
+    times, reading, clock, line, done = table[:, 0], table[:, 1] - table[:, 3], table[:, 5], table[:, 7], table[:, 9]
+
+    sequence = []
+    for index in range(READINGS):
+        end = FIRST_EDGE_S + PERIOD_S * (index + 2) - BEFORE_EDGE_S
+        sequence.append(window_mean(times, reading, end - AVERAGED_PERIODS / F0, end))
+    dark, references, states = testmode.split_pass(sequence)
+
+    print("reading  state  kind  value_mv")
+    for index, value in enumerate(sequence):
+        kind = index if index < 2 else 2 + (index - 2) % 5
+        state = 0 if index < 2 else CODES[(index - 2) // 5]
+        print(f"{index:7d} {state:6d} {kind:5d} {1000 * value:9.4f}")
+    print(f"dark_mv = {1000 * dark:.4f}")
+    print(f"smallest_above_dark_mv = {1000 * (min(sequence[1:]) - dark):.4f}")
+    print(f"ref_i_above_dark_mv = {1000 * (float(np.min(states[:, 1])) - dark):.4f}")
+
+    edge = FIRST_EDGE_S + PERIOD_S
+    latency = crossing(times, line, vdd / 2, edge) - crossing(times, clock, vdd / 2, edge - 0.2e-9)
+    print(f"clock_to_gate_ns = {latency * 1e9:.4f}")
+    end_of_pass = FIRST_EDGE_S + PERIOD_S * READINGS + 0.5e-9
+    print(f"done_at_end = {int(window_mean(times, done, end_of_pass, end_of_pass + 0.5e-9) > vdd / 2)}")
+
+    recovered, beta = testmode.recover(dark, references, states)
+    for code, found, expected in zip(CODES, recovered, ac_phases):
+        print(f"state {code:2d}: recovered {found:8.2f} deg, ac {expected:8.2f} deg")
+    print(f"reference_angle_deg = {beta:.3f}")
+    print(f"phase_error_rms_deg = {testmode.error_rms(recovered, ac_phases):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
