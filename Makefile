@@ -1,12 +1,22 @@
-PYTHON ?= python3
+VENV = .venv
+VENV_PYTHON ?= python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG = signoff/thips.toml
 IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 
-.PHONY: all ctrl logic test gmid ac sim signoff clean
+.PHONY: all setup ctrl logic test gmid ac sim signoff check clean
 
-all: ctrl
+all: setup ctrl
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(VENV_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 ctrl: build/ctrl/words.spice build/ctrl/ctrl.vvp build/ctrl/table_words.hex
 
@@ -17,10 +27,10 @@ build/ctrl/words.vvp: $(CTRL) rtl/tb/words.sv
 build/ctrl/words.txt: build/ctrl/words.vvp
 	vvp -n $< +out=$@ > $@.log
 
-build/ctrl/words.spice: build/ctrl/words.txt thips/words.py thips/codetable.py
+build/ctrl/words.spice: build/ctrl/words.txt thips/words.py thips/codetable.py | setup
 	$(PYTHON) -m thips.words --from-dump $< $@
 
-build/ctrl/table_words.hex: thips/words.py thips/codetable.py
+build/ctrl/table_words.hex: thips/words.py thips/codetable.py | setup
 	$(PYTHON) -m thips.words --hex $@
 
 # ctrl as the transient benches run it through d_cosim
@@ -35,21 +45,29 @@ build/ctrl/ctrl_tb.vvp: $(CTRL) rtl/tb/ctrl_tb.sv
 logic: build/ctrl/ctrl_tb.vvp build/ctrl/table_words.hex
 	vvp -n build/ctrl/ctrl_tb.vvp | sed '/\$$finish/d'
 
-test: ctrl
+test: setup ctrl
 	$(PYTHON) -m pytest -q tests
 
-gmid:
+gmid: setup
 	$(PYTHON) -m thips.gmid --plot doc/gmid.png
 
 # the main job: the ac bench at the typical corner
-ac: ctrl
+ac: setup ctrl
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 
-sim: ctrl
+sim: setup ctrl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-signoff: ctrl
+signoff: setup ctrl
 	$(SIGNOFF) run $(CONFIG)
 
+# what CI runs: the tests, then the whole sign-off, then the open items
+check: setup ctrl
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
 clean:
-	rm -rf build spec
+	rm -rf build spec $(VENV)
