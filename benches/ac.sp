@@ -22,7 +22,9 @@ xdut rfin_p rfin_n rfout_p rfout_n
 .control
 .include ../build/ctrl/words.spice
 op
-let vddv = v(vdd)
+set opplot = $curplot
+setplot const
+let vddv = {$opplot}.v(vdd)
 echo vdd_v $&vddv > supply.txt
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let w = word$code
@@ -32,8 +34,22 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
   op
   let supply_ma = -1000*i(vdd)
-  wrdata dc_$code.txt v(xdut.outp) v(xdut.outn) supply_ma v(xdut.gi0) v(xdut.gi1) v(xdut.gi2) v(xdut.gi3) v(xdut.gi4) v(xdut.gi5) v(xdut.gi6) v(xdut.gi7) v(xdut.gi8) v(xdut.gi9) v(xdut.gi10) v(xdut.gi11) v(xdut.gi12) v(xdut.gi13) v(xdut.gi14) v(xdut.gi15) v(xdut.gi16) v(xdut.gi17) v(xdut.gi18) v(xdut.gi19) v(xdut.gi20) v(xdut.gi21) v(xdut.gi22) v(xdut.gi23) v(xdut.gi24) v(xdut.gi25) v(xdut.gi26) v(xdut.gi27) v(xdut.gi28) v(xdut.gi29) v(xdut.gi30) v(xdut.gi31) v(xdut.gi32) v(xdut.gi33) v(xdut.gi34) v(xdut.gi35) v(xdut.gi36) v(xdut.gi37) v(xdut.gi38) v(xdut.gi39) v(xdut.gq0) v(xdut.gq1) v(xdut.gq2) v(xdut.gq3) v(xdut.gq4) v(xdut.gq5) v(xdut.gq6) v(xdut.gq7) v(xdut.gq8) v(xdut.gq9) v(xdut.gq10) v(xdut.gq11) v(xdut.gq12) v(xdut.gq13) v(xdut.gq14) v(xdut.gq15) v(xdut.gq16) v(xdut.gq17) v(xdut.gq18) v(xdut.gq19) v(xdut.gq20) v(xdut.gq21) v(xdut.gq22) v(xdut.gq23) v(xdut.gq24) v(xdut.gq25) v(xdut.gq26) v(xdut.gq27) v(xdut.gq28) v(xdut.gq29) v(xdut.gq30) v(xdut.gq31) v(xdut.gq32) v(xdut.gq33) v(xdut.gq34) v(xdut.gq35) v(xdut.gq36) v(xdut.gq37) v(xdut.gq38) v(xdut.gq39)
+  let outp_ua = 1e6*abs(@n.xdut.xload.xrp.nr1[ibody])
+  let outn_ua = 1e6*abs(@n.xdut.xload.xrn.nr1[ibody])
+  let margin_mv = 1e6
+  foreach device xbuffer_i.xmp xbuffer_i.xmn xbuffer_q.xmp xbuffer_q.xmn
+    let margin = 1e3*(@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])
+    let margin_mv = margin_mv + (margin - margin_mv)*(margin lt margin_mv)
+  end
+  foreach unit xi0 xi1 xi2 xi3 xi4 xi5 xi6 xi7 xi8 xi9 xi10 xi11 xi12 xi13 xi14 xi15 xi16 xi17 xi18 xi19 xq0 xq1 xq2 xq3 xq4 xq5 xq6 xq7 xq8 xq9 xq10 xq11 xq12 xq13 xq14 xq15 xq16 xq17 xq18 xq19
+    foreach switch xa xb xc xd
+      let conducting = abs(@n.xdut.xcore.{$unit}.{$switch}.nsg13_lv_nmos[ids]) gt 1e-6
+      let margin = 1e3*(@n.xdut.xcore.{$unit}.{$switch}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$unit}.{$switch}.nsg13_lv_nmos[vdss]) + 1e6*(1 - conducting)
+      let margin_mv = margin_mv + (margin - margin_mv)*(margin lt margin_mv)
+    end
+  end
+  wrdata dc_$code v(xdut.outp) v(xdut.outn) supply_ma outp_ua outn_ua margin_mv v(xdut.gi0) v(xdut.gi1) v(xdut.gi2) v(xdut.gi3) v(xdut.gi4) v(xdut.gi5) v(xdut.gi6) v(xdut.gi7) v(xdut.gi8) v(xdut.gi9) v(xdut.gi10) v(xdut.gi11) v(xdut.gi12) v(xdut.gi13) v(xdut.gi14) v(xdut.gi15) v(xdut.gi16) v(xdut.gi17) v(xdut.gi18) v(xdut.gi19) v(xdut.gi20) v(xdut.gi21) v(xdut.gi22) v(xdut.gi23) v(xdut.gi24) v(xdut.gi25) v(xdut.gi26) v(xdut.gi27) v(xdut.gi28) v(xdut.gi29) v(xdut.gi30) v(xdut.gi31) v(xdut.gi32) v(xdut.gi33) v(xdut.gi34) v(xdut.gi35) v(xdut.gi36) v(xdut.gi37) v(xdut.gi38) v(xdut.gi39) v(xdut.gq0) v(xdut.gq1) v(xdut.gq2) v(xdut.gq3) v(xdut.gq4) v(xdut.gq5) v(xdut.gq6) v(xdut.gq7) v(xdut.gq8) v(xdut.gq9) v(xdut.gq10) v(xdut.gq11) v(xdut.gq12) v(xdut.gq13) v(xdut.gq14) v(xdut.gq15) v(xdut.gq16) v(xdut.gq17) v(xdut.gq18) v(xdut.gq19) v(xdut.gq20) v(xdut.gq21) v(xdut.gq22) v(xdut.gq23) v(xdut.gq24) v(xdut.gq25) v(xdut.gq26) v(xdut.gq27) v(xdut.gq28) v(xdut.gq29) v(xdut.gq30) v(xdut.gq31) v(xdut.gq32) v(xdut.gq33) v(xdut.gq34) v(xdut.gq35) v(xdut.gq36) v(xdut.gq37) v(xdut.gq38) v(xdut.gq39)
   sp lin 13 18e9 21e9
-  wrdata sp_$code.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+  wrdata sp_$code S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 end
 .endc

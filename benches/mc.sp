@@ -22,7 +22,9 @@ xdut rfin_p rfin_n rfout_p rfout_n
 .control
 .include ../build/ctrl/words.spice
 op
-let vddv = v(vdd)
+set opplot = $curplot
+setplot const
+let vddv = {$opplot}.v(vdd)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let w = word$code
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
@@ -30,6 +32,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     alter vg$k dc = $&level
   end
   sp lin 1 19.5e9 19.5e9
-  wrdata sp_$code.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+  wrdata sp_$code S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 end
 .endc

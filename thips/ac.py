@@ -22,10 +22,11 @@ def read_dc(path):
     if not path.exists():
         raise FileNotFoundError(f"{path}: no operating-point file")
     row = np.loadtxt(path, ndmin=2)
-    if row.shape != (1, 2 * 83) or not np.all(np.isfinite(row)):
-        raise ValueError(f"{path}: expected one row of 166 finite columns, found {row.shape}")
+    if row.shape != (1, 2 * 86) or not np.all(np.isfinite(row)):
+        raise ValueError(f"{path}: expected one row of 172 finite columns, found {row.shape}")
     values = row[0, 1::2]
-    return {"outp": values[0], "outn": values[1], "supply_ma": values[2], "gi": values[3:43], "gq": values[43:83]}
+    return {"outp": values[0], "outn": values[1], "supply_ma": values[2], "outp_ua": values[3], "outn_ua": values[4],
+            "margin_mv": values[5], "gi": values[6:46], "gq": values[46:86]}
 
 
 def line_levels(dc, vdd):
@@ -36,12 +37,12 @@ def line_levels(dc, vdd):
 
 
 def switch_counts(dc, vdd):
-    """Switches on at (dp, dn, outp, outn) of each array, in units, from the gate voltages."""
+    """Switches on at (dp, dn, outp, outn) of each array, counted from the gate voltages."""
     counts = []
     for lines in (dc["gi"], dc["gq"]):
-        on = lines > vdd / 2
+        on = (lines > vdd / 2).astype(int)
         dp = dn = outp = outn = 0.0
-        for group, units in enumerate(codetable.HALF_GROUP_UNITS):
+        for group, units in enumerate(codetable.HALF_GROUP_INSTANCES):
             a, a_bar, b, b_bar = on[4 * group:4 * group + 4]
             dp += units * (a + a_bar)
             dn += units * (b + b_bar)
@@ -55,12 +56,12 @@ def steering(folder, vdd, expected_words):
     """The steering table: output levels, switch counts and gate-line check for every code."""
     rows, line_errors = [], 0
     for code, word in enumerate(expected_words):
-        dc = read_dc(folder / f"dc_{code}.txt")
+        dc = read_dc(folder / f"dc_{code}")
         true, complement = line_levels(dc, vdd)
         wanted = np.array([word >> line & 1 for line in range(codetable.LINES)], dtype=bool)
         line_errors += int(np.sum(true != wanted) + np.sum(complement == wanted))
         counts = switch_counts(dc, vdd)
-        rows.append((code, dc["outp"], dc["outn"], dc["supply_ma"], counts))
+        rows.append((code, dc["outp_ua"], dc["outn_ua"], dc["supply_ma"], counts, dc["outp"], dc["outn"], dc["margin_mv"]))
     return rows, line_errors
 
 
@@ -75,7 +76,7 @@ def main(argv=None):
     parser.add_argument("--s11", action="store_true", help="also the worst S11 over the band")
     args = parser.parse_args(argv)
 
-    networks = [rf.read_sweep(args.folder / f"sp_{code}.txt") for code in range(codetable.STATES)]
+    networks = [rf.read_sweep(args.folder / f"sp_{code}") for code in range(codetable.STATES)]
     transmissions = np.array([rf.sdd21(network, F0) for network in networks])
     figures = rf.summary(transmissions)
     phases = rf.phase_errors(transmissions)
@@ -96,18 +97,20 @@ def main(argv=None):
         vdd = float((args.folder / "supply.txt").read_text().split()[1])
         expected = words.read_dump(ROOT / "build" / "ctrl" / "words.txt")
         rows, line_errors = steering(args.folder, vdd, expected)
-        print("code  outp_v  outn_v  supply_ma  on(dp dn outp outn) I array  Q array")
-        for code, outp, outn, supply, counts in rows:
-            text = "  ".join(" ".join(f"{value:4.1f}" for value in array) for array in counts)
-            print(f"{code:4d} {outp:7.4f} {outn:7.4f} {supply:9.3f}   {text}")
-        levels = np.array([[row[1], row[2]] for row in rows])
+        print("code  outp_ua  outn_ua  supply_ma  margin_mv  on(dp dn outp outn): I array   Q array")
+        for code, outp, outn, supply, counts, _, _, margin in rows:
+            text = "  ".join(" ".join(f"{value:3.0f}" for value in array) for array in counts)
+            print(f"{code:4d} {outp:8.2f} {outn:8.2f} {supply:9.3f} {margin:9.1f}   {text}")
+        currents = np.array([[row[1], row[2]] for row in rows])
+        levels = np.array([[row[5], row[6]] for row in rows])
         counts = np.array([row[4] for row in rows])
         print(f"gate_line_errors = {line_errors}")
-        print(f"on_count_spread = {float(np.max(counts.max(axis=0) - counts.min(axis=0))):.1f}")
+        print(f"on_count_spread = {float(np.max(counts.max(axis=0) - counts.min(axis=0))):.0f}")
+        print(f"output_current_spread_ua = {max(spread(currents[:, 0]), spread(currents[:, 1])):.4f}")
         print(f"output_dc_min_v = {levels.min():.4f}")
         print(f"output_dc_max_v = {levels.max():.4f}")
-        print(f"output_dc_spread_mv = {1000 * max(spread(levels[:, 0]), spread(levels[:, 1])):.3f}")
         print(f"supply_spread_ua = {1000 * spread([row[3] for row in rows]):.3f}")
+        print(f"saturation_margin_dc_mv = {min(row[7] for row in rows):.2f}")
     return 0
 
 

@@ -16,6 +16,8 @@ Q_SENSE = 1
 
 # half groups of one array, in units of the buffer drain current share
 HALF_GROUP_UNITS = (0.5, 0.5, 1, 1, 2, 2, 4, 4, 2, 2)
+# unit instances of each half group; the two least significant ones are half-width units
+HALF_GROUP_INSTANCES = (1, 1, 1, 1, 2, 2, 4, 4, 2, 2)
 REFERENCE_HALF_GROUPS = (8, 9)
 LINES_PER_ARRAY = 2 * len(HALF_GROUP_UNITS)
 LINES = 2 * LINES_PER_ARRAY

@@ -61,7 +61,9 @@ vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 {DUT}
 .control
 {(ROOT / 'build' / 'ctrl' / 'words.spice').read_text()}op
-let vddv = v(vdd)
+set opplot = $curplot
+setplot const
+let vddv = {$opplot}.v(vdd)
 foreach code {" ".join(map(str, CODES))}
   let w = word$code
   foreach k {ks}
@@ -69,7 +71,7 @@ foreach code {" ".join(map(str, CODES))}
     alter vg$k dc = $&level
   end
   sp lin 1 {F0:g} {F0:g}
-  wrdata sp_$code.txt {sparams}
+  wrdata sp_$code {sparams}
 end
 .endc
 .end
@@ -140,7 +142,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
     simulate(folder, "ac", ac_deck(folder))
-    ac_phases = [math.degrees(np.angle(rf.sdd21(rf.read_sweep(folder / f"sp_{code}.txt"), F0))) for code in CODES]
+    ac_phases = [math.degrees(np.angle(rf.sdd21(rf.read_sweep(folder / f"sp_{code}"), F0))) for code in CODES]
 
     stop = FIRST_EDGE_S + PERIOD_S * (READINGS + 1) + 0.2e-9
     simulate(folder, "pass", transient_deck(folder, stop))

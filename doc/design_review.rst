@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case at the end. "Not yet" names the part that will bring the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - rsil moves 14% with process and 3100 ppm/K, so the QAF's R spans 0.68 to 1.35 of nominal. A quadrature split of an RL and a CR branch then errs by about 20 degrees at ff_cold and ss_hot, 7 to 9 degrees RMS alone.
+     - serious
+     - Two all-pass sections with time constants placed geometrically about 19.5 GHz, so that the I/Q difference is stationary in R. The QAF was sized first, with its own bench.
+     - qaf bench at every corner (quadrature_error_deg, balance_db, s11_worst_db); ac rows at every corner. Figures in the README.
+   * - 2
+     - d_cosim keeps its outputs at zero through .op, .ac and .sp, so every code of an operating-point bench would give the same vector.
+     - serious
+     - The ac, mc and testmode AC runs apply the 32 words that ctrl writes in Icarus (build/ctrl/words.spice) at the drivers' inputs. The transient benches run ctrl through d_cosim.
+     - ac prints gate_line_errors for every code against ctrl's word (row gate_lines); test_ctrl_words_equal_the_table compares ctrl's words with the code table.
+   * - 3
+     - The 50 ohm ports of the 4-port .sp load DC-coupled outputs, so the switches go to triode.
+     - serious
+     - cap_cmim couplings of about 2 pF in the load. The output DC is printed.
+     - ac prints output_dc_min_v and output_dc_max_v over the codes; row output_dc on the power bench at every corner.
+   * - 4
+     - With default 1 ns bridge delays the test word reaches the switches 2.55 ns after the clock edge, so each 2 ns reading holds the previous word.
+     - serious
+     - Bridges and d_cosim at 10 ps, edges of 50 ps, outputs at vdd (benches/ctrl_cosim.sp). Readings are averaged over nine whole RF periods ending 50 ps before the next edge.
+     - testmode prints clock_to_gate_ns; row testmode.
+   * - 5
+     - A bare source-coupled pair converts a few microvolts for ref_i alone at -20 dBm, and its conversion spreads five times over corners.
+     - serious
+     - Detector with an RF gain stage, a fixed-overdrive square-law pair and a DC gain stage against a replica, biased and loaded on rppd.
+     - detector bench (floor at ss_hot, square law at ff_cold); testmode prints smallest_above_dark_mv; row testmode.
+   * - 6
+     - Taking ref_q as exactly 90 degrees from ref_i gives 6.9 degrees RMS for a 19 degree error.
+     - serious
+     - One reading of ref_i plus ref_q per pass measures the angle beta, and the recovery uses it.
+     - test_recovers_phases_with_a_reference_angle_of_100_degrees and test_assuming_90_degrees_would_be_wrong; testmode prints reference_angle_deg.
+   * - 7
+     - The load drop is largest at 85 C with fast passives, a corner the plan did not run, and the switches leave saturation.
+     - serious
+     - Fifth corner ss_hot_fastrc; load drop budget 0.3 V.
+     - Every row runs at ss_hot_fastrc. The smallest saturation margin of the vga bench; not yet in the ac bench (pending row saturation_margin).
+   * - 8
+     - The dark reading started at test rising, not at a clock edge, so it could hold part of the reference reading and the recovery took the root of a negative power.
+     - serious
+     - test is registered and the pass starts on the first edge after it. The recovery refuses any power at or below zero.
+     - ctrl_tb raises test 0.2 ns before an edge at every stride (row logic_bench); test_power_at_or_below_zero_is_refused.
+   * - 9
+     - Faults rerun their rows at every corner, so faults on testmode or on the mismatch row would take CI past an hour.
+     - serious
+     - The mismatch row runs the lighter mc bench (19.5 GHz only). Circuit faults go where ac and the model catch them.
+     - CI time recorded in the README.
+   * - 10
+     - The gain chain left out the 50 ohm port and the steering-node pole, 1 to 2 dB.
+     - minor
+     - Buffer gm of 16 mS or more after the steering-node pole.
+     - gain_mean_db of ac (stretch row gain_mean_stretch).
+   * - 11
+     - An arithmetic mean of phases fails near the 180 degree wrap.
+     - minor
+     - Circular mean of the residues, residues wrapped.
+     - test_insertion_phase_near_the_wrap (179 and -179 degrees); test_phases_across_the_wrap for the recovery.
+   * - 12
+     - The power row passes a dead circuit (0.01 mW under a 24 mW maximum).
+     - minor
+     - The power bench also prints the bias current and the output DC level, each held by a row with a minimum and a maximum.
+     - rows bias_current and output_dc at every corner.
+   * - 13
+     - Changing stride in mid-pass could keep done low for ever.
+     - minor
+     - stride is latched at the start of a pass, and the pass ends on the carry of the state.
+     - ctrl_tb changes stride in mid-pass; planted fault stride_not_latched must fail row logic_bench.
+   * - 14
+     - Every reading is a magnitude of a real combination of I and Q, so the test mode cannot tell an inverted Q path from a good one.
+     - minor
+     - One sign constant (Q_SENSE in the code table) serves the table and the recovery. The AC measurement catches a swapped sign, and the datasheet states the limit.
+     - test_swapped_q_sign_is_caught. Datasheet: not yet.
+   * - 15
+     - A start-up row that compares the bias with the transient's own final value passes a bias that never starts, and a dead circuit can pass every other row because they start from an operating point.
+     - serious
+     - The startup bench measures settling against the conducting operating-point current found at the same corner, and fails where it is never reached. A row holds the final reference current to a minimum at every corner and ramp.
+     - startup bench, rows startup and startup_current at every corner and both ramps; rows bias_current and output_dc.
