@@ -4,8 +4,8 @@ vga block bench: steering arrays with drivers and load over the 32 phase codes
 .include ../cells/load.sp
 .csparam vddv = {vdd}
 
-* the supply net is not called vdd: ngspice reads a node of an instance line
-* with more than 100 nodes as the parameter of that name if there is one
+* The supply net is not called vdd, because ngspice takes a node of an instance
+* line with more than 100 nodes for the parameter of the same name.
 vsupply supply 0 {vdd}
 
 * buffer stand-in, a 25:1 mirror of an 80 uA reference
@@ -304,7 +304,7 @@ let load_drop_max_v = vddv - output_dc_min_v
 let sat_margin_dc_mv = 1e3*vecmin(margin_dc)
 let sat_margin_signal_mv = 1e3*vecmin(margin_signal)
 let switch_margin_signal_mv = 1e3*vecmin(margin_switch)
-let vga_supply_ma = 1e3*mean(supply)
+let bench_supply_ma = 1e3*mean(supply)
 
 * phase and gain against 11.25 degree steps, circular mean removed
 let angle = 2*pi/32*vector(32)
@@ -326,7 +326,7 @@ let deviation = db(abs(error)) - mean(db(abs(error)))
 let array_gain_rms_db = sqrt(mean(deviation*deviation))
 
 print current_spread_ua on_count_spread gate_line_errors
-print current_outp_ua current_outn_ua output_dc_min_v load_drop_max_v vga_supply_ma
+print current_outp_ua current_outn_ua output_dc_min_v load_drop_max_v bench_supply_ma
 print sat_margin_dc_mv sat_margin_signal_mv switch_margin_signal_mv
 print vga_phase_rms_deg vga_gain_rms_db vga_gain_mean_db array_phase_rms_deg array_gain_rms_db
 .endc

@@ -1,8 +1,8 @@
-* lumped spiral inductor, series loss fitted at 19.5 GHz
-* The kit has no inductor model, so the spiral is a series L and R with R
-* set by Q at 19.5 GHz, and an interwinding capacitance that puts the self
-* resonance at srf. The QAF uses q=21 for the input match and q=17 for the
-* gate resonators, the lower Q of the narrower, longer spirals.
+* lumped spiral inductor
+* The kit has no inductor model. The spiral is a series L and R, with R set
+* by q at 19.5 GHz, and an interwinding capacitance that puts its self
+* resonance at srf. The QAF takes q=21 for its 0.57 nH input match and q=17
+* for its 1.2 and 1.4 nH gate resonators.
 .subckt inductor a b l=1n q=17 srf=60g
 l1 a mid {l}
 r1 mid b {2*3.14159265*19.5e9*l/q}

@@ -1,7 +1,8 @@
-.subckt steering_unit dp dn outp outn a an b bn vss w=2u ng=2
-* gm/ID 7.5, 52 A/m: 105 uA in 2 um (1 um in a half unit)
-* the drain terminal is the inner diffusion of two fingers, so it goes on the
-* steering node, which then sees half the junction of the other orientation
+.subckt steering_unit dp dn outp outn a an b bn vss w=2.6u ng=2
+* gm/ID 8, 40 A/m: 105 uA in 2.6 um (1.3 um in a half unit)
+* The width sets the buffer headroom, since the steering node sits one switch
+* VGS below the gate line. The drain terminal is the inner diffusion of the two
+* fingers, so it goes on the steering node, which then sees half the junction.
 xa dp a outp vss sg13_lv_nmos w={w} l=0.13u ng={ng}
 xc dp an outn vss sg13_lv_nmos w={w} l=0.13u ng={ng}
 xb dn b outn vss sg13_lv_nmos w={w} l=0.13u ng={ng}
@@ -20,8 +21,8 @@ xwoutn outn vss cparasitic c=40f
 
 * I array
 * bit 0, two half units
-xi0 dip din outp outn gi0 gi1 gi2 gi3 vss steering_unit w=1u ng=1
-xi1 dip din outp outn gi4 gi5 gi6 gi7 vss steering_unit w=1u ng=1
+xi0 dip din outp outn gi0 gi1 gi2 gi3 vss steering_unit w=1.3u ng=1
+xi1 dip din outp outn gi4 gi5 gi6 gi7 vss steering_unit w=1.3u ng=1
 * bit 1
 xi2 dip din outp outn gi8 gi9 gi10 gi11 vss steering_unit
 xi3 dip din outp outn gi12 gi13 gi14 gi15 vss steering_unit
@@ -47,8 +48,8 @@ xi19 dip din outp outn gi36 gi37 gi38 gi39 vss steering_unit
 
 * Q array
 * bit 0, two half units
-xq0 dqp dqn outp outn gq0 gq1 gq2 gq3 vss steering_unit w=1u ng=1
-xq1 dqp dqn outp outn gq4 gq5 gq6 gq7 vss steering_unit w=1u ng=1
+xq0 dqp dqn outp outn gq0 gq1 gq2 gq3 vss steering_unit w=1.3u ng=1
+xq1 dqp dqn outp outn gq4 gq5 gq6 gq7 vss steering_unit w=1.3u ng=1
 * bit 1
 xq2 dqp dqn outp outn gq8 gq9 gq10 gq11 vss steering_unit
 xq3 dqp dqn outp outn gq12 gq13 gq14 gq15 vss steering_unit

@@ -61,7 +61,7 @@ F0 = 19.5e9
 PERIODS_PER_STEP = 10
 MEASURED_PERIODS = 4
 POWERS_DBM = tuple(-30.0 + 2.0 * step for step in range(20))
-SETTLE_S = (4e-9, 3e-9)
+SETTLE_S = (3e-9, 2e-9)
 CODES = (0, 4)
 STEP_S = PERIODS_PER_STEP / F0
 
@@ -134,8 +134,11 @@ xdut rfin_p rfin_n rfout_p rfout_n
 + {" ".join(f"g{k}" for k in range(40))}
 + det_out det_ref vdd vss thips
 
+* reltol 1e-3 and trtol 7 for the transient: with d_cosim in the run ngspice
+* otherwise takes trtol 1, and the run would take four times as long
+.option reltol=1e-3 xtrtol=7
 .save v(src_p) v(src_n) v(rfout_p) v(rfout_n)
-.tran 2p {end * 1e9:.4f}n 0 2p
+.tran 2p {end * 1e9:.4f}n 0 3p
 .control
 run
 wrdata p1db.txt v(src_p,src_n) v(rfout_p,rfout_n)

@@ -63,7 +63,7 @@ vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 {(ROOT / 'build' / 'ctrl' / 'words.spice').read_text()}op
 set opplot = $curplot
 setplot const
-let vddv = {$opplot}.v(vdd)
+let vddv = {{$opplot}}.v(vdd)
 foreach code {" ".join(map(str, CODES))}
   let w = word$code
   foreach k {ks}
@@ -101,8 +101,11 @@ vtest test 0 pwl(0 0 {TEST_RISE_S:.4e} 0 {TEST_RISE_S + 50e-12:.4e} {{vdd}})
 vrst rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
 vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE_S - 25e-12:.4e} 50p 50p {PERIOD_S / 2 - 50e-12:.4e} {PERIOD_S:.4e})
 {DUT}
+* reltol 1e-3 and trtol 7, as the convergence run of the testmode bench allows;
+* with d_cosim in the run ngspice otherwise takes trtol 1
+.option reltol=1e-3 xtrtol=7
 .save v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
-.tran 2p {stop:.4e} 0 2.5p
+.tran 2p {stop:.4e} 0 3p
 .control
 run
 wrdata pass.txt v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
