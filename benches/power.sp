@@ -29,9 +29,17 @@ xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
 + det_out det_ref vdd vss thips
 
+.save v(vdd) v(xdut.outp) v(xdut.outn) i(vdd) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
 .tran 10p 40n
-.meas tran supply_current_ma avg par('-1000*i(vdd)') from=30n to=40n
-.meas tran supply_mw param='supply_current_ma*vdd'
-.meas tran output_dc_p_v avg v(xdut.outp) from=30n to=40n
-.meas tran output_dc_n_v avg v(xdut.outn) from=30n to=40n
-.meas tran output_dc_v param='min(output_dc_p_v, output_dc_n_v)'
+.control
+run
+meas tran supply_current avg i(vdd) from=30n to=40n
+meas tran supply_level avg v(vdd) from=30n to=40n
+meas tran bias_current avg @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] from=30n to=40n
+meas tran output_dc_p_v avg v(xdut.outp) from=30n to=40n
+meas tran output_dc_n_v avg v(xdut.outn) from=30n to=40n
+let supply_mw = -1000*supply_current*supply_level
+let bias_current_ua = 1e6*abs(bias_current)
+let output_dc_v = output_dc_p_v + (output_dc_n_v - output_dc_p_v)*(output_dc_n_v lt output_dc_p_v)
+print supply_mw bias_current_ua output_dc_v
+.endc

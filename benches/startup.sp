@@ -1,0 +1,68 @@
+bias start-up from a dead supply
+.include ../cells/bias.sp
+.include ../cells/detector.sp
+.param ramp=100n
+.csparam ramp={ramp}
+
+* supply ramps from zero, and its dc value serves the operating point
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vload vload 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+xbias vbuf vdet vdd 0 bias
+
+* four buffer gates behind the qaf feed resistors
+xfeed1 vbuf g1 0 rppd w=0.5u l=8u
+xfeed2 vbuf g2 0 rppd w=0.5u l=8u
+xfeed3 vbuf g3 0 rppd w=0.5u l=8u
+xfeed4 vbuf g4 0 rppd w=0.5u l=8u
+xbuf1 vload g1 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
+xbuf2 vload g2 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
+xbuf3 vload g3 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
+xbuf4 vload g4 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
+
+* detector on vdet, inputs at the core output level
+bcm cm 0 v = max(v(vload) - 0.3, 0)
+rp cm inp 30
+rn cm inn 30
+xdet inp inn vdet out ref vload 0 detector
+
+.save @n.xbias.xm1.nsg13_lv_nmos[ids] i(vdd)
+
+.control
+* conducting operating point at full supply, start-up in place
+op
+let op_current = @n.xbias.xm1.nsg13_lv_nmos[ids]
+let op_current_ua = op_current * 1e6
+let bias_supply_ua = -i(vdd) * 1e6
+set op_current = "$&op_current"
+set op_current_ua = "$&op_current_ua"
+set bias_supply_ua = "$&bias_supply_ua"
+
+let tstop = ramp + 1.5e-6
+let tmax = ramp / 100
+if tmax > 2e-9
+  let tmax = 2e-9
+end
+tran 1n $&tstop 0 $&tmax uic
+
+let iref = @n.xbias.xm1.nsg13_lv_nmos[ids]
+let op_current_ua = $op_current_ua
+let bias_supply_ua = $bias_supply_ua
+let error = abs(iref - $op_current) / $op_current
+let final = length(iref) - 1
+let ref_current_ua = iref[final] * 1e6
+
+* a dead bias also settles, so it is judged against the operating point
+let crossing = -1
+meas tran crossing when error=0.01 cross=last
+let settle_ns = 1e6
+if error[final] < 0.01
+  if op_current_ua > 10
+    let settle_ns = 0
+    if crossing > ramp
+      let settle_ns = (crossing - ramp) * 1e9
+    end
+  end
+end
+print op_current_ua ref_current_ua bias_supply_ua settle_ns
+.endc
+.end
