@@ -18,7 +18,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-ctrl: build/ctrl/words.spice build/ctrl/ctrl.vvp build/ctrl/table_words.hex
+ctrl: build/ctrl/words.spice build/ctrl/ctrl_cosim.so build/ctrl/table_words.hex
 
 build/ctrl/words.vvp: $(CTRL) rtl/tb/words.sv
 	@mkdir -p $(@D)
@@ -33,10 +33,16 @@ build/ctrl/words.spice: build/ctrl/words.txt thips/words.py thips/codetable.py |
 build/ctrl/table_words.hex: thips/words.py thips/codetable.py | setup
 	$(PYTHON) -m thips.words --hex $@
 
-# ctrl as the transient benches run it through d_cosim
-build/ctrl/ctrl.vvp: rtl/ctrl_cosim.sv $(CTRL)
-	@mkdir -p $(@D)
-	$(IVERILOG) -o $@ $^
+# ctrl as the transient benches run it through d_cosim, compiled by Verilator;
+# vlnggen takes only .v names and writes its library in the current folder
+build/ctrl/ctrl_cosim.so: rtl/ctrl_cosim.sv $(CTRL)
+	rm -rf build/ctrl/verilator
+	mkdir -p build/ctrl/verilator
+	cp rtl/ctrl_cosim.sv build/ctrl/verilator/ctrl_cosim.v
+	cp $(CTRL) build/ctrl/verilator/ctrl.v
+	cd build/ctrl/verilator && ngspice vlnggen ctrl_cosim.v ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f build/ctrl/verilator/ctrl_cosim.so
+	cp build/ctrl/verilator/ctrl_cosim.so $@
 
 build/ctrl/ctrl_tb.vvp: $(CTRL) rtl/tb/ctrl_tb.sv
 	@mkdir -p $(@D)

@@ -8,7 +8,7 @@ actrl [d_phase4 d_phase3 d_phase2 d_phase1 d_phase0 d_stride1 d_stride0 d_test d
 + d_gs37 d_gs36 d_gs35 d_gs34 d_gs33 d_gs32 d_gs31 d_gs30 d_gs29 d_gs28 d_gs27 d_gs26 d_gs25 d_gs24
 + d_gs23 d_gs22 d_gs21 d_gs20 d_gs19 d_gs18 d_gs17 d_gs16 d_gs15 d_gs14 d_gs13 d_gs12 d_gs11 d_gs10
 + d_gs9 d_gs8 d_gs7 d_gs6 d_gs5 d_gs4 d_gs3 d_gs2 d_gs1 d_gs0] ctrl_model
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl.vvp"] delay=10p
+.model ctrl_model d_cosim simulation="$ROOT/build/ctrl/ctrl_cosim.so" delay=10p
 adac_ctrl [d_done d_reading2 d_reading1 d_reading0 d_state4 d_state3 d_state2 d_state1 d_state0 d_gs39 d_gs38
 + d_gs37 d_gs36 d_gs35 d_gs34 d_gs33 d_gs32 d_gs31 d_gs30 d_gs29 d_gs28 d_gs27 d_gs26 d_gs25 d_gs24
 + d_gs23 d_gs22 d_gs21 d_gs20 d_gs19 d_gs18 d_gs17 d_gs16 d_gs15 d_gs14 d_gs13 d_gs12 d_gs11 d_gs10

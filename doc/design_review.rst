@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case at the end. "Not yet" names the part that will bring the cover.
+The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case, and the first design work found the detector's offset under mismatch; both are at the end. "Not yet" names the part that will bring the cover.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - rsil moves 14% with process and 3100 ppm/K, so the QAF's R spans 0.68 to 1.35 of nominal. A quadrature split of an RL and a CR branch then errs by about 20 degrees at ff_cold and ss_hot, 7 to 9 degrees RMS alone.
      - serious
      - Two all-pass sections with time constants placed geometrically about 19.5 GHz, so that the I/Q difference is stationary in R. The QAF was sized first, with its own bench.
-     - qaf bench at every corner (quadrature_error_deg, balance_db, s11_worst_db); ac rows at every corner. Figures in the README.
+     - qaf bench at every corner (quadrature_error_deg, balance_db, s11_worst_db); ac rows at every corner. The qaf bench (signoff sim, schematic) gave quadrature errors of +1.42, +0.58, -2.14, +3.73 and -3.15 degrees and balances of -0.07, +0.02, -0.09, -0.26 and +0.34 dB at tt, ss_cold, ss_hot, ss_hot_fastrc and ff_cold, with S11 of -13.4 dB or less.
    * - 2
      - d_cosim keeps its outputs at zero through .op, .ac and .sp, so every code of an operating-point bench would give the same vector.
      - serious
@@ -87,3 +87,8 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - serious
      - The startup bench measures settling against the conducting operating-point current found at the same corner, and fails where it is never reached. A row holds the final reference current to a minimum at every corner and ramp.
      - startup bench, rows startup and startup_current at every corner and both ramps; rows bias_current and output_dc.
+   * - 16
+     - The detector's DC gain stages follow the rectifying pair without offset correction. With the kit's mismatch models the pair's offset (sigma about 14 mV) against a signal of about 30 uV drives out - ref to a rail in most of 20 samples, so the test mode would fail on most parts.
+     - serious
+     - Not fixed yet. An offset correction is needed, for example an auto-zero of the DC stages during the dark reading.
+     - Not yet: a mismatch run of the detector bench, with the correction. Open in signoff/pending (detector_offset).

@@ -8,10 +8,10 @@ Drivers left unpowered at the top level
 
 The first whole-circuit run had every gate line at 0 V and no current in the arrays. ngspice 45 reads a node of an instance line with more than 100 nodes as the .param of the same name, and the drivers' instance has 122 nodes, so its ``vdd`` node became the parameter ``vdd`` and the drivers had no supply. Instance lines of 98 nodes plus supply and ground were read correctly, and 99 were not. The supply net inside ``cells/thips.sp`` is therefore named ``vdda``. The vga bench names its supply ``supply`` for the same reason.
 
-Co-simulation of ctrl hung in Icarus
+Co-simulation of ctrl through Icarus
 ------------------------------------
 
-The first d_cosim runs of ctrl through Icarus (``simulation="ivlng"``) never advanced past the first output change. Output ports wider than 32 bits and outputs driven by a constant both hung the bridge, where a 2-bit register and a 40-bit port fed from an input did not. ``rtl/ctrl_cosim.sv`` therefore splits the outputs into ports of 9, 20 and 20 bits and copies them in ``always @*`` blocks. The bridge maps a port's most significant bit to the first node of its list, which ``benches/ctrl_cosim.sp`` follows.
+The first d_cosim runs of ctrl through Icarus (``simulation="ivlng"``) never advanced past the first output change. Output ports wider than 32 bits and outputs driven by a constant both hung the bridge, where a 2-bit register and a 40-bit port fed from an input did not. ``rtl/ctrl_cosim.sv`` therefore splits the outputs into ports of 9, 20 and 20 bits and copies them in ``always @*`` blocks. With that, ctrl alone stepped correctly, but inside the whole circuit the testmode bench saw its outputs late and out of order: the reading number stayed at 1 for three clock periods and the pass ended after 21 readings instead of 42. The same wrapper compiled by Verilator (``ngspice vlnggen``) gives the right sequence edge by edge, so the transient benches now load ``build/ctrl/ctrl_cosim.so``. Icarus still runs the logic testbenches and writes the words of the operating-point benches. The bridge maps a port's most significant bit to the first node of its list, which ``benches/ctrl_cosim.sp`` follows.
 
 Transient benches four times too slow
 -------------------------------------
@@ -37,3 +37,43 @@ Recovered phases compared through an undefined mean
 ---------------------------------------------------
 
 The first recovery removed the circular mean of the recovered phases and of the AC phases separately. Eight states spread evenly over the circle have a mean vector of almost zero, so that mean was undefined, and a synthetic pass gave 3.5 degrees of error where none was present. The recovery now removes the circular mean of the differences between the two.
+
+Lattice all-pass sections loaded by the buffer gates
+----------------------------------------------------
+
+The QAF was first sized as two rsil and cap_cmim lattice sections at wRC 2.41 and 0.41 that take the buffer gate capacitance into their C. Each buffer gate measured 1.4 mS in parallel with 76 fF at 19.5 GHz, which turns a section's (1 - sRC)/(1 + sRC) into (1 - sRC)/(1 + sR(C + Cg)), a low pass. Large capacitors would keep it an all-pass only with R of 20 to 30 ohm and a 10:1 match that loses most of the gate swing. A differential shunt inductor across each output pair now tunes the gate capacitance out at 19.5 GHz, so both sections stay all-pass there and the phase still follows rsil times cap_cmim. The remaining gate loss moved the sections to wRC 2.9 and 0.54 in ngspice.
+
+I/Q balance at ff_cold
+----------------------
+
+An earlier QAF (R_I 291 ohm, R_Q 163 ohm) showed 0.66 dB of I/Q balance at ff_cold. Lowering R_Q against R_I keeps the balance flat as rsil moves, and the worst balance is now 0.34 dB.
+
+Inductor model not found
+------------------------
+
+The first whole-circuit run stopped with "unknown subckt inductor". Listed as a cell, the inductor was never reached from a deck, because its only instances are inside the QAF, and signoff supplies only the cells that a deck reaches. The inductor model is now given to every run through the configuration's spice.include, as a model of a device that the kit does not have.
+
+Detector gates fed through coupling capacitors
+----------------------------------------------
+
+With the square-law pair AC-coupled from the core outputs (cap_cmim and rppd to a bias), the nonlinear gate capacitance moved the gates' mean voltage when the amplitude stepped, and a reading was still 12% off 3 ns after a step. The pair's gates now take inp and inn directly, and a replica pair shares the fixed tail. A capacitor on the replica's common-mode node then let the tail step couple in through Cgs for about 1.6 ns, and it was removed. The shared tail-bias line kicked through Cgd and gave 0.1% of overshoot at ss_cold, which 1.35 pF on that line removed.
+
+Detector settling past 1.5 ns with wire loads
+---------------------------------------------
+
+Three cascoded DC gain stages settled in 1.5 to 1.6 ns once the estimated wire loads were added. Four stages with rebalanced sizes settle in 1.16 to 1.41 ns over the corners.
+
+Bias reference current low
+--------------------------
+
+The first beta multiplier resistor of 1.6 kohm gave 69 uA at tt against the 80 uA that the buffer mirrors need. 1.4 kohm gives 80 uA.
+
+RF gain stage of the detector
+-----------------------------
+
+The detector was planned with an RF gain stage ahead of the square-law pair. A pseudo-differential stage of 0.76 mA gave 1.3 times at its drains and 1.18 times into the pair, a tailed pair of 0.3 mA lost 1 dB, and one of 0.6 mA gained 2.3 dB. Into the pair's 20 fF gates the gain would fall below unity, so the stage was left out and its current went into DC gain after the pair.
+
+Detector offset under mismatch
+------------------------------
+
+The detector's DC gain follows the rectifying pair without any offset correction. In 20 mismatch samples at tt the pair's output offset had a sigma of about 14 mV against a signal of about 30 uV at 2.5 mV of input, and out - ref spanned -575 to +538 mV, so most samples sat at a rail. This is not fixed yet. It needs an offset correction, for example an auto-zero during the dark reading, and the case is open in signoff/pending.

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// ctrl for d_cosim: ports of at most 20 bits, most significant bit first in the deck
+// ctrl for d_cosim, most significant bit first in the deck; ngspice's Verilator shim
+// tests output bits with a 32-bit shift, so no port is wider than 32 bits
 module ctrl_cosim (
     input  logic [9:0]  controls,
     output logic [8:0]  status,
@@ -24,7 +25,7 @@ module ctrl_cosim (
       .done(done)
   );
 
-  // procedural copies, because ngspice's Icarus bridge can hang on an output that a constant drives
+  // procedural copies: ngspice's Icarus bridge hung on outputs that a constant drives
   always @* status = {done, reading, state};
   always @* q_lines = g[39:20];
   always @* i_lines = g[19:0];

@@ -78,18 +78,9 @@ end
 """
 
 
-def cosim(folder):
-    """The d_cosim lines of benches/ctrl_cosim.sp, reading ctrl from a link in the run folder.
-
-    ngspice lowers the case of the path in sim_args, so the path is kept short and local.
-    """
-    link = folder / "ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build" / "ctrl" / "ctrl.vvp")
-    text = (ROOT / "benches" / "ctrl_cosim.sp").read_text()
-    if "$ROOT/build/ctrl/ctrl.vvp" not in text:
-        raise SystemExit("testmode: benches/ctrl_cosim.sp no longer names $ROOT/build/ctrl/ctrl.vvp")
-    return text.replace("$ROOT/build/ctrl/ctrl.vvp", "./ctrl.vvp")
+def cosim():
+    """The d_cosim lines of benches/ctrl_cosim.sp, with the project's path in place of $ROOT."""
+    return (ROOT / "benches" / "ctrl_cosim.sp").read_text().replace("$ROOT", str(ROOT))
 
 
 def transient_deck(folder, stop):
@@ -97,7 +88,7 @@ def transient_deck(folder, stop):
     stride = [STRIDE >> 1 & 1, STRIDE & 1]
     return f"""THIPS testmode, one pass at {INPUT_DBM:g} dBm with ctrl in the run
 {header(folder)}
-{cosim(folder)}
+{cosim()}
 vsrc_p src_p 0 sin(0 {amplitude:.6e} {F0:g})
 vsrc_n src_n 0 sin(0 {-amplitude:.6e} {F0:g})
 rsrc_p src_p rfin_p 50
