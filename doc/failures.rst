@@ -77,3 +77,8 @@ Detector offset under mismatch
 ------------------------------
 
 The detector's DC gain follows the rectifying pair without any offset correction. In 20 mismatch samples at tt the pair's output offset had a sigma of about 14 mV against a signal of about 30 uV at 2.5 mV of input, and out - ref spanned -575 to +538 mV, so most samples sat at a rail. This is not fixed yet. It needs an offset correction, for example an auto-zero during the dark reading, and the case is open in signoff/pending.
+
+Operating point diverging in the detector
+-----------------------------------------
+
+Every operating point of the whole circuit fell back to gmin stepping, about 2.5 s an op at tt and far more at ss_cold with mismatch, where source stepping and the transient fallback were also needed. Removing one block at a time showed that the circuit without the detector solves directly, also at ss_cold with mismatch. From an all-zero start, the common-source nodes of the detector's pairs (the shared tail ``s`` and ``t1`` to ``t4``) leave the supply range during Newton's first iterations, and the OSDI models have no voltage limiting to pull them back. The benches built on an operating point now set a .nodeset on those five nodes at their typical values, which brought a whole-circuit op at tt from 4.2 s to 1.4 s with the same results. At ss_cold with mismatch it only halves the time, so a defined start-up state of the detector's tails remains open with the detector's offset.

@@ -16,7 +16,7 @@ import numpy as np
 def tone(times, values, frequency, start, periods):
     """Amplitude of the fundamental over whole periods from start, by DFT on a uniform resample."""
     stop = start + periods / frequency
-    if start < times[0] or stop > times[-1] * (1 + 1e-9):
+    if start < times[0] or stop > times[-1] + 1e-3 / frequency:
         raise ValueError(f"the window {start:.3e} to {stop:.3e} s is outside the run")
     samples = 64 * periods
     grid = start + np.arange(samples) / (64 * frequency)
@@ -138,7 +138,7 @@ xdut rfin_p rfin_n rfout_p rfout_n
 * otherwise takes trtol 1, and the run would take four times as long
 .option reltol=1e-3 xtrtol=7
 .save v(src_p) v(src_n) v(rfout_p) v(rfout_n)
-.tran 2p {end * 1e9:.4f}n 0 3p
+.tran 2p {end * 1e9 + 0.1:.4f}n 0 3p
 .control
 run
 wrdata p1db.txt v(src_p,src_n) v(rfout_p,rfout_n)

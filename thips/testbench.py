@@ -26,9 +26,14 @@ TEST_RISE_S = FIRST_EDGE_S + PERIOD_S - 0.25e-9
 READINGS = 2 + 5 * len(CODES)
 AVERAGED_PERIODS = 9
 BEFORE_EDGE_S = 0.05e-9
-# ref_i's b line (g17) rises on the edge that starts the reading of both references
+# the pass starts on the clock edge after FIRST_EDGE_S, and ref_i's b line (g17) rises
+# on the next one, which starts the reading of both references
 LATENCY_LINE = "xdut.gi34"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|mismatched|simulation\(s\) aborted|no such vector|cannot open", re.I | re.M)
+
+NODESET = """* start the detector's tail nodes near their bias: from an all-zero start the direct
+* operating-point solve diverges there and falls back to gmin stepping on every op
+.nodeset v(xdut.xdetector.s)=0.41 v(xdut.xdetector.t1)=0.18 v(xdut.xdetector.t2)=0.34 v(xdut.xdetector.t3)=0.32 v(xdut.xdetector.t4)=0.33"""
 
 DUT = """xdut rfin_p rfin_n rfout_p rfout_n
 + {gates}
@@ -59,6 +64,7 @@ vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
 vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
 vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 {DUT}
+{NODESET}
 .control
 {(ROOT / 'build' / 'ctrl' / 'words.spice').read_text()}op
 set opplot = $curplot
@@ -152,7 +158,7 @@ def main():
     simulate(folder, "ac", ac_deck(folder))
     ac_phases = [math.degrees(np.angle(rf.sdd21(rf.read_sweep(folder / f"sp_{code}"), F0))) for code in CODES]
 
-    stop = FIRST_EDGE_S + PERIOD_S * (READINGS + 1) + 0.2e-9
+    stop = FIRST_EDGE_S + PERIOD_S * (READINGS + 2)
     simulate(folder, "pass", transient_deck(folder, stop))
     table = np.loadtxt(folder / "pass.txt")
     times, reading, clock, line, done = table[:, 0], table[:, 1] - table[:, 3], table[:, 5], table[:, 7], table[:, 9]
@@ -172,11 +178,11 @@ def main():
     print(f"smallest_above_dark_mv = {1000 * (min(sequence[1:]) - dark):.4f}")
     print(f"ref_i_above_dark_mv = {1000 * (float(np.min(states[:, 1])) - dark):.4f}")
 
-    edge = FIRST_EDGE_S + PERIOD_S
+    edge = FIRST_EDGE_S + 2 * PERIOD_S
     latency = crossing(times, line, vdd / 2, edge) - crossing(times, clock, vdd / 2, edge - 0.2e-9)
     print(f"clock_to_gate_ns = {latency * 1e9:.4f}")
-    end_of_pass = FIRST_EDGE_S + PERIOD_S * READINGS + 0.5e-9
-    print(f"done_at_end = {int(window_mean(times, done, end_of_pass, end_of_pass + 0.5e-9) > vdd / 2)}")
+    end_of_pass = FIRST_EDGE_S + PERIOD_S * (READINGS + 1) + 0.3e-9
+    print(f"done_at_end = {int(window_mean(times, done, end_of_pass, end_of_pass + 0.4e-9) > vdd / 2)}")
 
     recovered, beta = testmode.recover(dark, references, states)
     for code, found, expected in zip(CODES, recovered, ac_phases):
