@@ -6,17 +6,24 @@ xd0 vb vb vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ; gm/ID 15, 3.4 A/m: 6.7 uA per 
 * keeps that kick under 0.01% of a reading within the 1.5 ns settling time.
 xcb vb vss cap_cmim w=30u l=30u
 
-* input common mode for the replica gates
-* No cap on cm: it would hold the step that the shared tail couples in and
-* release it over nanoseconds.
-xrsp inp cm vss rppd w=0.5u l=10u
-xrsn inn cm vss rppd w=0.5u l=10u
+* input common mode for the replica gates, and matching gate feeds for the pair
+* A word change puts a common-mode glitch of about 10 mV on inp and inn. The
+* pair and the replica gates see it through the same R and C (cm carries two
+* gates, two caps and two resistors in parallel), so it does not reach sig - rep.
+xrsp inp cm vss rppd w=0.5u l=2.5u ; 1.3 kohm, R(C + Cgs) about 0.15 ns
+xrsn inn cm vss rppd w=0.5u l=2.5u
+xcsp inp cm cap_cmim w=8.2u l=8.2u ; 100 fF, 0.8 of the rf reaches the gate
+xcsn inn cm cap_cmim w=8.2u l=8.2u
+xrgp inp gp vss rppd w=0.5u l=2.5u
+xrgn inn gn vss rppd w=0.5u l=2.5u
+xcgp inp gp cap_cmim w=8.2u l=8.2u
+xcgn inn gn cap_cmim w=8.2u l=8.2u
 
 * square-law pair and its replica on one tail
 * The tail current is fixed, so the current that the signal pair rectifies is
 * taken from the replica and appears twice in sig - rep.
-xsp s1 inp s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm/ID 17, 3.4 A/m: 41 uA, fixed by the tail
-xsn s1 inn s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm/ID 17, as xsp
+xsp s1 gp s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm/ID 17, 3.4 A/m: 41 uA, fixed by the tail
+xsn s1 gn s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm/ID 17, as xsp
 xsrp s2 cm s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; replica of xsp
 xsrn s2 cm s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; replica of xsn
 xst s vb vss vss sg13_lv_nmos w=48u l=0.5u ng=24 ; gm/ID 15, 3.4 A/m: 164 uA

@@ -82,3 +82,8 @@ Operating point diverging in the detector
 -----------------------------------------
 
 Every operating point of the whole circuit fell back to gmin stepping, about 2.5 s an op at tt and far more at ss_cold with mismatch, where source stepping and the transient fallback were also needed. Removing one block at a time showed that the circuit without the detector solves directly, also at ss_cold with mismatch. From an all-zero start, the common-source nodes of the detector's pairs (the shared tail ``s`` and ``t1`` to ``t4``) leave the supply range during Newton's first iterations, and the OSDI models have no voltage limiting to pull them back. The benches built on an operating point now set a .nodeset on those five nodes at their typical values, which brought a whole-circuit op at tt from 4.2 s to 1.4 s with the same results. At ss_cold with mismatch it only halves the time, so a defined start-up state of the detector's tails remains open with the detector's offset.
+
+Test-mode readings carried the word-change glitch
+-------------------------------------------------
+
+The first testmode run at tt (the pass of 42 readings with ctrl in the run) gave readings that the recovery refused: ten of them, all references alone, came out at or below the dark reading. Every word change puts a common-mode kick of 8 to 18 mV on outp and outn (gate feedthrough of the switching lines and the steering-node transient, with the 2 pF couplings recharging through 66 and 50 ohm). The detector took its pair's gates straight from the outputs but its replica gates from their common mode through 5.2 kohm, so the replica lagged by about 0.1 ns and the kick became a differential error of 4 to 12 mV at the square-law outputs, against a full-scale signal of 0.094 mV there. The four DC stages overloaded and had not recovered by the end of the 2 ns reading: a reference alone read 99% high. Drivers that make before they break were tried and were worse (958% high), because the feedthrough of the rising lines no longer cancels that of the falling ones, and cross-coupled pull-ups across the line pairs changed nothing. The fix gives the pair's gates and the replica's gates the same feed, 1.3 kohm of rppd in parallel with 100 fF of cap_cmim from each output, so that the kick reaches both sides alike. The testmode bench at tt then recovered the phases to 1.43 degrees RMS of the AC phases. The feed costs about 2.7 dB of detector sensitivity and 100 fF on each output: in the detector's own bench the floor at ss_hot fell to 0.39 mV against the 0.5 mV budget, the square law departs by 6.4% against 5%, and settling takes 1.58 ns against 1.5 ns.
