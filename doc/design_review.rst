@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case, and the first design work found the detector's offset under mismatch; both are at the end. "Not yet" names the part that will bring the cover.
+The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case, and the first design work found two faults of the detector; these three rows are at the end. "Not yet" names the part that will bring the cover.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - With default 1 ns bridge delays the test word reaches the switches 2.55 ns after the clock edge, so each 2 ns reading holds the previous word.
      - serious
      - Bridges and d_cosim at 10 ps, edges of 50 ps, outputs at vdd (benches/ctrl_cosim.sp). Readings are averaged over nine whole RF periods ending 50 ps before the next edge.
-     - testmode prints clock_to_gate_ns; row testmode.
+     - testmode prints clock_to_gate_ns (0.10 to 0.13 ns over the corners in the CI run of commit 6e2d813); row testmode, met at every corner (2.0 degrees RMS at worst).
    * - 5
      - A bare source-coupled pair converts a few microvolts for ref_i alone at -20 dBm, and its conversion spreads five times over corners.
      - serious
@@ -46,7 +46,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - The load drop is largest at 85 C with fast passives, a corner the plan did not run, and the switches leave saturation.
      - serious
      - Fifth corner ss_hot_fastrc; load drop budget 0.3 V.
-     - Every row runs at ss_hot_fastrc. The smallest saturation margin of the vga bench; not yet in the ac bench (pending row saturation_margin).
+     - Every row runs at ss_hot_fastrc. The ac bench prints the smallest DC saturation margin of the buffers and conducting switches over the 32 codes (146 mV at ss_hot_fastrc in the CI run of commit 6e2d813); the vga bench prints the margin with the signal present (113 mV at ss_cold and 127 mV at ss_hot_fastrc with a stand-in bias of 80 uA).
    * - 8
      - The dark reading started at test rising, not at a clock edge, so it could hold part of the reference reading and the recovery took the root of a negative power.
      - serious
@@ -92,3 +92,8 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - serious
      - Not fixed yet. An offset correction is needed, for example an auto-zero of the DC stages during the dark reading.
      - Not yet: a mismatch run of the detector bench, with the correction. Open in signoff/pending (detector_offset).
+   * - 17
+     - Every word change kicks the output common mode by 8 to 18 mV. A detector whose pair takes the outputs directly while its replica takes their common mode through an RC turns the kick into a differential error that overloads the DC stages past the end of the 2 ns reading, so references alone read below dark and the recovery refuses them.
+     - serious
+     - The pair's gates and the replica's gates take the same feed (1.3 kohm in parallel with 100 fF from each output), so that the kick reaches both sides alike. It costs about 2.7 dB of detector sensitivity.
+     - testmode row at every corner; smallest_above_dark_mv of testmode.

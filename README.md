@@ -18,7 +18,58 @@ The steering arrays keep the same number of switches on at each buffer drain and
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of commit 6e2d813 (`.ci/run` in a fresh clone, `signoff run signoff/thips.toml`), on the schematic: every block is transistors and kit passives with estimated wire loads, and vga_core is not drawn yet, so the rows named for extracted VGA arrays are judged on its schematic. ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc) and run through d_cosim in the transient ones (p1db, power, testmode). Where is the corner of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RMS phase error at 19.5 GHz, 32 states, whole circuit, typical | at most 8 | 0.5241 | deg | tt | 0.5241 | 0.5241 | met on the schematic |
+| RMS phase error at 19.5 GHz, 32 states, extracted VGA arrays | at most 8 | 1.7337 | deg | ff_cold | 0.5241 | 1.7337 | met on the schematic |
+| RMS gain error at 19.5 GHz, 32 states, extracted VGA arrays | at most 1.2 | 0.3421 | dB | ff_cold | 0.2351 | 0.3421 | met on the schematic |
+| worst differential S11 from 18 to 21 GHz over the 32 states | at most -8 | -13.368 | dB | ff_cold | -20.249 | -13.368 | met on the schematic |
+| input 1 dB compression point at 19.5 GHz | at least -12 | 4.397 | dBm | ss_hot_fastrc | 4.397 | 8 | met on the schematic |
+| supply power, normal mode | at most 24 | 10.307 | mW | tt | 10.307 | 10.307 | met on the schematic |
+| share of 40 fixed-seed mismatch runs at ss, 1.14 V, -40 C with RMS phase error of 9 deg or less | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
+| test-mode phase from detector readings at -20 dBm, 8 states, RMS error against the AC phase | at most 4 | 2.0241 | deg | ss_hot | 0.757 | 2.0241 | met on the schematic |
+| bias within 1% of its final current after the supply ramp ends, fast and slow ramps | at most 1000 | 53.232 | ns | ss_cold ramp=100n | 0 | 53.232 | met on the schematic |
+| model against transistors, RMS phase error difference | at most 1.5 |  | deg |  |  |  | not measured |
+| self-checking logic bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
+| timing derate applied at both corners | at least 5 |  | % |  |  |  | not measured |
+| setup slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
+| hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
+| setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| stretch: RMS phase error at 19.5 GHz | at most 5.6 | 1.7337 | deg | ff_cold | 0.5241 | 1.7337 | met on the schematic (stretch) |
+| stretch: mean gain at 19.5 GHz | at least -8 | -22.026 | dB | ss_cold | -22.026 | -16.766 | missed on the schematic (stretch) |
+| largest spread over the 32 codes of the switches on at any buffer drain or output | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| largest spread over the 32 codes of the DC current into outp or outn | at most 1 | 0.0035 | uA | ss_cold | 0 | 0.0035 | met on the schematic |
+| gate lines that disagree with ctrl's word at the operating point, over the 32 codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| bias reference current of the idle circuit, so that a dead or runaway bias fails | at least 20, at most 250 | 55.187 | uA | ss_cold | 55.187 | 93.011 | met on the schematic |
+| output DC level of the idle circuit | at least 0.7, at most 1.1 | 0.99863 | V | ff_cold | 0.91396 | 0.99863 | met on the schematic |
+| bias reference current at the end of the start-up run, so that a bias left at zero current fails | at least 20 | 55.186 | uA | ss_cold ramp=100n | 55.186 | 93.011 | met on the schematic |
+
+The rows that are not measured (the model and the flow of ctrl) are not built yet, and they stand in `signoff/pending` with the other open items, so the run ends in SIGNOFF OPEN. The detector recovers the phases to 2.0 degrees RMS at worst, but its smallest reading above dark at ss_hot (0.043 mV) is far under the 0.5 mV that the plan budgeted, and without an offset correction it would not survive mismatch; both are open items.
+
+![Phase error, gain and worst S11 of the 32 states at the five corners](doc/ac_states.png)
+
+The steering technique shows in the ac bench's table (printed in its run log for every code): at every corner every code keeps 20 switches on at each buffer drain and at each output of each array, the DC current into each output moves by at most 0.0035 uA over the 32 codes, and every gate line agrees with ctrl's word. The QAF alone (qaf bench, schematic) keeps quadrature within 3.7 degrees and I/Q balance within 0.34 dB at the five corners, and its S11 at -13.4 dB or less. The sizes come from the gm/ID tables of thips/gmid.py:
+
+![gm/ID tables of sg13_lv at tt](doc/gmid.png)
+
+CI took CI_TIME on this machine's 8 cores, over the 30 minutes that it aims at. Most of it is the 40 mismatch samples at ss_cold, whose operating points converge slowly, and the five testmode transients of about 9 minutes each.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rfin_p, rfin_n | in | differential RF input, 100 ohm, AC-coupled on chip |
+| rfout_p, rfout_n | out | differential RF output into a 100 ohm load, AC-coupled |
+| g[39:0] | in | gate word from ctrl: g[19:0] the I array, g[39:20] the Q array, line 2h the outp switch and 2h+1 the outn switch of half group h |
+| det_out, det_ref | out | detector output and its replica; a reading is det_out - det_ref |
+| vdd, vss | supply | 1.2 V (1.14 to 1.26 V) |
+
+ctrl (rtl/ctrl.sv) has the inputs phase[4:0], test, stride[1:0], clk and rst_n, and the outputs g[39:0], state[4:0], reading[2:0] and done. With test low it decodes phase combinationally through the table of thips/codetable.py (I and Q on a circle of radius 15, 0.35 degrees RMS of phase and 0.23 dB RMS of gain of its own). test is registered. The first rising clock edge that sees it high latches stride and starts a pass: a dark reading, one of both references together, then for the states 0, s, 2s and so on (s = 2^stride) the shifter alone, ref_i alone, the shifter with ref_i, ref_q alone and the shifter with ref_q. done rises on the edge after the last reading and stays high while test does. thips/testmode.py recovers each state's phase from the readings with the measured angle between the references. Every reading is a magnitude, so the test mode cannot tell a chip whose Q path is inverted from a good one; the AC measurement does.
 
 ## Running it
 
