@@ -31,7 +31,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - With default 1 ns bridge delays the test word reaches the switches 2.55 ns after the clock edge, so each 2 ns reading holds the previous word.
      - serious
      - Bridges and d_cosim at 10 ps, edges of 50 ps, outputs at vdd (benches/ctrl_cosim.sp). Readings are averaged over nine whole RF periods ending 50 ps before the next edge.
-     - testmode prints clock_to_gate_ns (0.10 to 0.13 ns over the corners in the CI run of commit 6e2d813); row testmode, met at every corner (2.0 degrees RMS at worst).
+     - testmode prints clock_to_gate_ns (0.10 to 0.13 ns over the corners in the CI run of commit 6f9c3c1); row testmode, met at every corner (2.0 degrees RMS at worst).
    * - 5
      - A bare source-coupled pair converts a few microvolts for ref_i alone at -20 dBm, and its conversion spreads five times over corners.
      - serious
@@ -46,7 +46,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - The load drop is largest at 85 C with fast passives, a corner the plan did not run, and the switches leave saturation.
      - serious
      - Fifth corner ss_hot_fastrc; load drop budget 0.3 V.
-     - Every row runs at ss_hot_fastrc. The ac bench prints the smallest DC saturation margin of the buffers and conducting switches over the 32 codes (146 mV at ss_hot_fastrc in the CI run of commit 6e2d813); the vga bench prints the margin with the signal present (113 mV at ss_cold and 127 mV at ss_hot_fastrc with a stand-in bias of 80 uA).
+     - Every row runs at ss_hot_fastrc. The ac bench prints the smallest DC saturation margin of the buffers and conducting switches over the 32 codes (146 mV at ss_hot_fastrc in the CI run of commit 6f9c3c1); the vga bench prints the margin with the signal present (113 mV at ss_cold and 127 mV at ss_hot_fastrc with a stand-in bias of 80 uA).
    * - 8
      - The dark reading started at test rising, not at a clock edge, so it could hold part of the reference reading and the recovery took the root of a negative power.
      - serious

@@ -18,7 +18,7 @@ The steering arrays keep the same number of switches on at each buffer drain and
 
 ## Results
 
-Every figure below comes from the CI run of commit 6e2d813 (`.ci/run` in a fresh clone, `signoff run signoff/thips.toml`), on the schematic: every block is transistors and kit passives with estimated wire loads, and vga_core is not drawn yet, so the rows named for extracted VGA arrays are judged on its schematic. ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc) and run through d_cosim in the transient ones (p1db, power, testmode). Where is the corner of the worst value.
+Every figure below comes from the CI run of commit 6f9c3c1 (`.ci/run` in a fresh clone, `signoff run signoff/thips.toml`), on the schematic: every block is transistors and kit passives with estimated wire loads, and vga_core is not drawn yet, so the rows named for extracted VGA arrays are judged on its schematic. ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc) and run through d_cosim in the transient ones (p1db, power, testmode). Where is the corner of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,8 +48,14 @@ Every figure below comes from the CI run of commit 6e2d813 (`.ci/run` in a fresh
 | bias reference current of the idle circuit, so that a dead or runaway bias fails | at least 20, at most 250 | 55.187 | uA | ss_cold | 55.187 | 93.011 | met on the schematic |
 | output DC level of the idle circuit | at least 0.7, at most 1.1 | 0.99863 | V | ff_cold | 0.91396 | 0.99863 | met on the schematic |
 | bias reference current at the end of the start-up run, so that a bias left at zero current fails | at least 20 | 55.186 | uA | ss_cold ramp=100n | 55.186 | 93.011 | met on the schematic |
+| QAF quadrature error at 19.5 GHz, with the buffers as its load | at least -7, at most 7 | 3.7265 | deg | ss_hot_fastrc | -3.1534 | 3.7265 | met on the schematic |
+| QAF I/Q balance at 19.5 GHz, with the buffers as its load | at least -0.5, at most 0.5 | 0.33569 | dB | ff_cold | -0.25731 | 0.33569 | met on the schematic |
+| smallest saturation margin with the signal present, steering arrays with stand-in buffers | at least 50 | 112.82 | mV | ss_cold | 112.82 | 227.83 | met on the schematic |
+| detector reading above dark for 2.5 mV peak differential at 19.5 GHz | at least 0.5 | 0.27401 | mV | ss_hot_fastrc | 0.27401 | 0.90053 | missed on the schematic |
+| departure from square law at 25 mV peak differential | at least -5, at most 5 | -6.4203 | % | ss_hot | -6.4203 | -4.9895 | missed on the schematic |
+| detector settling to 0.1% after a step of RF amplitude | at most 1.5 | 1.5763 | ns | ss_hot | 1.2213 | 1.5763 | missed on the schematic |
 
-The rows that are not measured (the model and the flow of ctrl) are not built yet, and they stand in `signoff/pending` with the other open items, so the run ends in SIGNOFF OPEN. The detector recovers the phases to 2.0 degrees RMS at worst, but its smallest reading above dark at ss_hot (0.043 mV) is far under the 0.5 mV that the plan budgeted, and without an offset correction it would not survive mismatch; both are open items.
+The rows that are not measured (the model and the flow of ctrl) are not built yet, and they stand in `signoff/pending` with the detector's three block rows and the other open items, so the run ends in SIGNOFF OPEN. The detector recovers the phases to 2.0 degrees RMS at worst, but its smallest reading above dark at ss_hot (0.043 mV) is far under the 0.5 mV that the plan budgeted, and without an offset correction it would not survive mismatch; both are open items.
 
 ![Phase error, gain and worst S11 of the 32 states at the five corners](doc/ac_states.png)
 
@@ -57,7 +63,9 @@ The steering technique shows in the ac bench's table (printed in its run log for
 
 ![gm/ID tables of sg13_lv at tt](doc/gmid.png)
 
-CI took CI_TIME on this machine's 8 cores, over the 30 minutes that it aims at. Most of it is the 40 mismatch samples at ss_cold, whose operating points converge slowly, and the five testmode transients of about 9 minutes each.
+In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.48 to 1.63 degrees and the RMS gain error reached 0.31 dB. The input P1dB is the largest power swept (+8 dBm) wherever the gain had not yet fallen by 1 dB, so there it is a lower bound.
+
+CI took 43 minutes (2568 s, the run of commit 6f9c3c1) on this machine's 8 cores, over the 30 minutes that it aims at. Most of it is the 40 mismatch samples at ss_cold, whose operating points converge slowly, and the five testmode transients of about 9 minutes each.
 
 ## Ports
 
@@ -70,6 +78,17 @@ CI took CI_TIME on this machine's 8 cores, over the 30 minutes that it aims at. 
 | vdd, vss | supply | 1.2 V (1.14 to 1.26 V) |
 
 ctrl (rtl/ctrl.sv) has the inputs phase[4:0], test, stride[1:0], clk and rst_n, and the outputs g[39:0], state[4:0], reading[2:0] and done. With test low it decodes phase combinationally through the table of thips/codetable.py (I and Q on a circle of radius 15, 0.35 degrees RMS of phase and 0.23 dB RMS of gain of its own). test is registered. The first rising clock edge that sees it high latches stride and starts a pass: a dark reading, one of both references together, then for the states 0, s, 2s and so on (s = 2^stride) the shifter alone, ref_i alone, the shifter with ref_i, ref_q alone and the shifter with ref_q. done rises on the edge after the last reading and stays high while test does. thips/testmode.py recovers each state's phase from the readings with the measured angle between the references. Every reading is a magnitude, so the test mode cannot tell a chip whose Q path is inverted from a good one; the AC measurement does.
+
+## Runs outside CI
+
+Each block was designed with its own bench (benches/qaf.sp, vga.sp, detector.sp, startup.sp), run with `signoff sim` at the five corners; since the block rows were added, CI runs them too. The following were run once outside CI with corners of their own and are not repeated there:
+
+| Run | Result |
+|---|---|
+| qaf bench at ff, 85 C, 1.14 V with slow passives; ss, -40 C with fast passives; ff, -40 C with slow passives | quadrature -4.14, -2.20 and -0.92 degrees, balance -0.06, +0.16 and +0.11 dB, S11 -17.6, -13.3 and -14.6 dB |
+| qaf bench, 10 mismatch samples at ss_cold | sigma of 0.50 degrees of quadrature and 0.037 dB of balance |
+| startup bench with ramps of 1 ns, 100 ns and 100 us at seven crossings (ff hot at 1.14 V, ss with fast passives, ff with slow passives, sf, fs, tt hot at 1.26 V) | the bias started every time, within 61 ns of the ramp's end |
+| detector bench, 20 mismatch samples at tt, before the matched gate feeds | out - ref between -575 and +538 mV, most samples at a rail (open item detector_offset) |
 
 ## Running it
 
