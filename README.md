@@ -18,7 +18,7 @@ The steering arrays keep the same number of switches on at each buffer drain and
 
 ## Results
 
-Every figure below comes from the CI run of commit 6f9c3c1 (`.ci/run` in a fresh clone, `signoff run signoff/thips.toml`), on the schematic: every block is transistors and kit passives with estimated wire loads, and vga_core is not drawn yet, so the rows named for extracted VGA arrays are judged on its schematic. ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc) and run through d_cosim in the transient ones (p1db, power, testmode). Where is the corner of the worst value.
+Every figure below comes from the CI run of commit 6f9c3c1 (`.ci/run` in a fresh clone, `signoff run signoff/thips.toml`), on the schematic: every block is transistors and kit passives with estimated wire loads, and vga_core is not drawn yet, so the rows named for extracted VGA arrays are judged on its schematic. ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc) and run through d_cosim in the transient ones (p1db, power, testmode). The column Where names the corner of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
