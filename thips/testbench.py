@@ -31,10 +31,6 @@ BEFORE_EDGE_S = 0.05e-9
 LATENCY_LINE = "xdut.gi34"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|mismatched|simulation\(s\) aborted|no such vector|cannot open", re.I | re.M)
 
-NODESET = """* start the detector's tail nodes near their bias: from an all-zero start the direct
-* operating-point solve diverges there and falls back to gmin stepping on every op
-.nodeset v(xdut.xdetector.s)=0.41 v(xdut.xdetector.t1)=0.18 v(xdut.xdetector.t2)=0.34 v(xdut.xdetector.t3)=0.32 v(xdut.xdetector.t4)=0.33"""
-
 DUT = """xdut rfin_p rfin_n rfout_p rfout_n
 + {gates}
 + det_out det_ref vdd vss thips
@@ -64,7 +60,7 @@ vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
 vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
 vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 {DUT}
-{NODESET}
+.include {ROOT / 'benches' / 'detector_nodeset.sp'}
 .control
 {(ROOT / 'build' / 'ctrl' / 'words.spice').read_text()}op
 set opplot = $curplot
