@@ -1,10 +1,12 @@
-detector at the core outputs: dark, floor, square law and settling at 19.5 GHz
+detector at the core outputs: dark, floor, square law, settling and output noise at 19.5 GHz
 .include ../cells/bias.sp
 .include ../cells/detector.sp
 
-* Amplitudes are peak differential. small is the ref-only level after the
-* chain's loss at ss_hot, large the largest test-mode reading at ff_cold.
-.param small=2.5m large=25m freq=19.5g edge=20p
+* Amplitudes are peak differential at the core outputs at -20 dBm. small is a
+* reference alone at ss_cold, where the path gain is lowest (-22.0 dB): 4/15 of
+* 3.55 mV. large is the largest test-mode reading, shifter and reference in
+* phase at ff_cold (-16.8 dB): 19/15 of 6.48 mV.
+.param small=0.95m large=8.2m freq=19.5g edge=20p
 .param tsmall=3n tlarge=6n tback=10n tstop=13n
 .csparam small={small} large={large} freq={freq} tsmall={tsmall} tlarge={tlarge} tback={tback} tstop={tstop}
 
@@ -12,8 +14,9 @@ vdd vdd 0 {vdd}
 vdetector vdd_det 0 {vdd}
 xbias vbuf vdet vdd 0 bias
 
-* core outputs, 30 ohm per side at vdd - 0.3 V
-vamp amp 0 pwl(0 0 {tsmall} 0 {tsmall+edge} {small} {tlarge} {small} {tlarge+edge} {large} {tback} {large} {tback+edge} {small})
+* core outputs, 30 ohm per side at vdd - 0.3 V; the ac value only names the
+* noise run's input
+vamp amp 0 ac 1 pwl(0 0 {tsmall} 0 {tsmall+edge} {small} {tlarge} {small} {tlarge+edge} {large} {tback} {large} {tback+edge} {small})
 brf rf 0 v = v(amp) * sin(2 * pi * freq * time)
 bp sp 0 v = {vdd} - 0.3 + v(rf) / 2
 bn sn 0 v = {vdd} - 0.3 - v(rf) / 2
@@ -26,10 +29,23 @@ xdet inp inn vdet out ref vdd_det 0 detector
 cout out 0 20f
 cref ref 0 20f
 
-.save v(out) v(ref) i(vdetector)
+.save v(out) v(ref) i(vdetector) onoise_spectrum onoise_total
 
 .control
-tran 1p $&tstop 0 2p
+* output noise between out and ref at dark, 1 Hz to 10 kHz, flicker included
+* This is an estimate from .noise: the devices are silent in the transient below.
+* The rppd resistors make thermal noise (4.8 nV per root hertz for 1.3 kohm at tt).
+op
+noise v(out,ref) vamp dec 20 1 10k
+let noise_uv = onoise_total * 1e6
+set noise_uv = "$&noise_uv"
+setplot const
+
+* method=trap with a 0.5 ps step gives the rf stages' gain at 19.5 GHz within
+* 0.01 dB of the ac analysis and of a 0.25 ps step at tt; gear at 1 ps loses
+* 0.2 dB in the tanks
+option method=trap
+tran 0.5p $&tstop 0 0.5p
 
 let reading = v(out) - v(ref)
 let period = 1 / freq
@@ -58,6 +74,8 @@ let floor_mv = (low - dark) * 1e3
 let high_mv = (high - dark) * 1e3
 let law_error_pct = ((high - dark) / (k * large^2) - 1) * 100
 let detector_current_ma = -idle * 1e3
+let noise_uv = $noise_uv
+let noise_ratio = floor_mv * 1e3 / noise_uv
 
 * settling of one-period averages to 0.1% of the step, up and down
 let tolerance = abs(high - low) * 1e-3
@@ -88,6 +106,6 @@ if settle_down_ns > settle_up_ns
   let settle_ns = settle_down_ns
 end
 
-print dark_mv floor_mv high_mv law_error_pct settle_ns settle_up_ns settle_down_ns detector_current_ma
+print dark_mv floor_mv high_mv law_error_pct settle_ns settle_up_ns settle_down_ns detector_current_ma noise_uv noise_ratio
 .endc
 .end

@@ -1,88 +1,106 @@
 .subckt detector inp inn vdet out ref vdd vss
-* tail bias from the bias block's pmos mirror
-xp0 vb vdet vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; gm/ID 10, 2.7 A/m: 27 uA, two fingers of the bias mirror
-xd0 vb vb vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ; gm/ID 15, 3.4 A/m: 6.7 uA per 2 um finger of every tail
-* The tail drains kick vb through their gate-drain capacitance. A large cap
-* keeps that kick under 0.01% of a reading within the 1.5 ns settling time.
-xcb vb vss cap_cmim w=30u l=30u
 
-* input common mode for the replica gates, and matching gate feeds for the pair
-* A word change puts a common-mode glitch of about 10 mV on inp and inn. The
-* pair and the replica gates see it through the same R and C (cm carries two
-* gates, two caps and two resistors in parallel), so it does not reach sig - rep.
-xrsp inp cm vss rppd w=0.5u l=2.5u ; 1.3 kohm, R(C + Cgs) about 0.15 ns
-xrsn inn cm vss rppd w=0.5u l=2.5u
-xcsp inp cm cap_cmim w=8.2u l=8.2u ; 100 fF, 0.8 of the rf reaches the gate
-xcsn inn cm cap_cmim w=8.2u l=8.2u
-xrgp inp gp vss rppd w=0.5u l=2.5u
-xrgn inn gn vss rppd w=0.5u l=2.5u
-xcgp inp gp cap_cmim w=8.2u l=8.2u
-xcgn inn gn cap_cmim w=8.2u l=8.2u
+* ptat reference for the rf stages
+* Weak-inversion beta multiplier: the core current is n Ut ln(4) over xrp, so the
+* npn transconductance I/Ut is set by n ln(4) and xrp. The tank shunts are rppd
+* like xrp, and each stage gain then follows a resistor ratio over temperature.
+xn1 nb nb vss vss sg13_lv_nmos w=50u l=0.5u ng=10 ; 0.27 A/m: weak inversion at 13 uA
+xn2 np nb nr vss sg13_lv_nmos w=200u l=0.5u ng=40 ; four times xn1
+xrp nr vss vss rppd w=1u l=18u ; 4.7 kohm: 59 mV of delta vgs gives 13 uA at tt
+xq1 np np vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; 1.3 A/m, mirror of the core
+xq2 nb np vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; copy of xq1
+xcp vdd np cap_cmim w=10u l=10u
 
-* square-law pair and its replica on one tail
-* The tail current is fixed, so the current that the signal pair rectifies is
-* taken from the replica and appears twice in sig - rep.
-xsp s1 gp s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm/ID 17, 3.4 A/m: 41 uA, fixed by the tail
-xsn s1 gn s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm/ID 17, as xsp
-xsrp s2 cm s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; replica of xsp
-xsrn s2 cm s vss sg13_lv_nmos w=12u l=0.13u ng=6 ; replica of xsn
-xst s vb vss vss sg13_lv_nmos w=48u l=0.5u ng=24 ; gm/ID 15, 3.4 A/m: 164 uA
-* cascode gates at vdd keep the pair's drains about 0.15 V above its sources
-xsc sig vdd s1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gm/ID 10, 21 A/m: 82 uA, hides the pair's drain capacitance
-xsrc rep vdd s2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; replica of xsc
-xrs vdd sig vss rppd w=0.5u l=10u ; 5.2 kohm, 0.43 V drop at tt
-xrsr vdd rep vss rppd w=0.5u l=10u ; replica of xrs
+* start-up
+* kick is high while the core is dead, and xk3 then pours current from np into
+* nb. Once vr is up xk2 pulls kick to ground. vr, not nb, drives xk2, because
+* nb sits only 0.24 to 0.33 V above ground in weak inversion.
+xk1 kick vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 ; gm/ID 2, pull-up of about 1 uA
+xk2 kick vr vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; sinks tens of uA once vr is up
+xk3 np kick nb vss sg13_lv_nmos w=1u l=0.13u ng=1 ; kick device, off in the conducting state
 
-* dc gain stage 1
-xa1p c1n sig t1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gm/ID 12, 12 A/m: 48 uA, low vgs for the tail under sig
-xa1n c1p rep t1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gm/ID 12, as xa1p
-xk1p a1n vdd c1n vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gm/ID 12, cascode against the Miller load on sig
-xk1n a1p vdd c1p vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gm/ID 12, as xk1p
-xt1 t1 vb vss vss sg13_lv_nmos w=32u l=0.5u ng=16 ; gm/ID 15: 95 uA
-xr1p vdd a1p vss rppd w=0.5u l=8.5u ; 4.4 kohm
-xr1n vdd a1n vss rppd w=0.5u l=8.5u ; 4.4 kohm
+* tail bias of the rf stages
+xq3 vr np vdd vdd sg13_lv_pmos w=160u l=0.5u ng=32 ; 16 times xq1: 210 uA, so that vr settles fast after a kick
+xd1 vr vr vss vss sg13_lv_nmos w=32u l=0.3u ng=16 ; 6.5 A/m, unit of every rf tail
+xcvr vr vss cap_cmim w=10u l=10u
 
-* dc gain stage 2
-xa2p c2n a1p t2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ; gm/ID 10.5, 17 A/m: 100 uA
-xa2n c2p a1n t2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ; gm/ID 10.5, as xa2p
-xk2p a2n vdd c2n vss sg13_lv_nmos w=6u l=0.13u ng=3 ; gm/ID 10.5, cascode
-xk2n a2p vdd c2p vss sg13_lv_nmos w=6u l=0.13u ng=3 ; gm/ID 10.5, cascode
-xt2 t2 vb vss vss sg13_lv_nmos w=60u l=0.5u ng=30 ; gm/ID 15: 200 uA
-xr2p vdd a2p vss rppd w=0.5u l=4.4u ; 2.3 kohm
-xr2n vdd a2n vss rppd w=0.5u l=4.4u ; 2.3 kohm
+* tail bias of the square-law pair, from the bias block
+xp0 vb vdet vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; copy of the bias block's xm3: 80 uA
+xd0 vb vb vss vss sg13_lv_nmos w=16u l=0.3u ng=8 ; 5 A/m, unit of the pair tail
+xcb vb vss cap_cmim w=10u l=10u
 
-* dc gain stage 3
-xa3p c3n a2p t3 vss sg13_lv_nmos w=6u l=0.13u ng=3 ; gm/ID 10.5, 17 A/m: 100 uA
-xa3n c3p a2n t3 vss sg13_lv_nmos w=6u l=0.13u ng=3 ; gm/ID 10.5, as xa3p
-xk3p a3n vdd c3n vss sg13_lv_nmos w=6u l=0.13u ng=3 ; gm/ID 10.5, cascode
-xk3n a3p vdd c3p vss sg13_lv_nmos w=6u l=0.13u ng=3 ; gm/ID 10.5, cascode
-xt3 t3 vb vss vss sg13_lv_nmos w=60u l=0.5u ng=30 ; gm/ID 15: 200 uA
-xr3p vdd a3p vss rppd w=0.5u l=4.4u ; 2.3 kohm
-xr3n vdd a3n vss rppd w=0.5u l=4.4u ; 2.3 kohm
+* rf stage 1
+* The bases sit at vdd through xb1, so the input takes no dc from outp and outn
+* and loads them with about 11 fF.
+xc1p inp b1p cap_cmim w=8u l=8u ; 97 fF
+xc1n inn b1n cap_cmim w=8u l=8u
+xb1p b1p vdd vss rppd w=0.5u l=3u ; 1.7 kohm, 0.2 ns with the coupling cap
+xb1n b1n vdd vss rppd w=0.5u l=3u
+xq1p d1n b1p e1p vss npn13G2 Nx=1 ; 0.39 mA, gm 15 mS at tt
+xq1n d1p b1n e1n vss npn13G2 Nx=1
+xe1p e1p t1 vss rppd w=2u l=0.5u ; 100 ohm degeneration
+xe1n e1n t1 vss rppd w=2u l=0.5u
+xt1 t1 vr vss vss sg13_lv_nmos w=128u l=0.3u ng=64 ; four xd1: 0.78 mA
+xl1p d1p vdd inductor l=3.4n q=17 ; tunes the stage 2 bases near 19 GHz
+xl1n d1n vdd inductor l=3.4n q=17
+xr1p d1p vdd vss rppd w=0.5u l=1.5u ; 0.9 kohm, loaded Q about 2
+xr1n d1n vdd vss rppd w=0.5u l=1.5u
 
-* dc gain stage 4 and filter
-xa4p c4n a3p t4 vss sg13_lv_nmos w=10u l=0.13u ng=5 ; gm/ID 11, 15 A/m: 154 uA into the output load
-xa4n c4p a3n t4 vss sg13_lv_nmos w=10u l=0.13u ng=5 ; gm/ID 11, as xa4p
-xk4p out vdd c4n vss sg13_lv_nmos w=10u l=0.13u ng=5 ; gm/ID 11, cascode
-xk4n ref vdd c4p vss sg13_lv_nmos w=10u l=0.13u ng=5 ; gm/ID 11, cascode
-xt4 t4 vb vss vss sg13_lv_nmos w=92u l=0.5u ng=46 ; gm/ID 15: 307 uA
-xr4p vdd ref vss rppd w=0.5u l=3.1u ; 1.6 kohm
-xr4n vdd out vss rppd w=0.5u l=3.1u ; 1.6 kohm
-xcf out ref cap_cmim w=1.2u l=1.2u
+* rf stage 2
+xq2p d2n d1p e2p vss npn13G2 Nx=1 ; 0.39 mA
+xq2n d2p d1n e2n vss npn13G2 Nx=1
+xe2p e2p t2 vss rppd w=2u l=0.5u ; 100 ohm
+xe2n e2n t2 vss rppd w=2u l=0.5u
+xt2 t2 vr vss vss sg13_lv_nmos w=128u l=0.3u ng=64 ; four xd1: 0.77 mA
+xl2p d2p vdd inductor l=2.4n q=17
+xl2n d2n vdd inductor l=2.4n q=17
+xr2p d2p vdd vss rppd w=0.5u l=1u ; 650 ohm, loaded Q about 2
+xr2n d2n vdd vss rppd w=0.5u l=1u
+
+* rf stage 3, into the pair gates
+* The pair gate capacitance dominates this tank. Its inductor centres the tank
+* between the ss and ff corners, where the gate capacitance differs most.
+xq3p gn d2p e3p vss npn13G2 Nx=1 ; 0.75 mA for the largest swing, 0.28 V peak differential
+xq3n gp d2n e3n vss npn13G2 Nx=1
+xe3p e3p t3 vss rppd w=3.2u l=0.5u ; 62 ohm
+xe3n e3n t3 vss rppd w=3.2u l=0.5u
+xt3 t3 vr vss vss sg13_lv_nmos w=256u l=0.3u ng=128 ; eight xd1: 1.5 mA
+xl3p gp vdd inductor l=0.81n q=17
+xl3n gn vdd inductor l=0.81n q=17
+xr3p gp vdd vss rppd w=0.5u l=1u ; 650 ohm
+xr3n gn vdd vss rppd w=0.5u l=1u
+
+* square-law pair and replica on one tail
+* The replica gates sit at vdd like the pair gates, whose dc comes through the
+* tank inductors. The current that the pair rectifies is taken from the replica,
+* which has twice the pair's width and current, so that its share of the tail
+* moves less at the largest reading.
+xsp sig gp s vss sg13_lv_nmos w=40u l=0.2u ng=8 ; gm/ID 14, 6 A/m: 0.25 mA at tt
+xsn sig gn s vss sg13_lv_nmos w=40u l=0.2u ng=8 ; as xsp
+xsrp rep vdd s vss sg13_lv_nmos w=80u l=0.2u ng=16 ; twice xsp
+xsrn rep vdd s vss sg13_lv_nmos w=80u l=0.2u ng=16 ; twice xsn
+xts s vb vss vss sg13_lv_nmos w=240u l=0.3u ng=120 ; fifteen xd0: 1.5 mA at tt
+xrls sig vdd vss rppd w=2u l=3.4u ; 470 ohm, 0.24 V drop at tt
+xrlr1 rep vdd vss rppd w=2u l=3.4u ; two copies of xrls for twice the current
+xrlr2 rep vdd vss rppd w=2u l=3.4u
+
+* output filter
+xfo rep out vss rppd w=1u l=2u ; 580 ohm
+xfr sig ref vss rppd w=1u l=2u
+xco out vss cap_cmim w=7u l=7u ; 75 fF, 45 ps
+xcr ref vss cap_cmim w=7u l=7u
 
 * wires
-xwip inp vss cparasitic c=5f
-xwin inn vss cparasitic c=5f
-xws1 s1 vss cparasitic c=2f
-xws2 s2 vss cparasitic c=2f
+xwb1p b1p vss cparasitic c=3f
+xwb1n b1n vss cparasitic c=3f
+xwd1p d1p vss cparasitic c=5f
+xwd1n d1n vss cparasitic c=5f
+xwd2p d2p vss cparasitic c=5f
+xwd2n d2n vss cparasitic c=5f
+xwgp gp vss cparasitic c=5f
+xwgn gn vss cparasitic c=5f
 xwsig sig vss cparasitic c=3f
 xwrep rep vss cparasitic c=3f
-xwa1p a1p vss cparasitic c=3f
-xwa1n a1n vss cparasitic c=3f
-xwa2p a2p vss cparasitic c=3f
-xwa2n a2n vss cparasitic c=3f
-xwa3p a3p vss cparasitic c=3f
-xwa3n a3n vss cparasitic c=3f
 xwout out vss cparasitic c=5f
 xwref ref vss cparasitic c=5f
 .ends detector

@@ -60,7 +60,7 @@ vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
 vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
 vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 {DUT}
-.include {ROOT / 'benches' / 'detector_nodeset.sp'}
+
 .control
 {(ROOT / 'build' / 'ctrl' / 'words.spice').read_text()}op
 set opplot = $curplot
@@ -75,6 +75,8 @@ foreach code {" ".join(map(str, CODES))}
   sp lin 1 {F0:g} {F0:g}
   wrdata sp_$code {sparams}
 end
+noise v(det_out,det_ref) vp1 dec 20 1 10k
+print onoise_total
 .endc
 .end
 """
@@ -121,6 +123,14 @@ wrdata pass.txt v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
 """
 
 
+def output_noise(log):
+    """Output noise between det_out and det_ref, V rms over the noise run's band, from the ac deck's log."""
+    found = re.findall(r"^onoise_total\s*=\s*(\S+)", log.read_text(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"testmode: no output noise in {log}")
+    return float(found[0])
+
+
 def simulate(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -152,6 +162,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
     simulate(folder, "ac", ac_deck(folder))
+    noise = output_noise(folder / "ac.log")
     ac_phases = [math.degrees(np.angle(rf.sdd21(rf.read_sweep(folder / f"sp_{code}"), F0))) for code in CODES]
 
     stop = FIRST_EDGE_S + PERIOD_S * (READINGS + 2)
@@ -171,7 +182,11 @@ def main():
         state = 0 if index < 2 else CODES[(index - 2) // 5]
         print(f"{index:7d} {state:6d} {kind:5d} {1000 * value:9.4f}")
     print(f"dark_mv = {1000 * dark:.4f}")
-    print(f"smallest_above_dark_mv = {1000 * (min(sequence[1:]) - dark):.4f}")
+    smallest = min(sequence[1:]) - dark
+    print(f"smallest_above_dark_mv = {1000 * smallest:.4f}")
+    # an estimate from .noise at the operating point, since the devices are silent in the transient
+    print(f"output_noise_uv = {1e6 * noise:.3f}")
+    print(f"noise_ratio = {smallest / noise:.2f}")
     print(f"ref_i_above_dark_mv = {1000 * (float(np.min(states[:, 1])) - dark):.4f}")
 
     edge = FIRST_EDGE_S + 2 * PERIOD_S
