@@ -25,7 +25,7 @@ rp cm inp 30
 rn cm inn 30
 xdet inp inn vdet out ref vload 0 detector
 
-.save @n.xbias.xm1.nsg13_lv_nmos[ids] i(vdd)
+.save @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xdet.xn1.nsg13_lv_nmos[ids] i(vdd)
 
 .control
 * conducting operating point at full supply, start-up in place
@@ -50,6 +50,8 @@ let bias_supply_ua = $bias_supply_ua
 let error = abs(iref - $op_current) / $op_current
 let final = length(iref) - 1
 let ref_current_ua = iref[final] * 1e6
+let detector_core = @n.xdet.xn1.nsg13_lv_nmos[ids]
+let detector_core_ua = detector_core[final] * 1e6
 
 * a dead bias also settles, so it is judged against the operating point
 let crossing = -1
@@ -63,6 +65,6 @@ if error[final] < 0.01
     end
   end
 end
-print op_current_ua ref_current_ua bias_supply_ua settle_ns
+print op_current_ua ref_current_ua bias_supply_ua settle_ns detector_core_ua
 .endc
 .end
