@@ -1,4 +1,4 @@
-THIPS budget: gain of each stage of the signal path at 19.5 GHz, code 0, code 8 and the full-scale word
+THIPS budget: gain of each stage of the signal path at 19.5 GHz, code 0 and the full-scale word
 .include gate_sources.sp
 
 * the top level of cells/thips.sp, with 0 V probes on the buffer drains and on outp and outn
@@ -53,16 +53,15 @@ xdut rfin_p rfin_n rfout_p rfout_n
 .include ../build/ctrl/words.spice
 * I and Q both at +15, codetable.word(15, 15)
 let wordcode0 = word0
-let wordcode8 = word8
 compose wordfull values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1
 
 * paths that each word uses
-compose use_i values 1 0 1
-compose use_q values 0 1 1
+compose use_i values 1 1
+compose use_q values 0 1
 let omega = 2*pi*19.5e9
 let index = 0
 
-foreach name code0 code8 full
+foreach name code0 full
   let w = word{$name}
   setplot const
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
