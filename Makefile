@@ -7,7 +7,7 @@ CONFIG = signoff/thips.toml
 IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 
-.PHONY: all setup ctrl logic test gmid ac sim signoff check clean
+.PHONY: all setup ctrl logic test gmid ac sim signoff check crossings testmode-mismatch clean
 
 all: setup ctrl
 
@@ -74,6 +74,13 @@ check: setup ctrl
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+# runs outside CI, recorded in the README
+crossings: setup ctrl
+	$(SIGNOFF) sim records/crossings.toml vga qaf power detector startup --corner ff_hot_slowrc,ss_cold_fastrc,ff_cold_slowrc,sf,fs -j 4 --out build/crossings
+
+testmode-mismatch: setup ctrl
+	$(SIGNOFF) sim records/testmode_mismatch.toml testmode --corner tt --samples 5 -j 5 --out build/testmode_mismatch
 
 clean:
 	rm -rf build spec $(VENV)

@@ -3,10 +3,10 @@ detector at the core outputs: dark, floor, square law, settling and output noise
 .include ../cells/detector.sp
 
 * Amplitudes are peak differential at the core outputs at -20 dBm. small is a
-* reference alone at ss_cold, where the path gain is lowest (-22.0 dB): 4/15 of
-* 3.55 mV. large is the largest test-mode reading, shifter and reference in
-* phase at ff_cold (-16.8 dB): 19/15 of 6.48 mV.
-.param small=0.95m large=8.2m freq=19.5g edge=20p
+* reference alone at ss_cold, where the path gain is lowest (-20.3 dB): 4/15 of
+* 4.32 mV. large is the largest test-mode reading, shifter and reference in
+* phase at ff_cold (-15.4 dB): 19/15 of 7.57 mV.
+.param small=1.15m large=9.6m freq=19.5g edge=20p
 .param tsmall=3n tlarge=6n tback=10n tstop=13n
 .csparam small={small} large={large} freq={freq} tsmall={tsmall} tlarge={tlarge} tback={tback} tstop={tstop}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case, and the first design work found two faults of the detector; these three rows are at the end. "Not yet" names the part that will bring the cover.
+The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case, and the first design work found two faults of the detector; these three rows follow row 14. A review of the revised plan after the first cut added rows 18 to 22. "Not yet" names the part that will bring the cover.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
    * - 5
      - A bare source-coupled pair converts a few microvolts for ref_i alone at -20 dBm, and its conversion spreads five times over corners.
      - serious
-     - Detector with an RF gain stage, a fixed-overdrive square-law pair and a DC gain stage against a replica, biased and loaded on rppd.
-     - detector bench (floor at ss_hot, square law at ff_cold); testmode prints smallest_above_dark_mv; row testmode.
+     - Three npn13G2 RF stages with tuned loads (about 28 dB at tt) ahead of a source-coupled square-law pair against a replica of twice its width, with rppd loads and an rppd and cap_cmim output filter. The RF stages run on a weak-inversion beta multiplier, so their gain follows resistor ratios.
+     - detector bench at every corner (rows detector_floor, detector_law, detector_settle, detector_current), 10 mismatch samples at each of ss_cold, tt and ff_cold (detector_mismatch_floor, detector_mismatch_law); testmode prints smallest_above_dark_mv and noise_ratio (row testmode_noise); row testmode.
    * - 6
      - Taking ref_q as exactly 90 degrees from ref_i gives 6.9 degrees RMS for a 19 degree error.
      - serious
@@ -90,10 +90,35 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
    * - 16
      - The detector's DC gain stages follow the rectifying pair without offset correction. With the kit's mismatch models the pair's offset (sigma about 14 mV) against a signal of about 30 uV drives out - ref to a rail in most of 20 samples, so the test mode would fail on most parts.
      - serious
-     - Not fixed yet. An offset correction is needed, for example an auto-zero of the DC stages during the dark reading.
-     - Not yet: a mismatch run of the detector bench, with the correction. Open in signoff/pending (detector_offset).
+     - The gain was moved ahead of the square law and the DC stages were removed. The pair and its replica are 40 and 80 um wide, and their loads are rppd, so the dark reading moves by a few millivolts in a range of several hundred.
+     - Rows detector_mismatch_floor and detector_mismatch_law, 10 samples at each of ss_cold, tt and ff_cold. The floor held in all 30 samples and the dark reading stayed within -16 to -3 mV; the law row is missed in some samples and stays open in signoff/pending with row 20.
    * - 17
      - Every word change kicks the output common mode by 8 to 18 mV. A detector whose pair takes the outputs directly while its replica takes their common mode through an RC turns the kick into a differential error that overloads the DC stages past the end of the 2 ns reading, so references alone read below dark and the recovery refuses them.
      - serious
      - The pair's gates and the replica's gates take the same feed (1.3 kohm in parallel with 100 fF from each output), so that the kick reaches both sides alike. It costs about 2.7 dB of detector sensitivity.
      - testmode row at every corner; smallest_above_dark_mv of testmode.
+   * - 18
+     - The pair's own flicker noise is larger than the smallest reading. With 10 dB of RF gain a reference alone gives 20 to 75 uV at the pair output, while four 12 by 0.13 um devices give about 180 uV rms there in 1 Hz to 10 kHz. More pair area alone can't close the gap, and a ratio of 30 costs about 1 degree of recovered phase.
+     - serious
+     - About 28 dB of RF gain ahead of the pair, so that a reference alone reaches the pair at about 20 to 30 mV peak. Chopping stays the fallback.
+     - testmode prints output_noise_uv from .noise between det_out and det_ref (1 Hz to 10 kHz) and noise_ratio, the smallest reading above dark over it (row testmode_noise, at least 30, every corner); the detector bench prints noise_uv and noise_ratio for its own input.
+   * - 19
+     - The 0.5 mV floor and the in-range rule can't both hold while the pair's output offset (sigma 14 to 24 mV) is amplified by the DC gain that the floor needs. The in-range check was planned only at tt and ss_cold, while the largest reading comes at ff_cold.
+     - serious
+     - Gain ahead of the square law, no DC gain after the pair, pair and replica of large area; mismatch checked at ss_cold, tt and ff_cold.
+     - rows detector_mismatch_floor and detector_mismatch_law, 10 samples at each of ss_cold, tt and ff_cold.
+   * - 20
+     - At 10 dB of RF gain the largest reading at ff_cold departs from the square law by about 7.5%, 5.4% from the pair and 2.1% from an undegenerated npn pair at -40 C.
+     - serious
+     - The 5% is shared between the RF stages (degenerated, tanks loaded to a Q of about 2 to 3) and the pair, both judged at the largest test-mode reading at ff_cold with the RF stages in place.
+     - row detector_law at every corner with the ff_cold amplitude. Not met at ss_hot_fastrc and ff_cold: the RF gain still spreads by about 4 dB over the corners, and the item stands in signoff/pending with its figures.
+   * - 21
+     - The CI levers are thinner than planned: the pass has at least 42 readings of 2 ns, and CI time was to close before the extracted array, the analog configuration, the model and the flow are added.
+     - minor
+     - The shorter pass is dropped as a lever. Each bench's wall time is printed in the CI log, and CI time counts as closed only after the last step.
+     - CI time and each bench's wall time in the README.
+   * - 22
+     - Interleaved I and Q drain buses couple, and mirror-imaging p against n does not cancel it: 10 fF between an I and a Q bus at the steering node's 50 ohm is about 2.4 degrees and 0.4 dB RMS.
+     - minor
+     - Each I to Q bus coupling under 2 fF by spacing or a grounded shield, and the extracted coupling printed.
+     - Not yet: vga_core is not drawn. The extracted capacitance report and row array_phase_rms of the analog configuration will cover it (signoff/pending, vga_core_layout).

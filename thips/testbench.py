@@ -112,9 +112,11 @@ vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE_S - 25e-12:.4e} 50p 50p {PERIOD_S / 2 - 5
 {DUT}
 * reltol 1e-3 and trtol 7, as the convergence run of the testmode bench allows;
 * with d_cosim in the run ngspice otherwise takes trtol 1
-.option reltol=1e-3 xtrtol=7
+* trap with steps of at most 2 ps keeps the detector's rf gain within 0.15 dB of
+* a 0.5 ps step; gear at 3 ps loses 3 dB of it in the tuned stages
+.option reltol=1e-3 xtrtol=7 method=trap
 .save v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
-.tran 2p {stop:.4e} 0 3p
+.tran 1p {stop:.4e} 0 2p
 .control
 run
 wrdata pass.txt v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
