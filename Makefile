@@ -71,6 +71,8 @@ signoff: setup ctrl
 check: setup ctrl
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
+	@echo "wall time of each bench:"
+	$(PYTHON) -m thips.walltime build/signoff/thips
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
