@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thips import codetable, rf, testmode
+from thips import codetable, p1db, rf, testmode
 
 ROOT = Path(__file__).resolve().parent.parent
 F0 = 19.5e9
@@ -108,11 +108,11 @@ vtest test 0 pwl(0 0 {TEST_RISE_S:.4e} 0 {TEST_RISE_S + 50e-12:.4e} {{vdd}})
 vrst rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
 vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE_S - 25e-12:.4e} 50p 50p {PERIOD_S / 2 - 50e-12:.4e} {PERIOD_S:.4e})
 {DUT}
-* reltol 1e-3 and trtol 7, as the convergence run of the testmode bench allows;
-* with d_cosim in the run ngspice otherwise takes trtol 1
-.option reltol=1e-3 xtrtol=7
+* the p1db bench's integration settings; with d_cosim in the run ngspice otherwise
+* takes trtol 1
+.option {p1db.METHOD}
 .save v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
-.tran 2p {stop:.4e} 0 3p
+.tran 2p {stop:.4e} 0 {p1db.MAX_STEP_S * 1e12:g}p
 .control
 run
 wrdata pass.txt v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
