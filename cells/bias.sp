@@ -1,24 +1,38 @@
 .subckt bias vbuf vdet vdd vss
 * beta multiplier
-xm1 vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; gm/ID 8, 40 A/m: 80 uA, mirrored 25:1 into each buffer device
-xm2 vdet vbuf src vss sg13_lv_nmos w=8u l=0.13u ng=4 ; four xm1 fingers, gm/ID 12.6 at 10 A/m over xrs
-xrs src vss vss rppd w=1u l=5.4u ; 1.4 kohm: gm of xm1 about 0.65 mS, so buffer gm follows 1/R
-xm3 vdet vdet vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; gm/ID 10, 2.7 A/m: 80 uA in 30 um
-xm4 vbuf vdet vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; gm/ID 10, copy of xm3
+* The core runs apart from the buffer reference, on long channels, so that its
+* own offsets move the buffer current by about 3% (sigma) and the reference
+* diode's offset no longer goes round the loop.
+xn1 nb nb vss vss sg13_lv_nmos w=6u l=4u ng=1 ; 20 uA, 24 um2: 0.8 mV sigma
+xn2 vdet nb src vss sg13_lv_nmos w=24u l=4u ng=4 ; four xn1, 0.14 V across xrs at tt
+xrs src vss vss rppd w=2u l=52u ; 6.7 kohm: 20 uA, gm of xn1 follows 1/R; 2 um wide against the kit's width spread
+xp1 vdet vdet vdd vdd sg13_lv_pmos w=13u l=1u ng=2 ; 20 uA, the density of the detector's 0.5 um mirror: 30 um of it takes 88 uA at tt
+xp2 nb vdet vdd vdd sg13_lv_pmos w=13u l=1u ng=2 ; copy of xp1, 13 um2: 0.6 mV sigma
+
+* buffer reference
+* The buffers' current follows the offset of this diode at gm/ID 8 to 10, so it
+* takes most of the bias budget for area. Three instances, because the kit
+* draws the length spread once an instance and that part does not shrink with
+* area.
+xp3 vbuf vdet vdd vdd sg13_lv_pmos w=156u l=1u ng=24 ; twelve xp1: 240 uA
+xm1 vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 80 uA at 40 A/m, the buffers' finger
+xm1b vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 80 uA
+xm1c vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 80 uA: 240 uA in 6 um, 8.3:1 into each buffer device
 
 * decoupling
 xcp vdd vdet cap_cmim w=15u l=15u
 xcn vbuf vss cap_cmim w=20u l=20u
 
 * start-up
-* kick sits near vdd while vbuf is dead, and xs3 then pours current from the
-* xm3 diode into xm1. Once vbuf is up xs2 pulls kick to ground and xs3 is off
-* with its gate 0.6 V below its source.
+* kick sits near vdd while nb is dead, and xs3 then pours current from the
+* xp1 diode into xn1. Once nb is up xs2 pulls kick to ground and xs3 is off
+* with its gate about 0.5 V below its source.
 xs1 kick vss vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 ; gm/ID 2, weak pull-up of about 2 uA
-xs2 kick vbuf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; half of xm1, sinks up to 40 uA against xs1
-xs3 vdet kick vbuf vss sg13_lv_nmos w=1u l=0.13u ng=1 ; kick device, off in the conducting state
+xs2 kick nb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; sinks tens of uA against xs1
+xs3 vdet kick nb vss sg13_lv_nmos w=1u l=0.13u ng=1 ; kick device, off in the conducting state
 
 * wires
 xwbuf vbuf vss cparasitic c=10f
 xwdet vdet vss cparasitic c=10f
+xwnb nb vss cparasitic c=5f
 .ends bias
