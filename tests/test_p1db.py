@@ -47,50 +47,33 @@ def test_falling_powers_are_refused():
         p1db.compression_point([-10, -20], [0, 0])
 
 
-def run_table(path, a1, a3_by_code):
-    """The bench's four columns for y = a1 x - a3 x^3 of the half EMF, with a3 set by the code of each segment."""
-    segments, end = p1db.schedule()
+def run_table(path, a1, a3):
+    """The bench's four columns for y = a1 x - a3 x^3 of the half EMF, over one state's run."""
+    _, end = p1db.schedule()
     times = np.arange(0, end + 0.1e-9, 1 / (64 * F0))
     envelope = np.array(p1db.envelope())
-    amplitude = np.interp(times, envelope[:, 0], envelope[:, 1]) / 2
-    inputs = 2 * amplitude * np.sin(2 * np.pi * F0 * times)
-    a3 = np.zeros_like(times)
-    for start, stop, code, _, _ in segments:
-        a3[(times >= start) & (times < stop)] = a3_by_code[code]
+    inputs = np.interp(times, envelope[:, 0], envelope[:, 1]) * np.sin(2 * np.pi * F0 * times)
     outputs = a1 * inputs / 2 - a3 * (inputs / 2)**3
     np.savetxt(path, np.column_stack([times, inputs, times, outputs]))
 
 
-def test_small_signal_steps_come_first():
+def test_small_signal_step_comes_first():
     segments, _ = p1db.schedule()
-    measured = [(code, index) for _, _, code, _, index in segments if index is not None]
-    assert measured[:2] == [(p1db.CODES[0], 0), (p1db.CODES[1], 0)]
-    assert all(power == p1db.POWERS_DBM[0] for _, _, _, power, index in segments[:4])
-    assert sorted(measured) == sorted((code, index) for code in p1db.CODES for index in range(len(p1db.POWERS_DBM)))
+    assert segments[0][3] is None and segments[1][3] == 0
+    assert [power for _, _, power, index in segments if index is not None] == list(p1db.POWERS_DBM)
 
 
-def test_phase_inputs_follow_the_code():
-    segments, _ = p1db.schedule()
-    for start, stop, code, _, _ in segments:
-        middle = (start + stop) / 2
-        for bit in range(5):
-            points = np.array(p1db.phase_pwl(bit))
-            assert np.interp(middle, points[:, 0], points[:, 1]) == code >> bit & 1
-
-
-def test_measure_finds_each_states_compression(tmp_path):
-    path = tmp_path / "p1db.txt"
+def test_measure_finds_the_compression_point(tmp_path):
     a1 = 0.1
-    a3_by_code = {p1db.CODES[0]: 0.02, p1db.CODES[1]: 0.08}
-    run_table(path, a1, a3_by_code)
-    results = p1db.measure(path)
-    for code, power, reached, gains in results:
-        amplitude = np.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * a1 / a3_by_code[code])
+    for a3 in (0.02, 0.08):
+        path = tmp_path / f"p1db_{a3}.txt"
+        run_table(path, a1, a3)
+        power, reached, gains = p1db.measure(path)
+        amplitude = np.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * a1 / a3)
         expected = 10 * np.log10((2 * amplitude) ** 2 / (8 * 100) / 1e-3)
         assert reached
         assert gains[0] == pytest.approx(20 * np.log10(a1 / 2), abs=0.01)
         assert power == pytest.approx(expected, abs=0.3)
-    assert results[0][1] > results[1][1] + 5
 
 
 def test_measure_refuses_a_garbled_table(tmp_path):
