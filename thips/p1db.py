@@ -62,6 +62,9 @@ def compression_point(powers_dbm, gains):
     return float(powers_dbm[upper - 1] + share * (powers_dbm[upper] - powers_dbm[upper - 1])), True
 
 
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|mismatched|simulation\(s\) aborted|no such vector|cannot open", re.I | re.M)
+
 F0 = 19.5e9
 PERIODS_PER_STEP = 20
 MEASURED_PERIODS = 4
@@ -71,7 +74,7 @@ CODES = (0, 4)
 STEP_S = PERIODS_PER_STEP / F0
 
 # trapezoidal steps of at most 1.5 ps keep the small-signal gain within 0.1 dB of the
-# ac bench; gear at the 3 ps of the earlier bench damped the Q 17 gate tanks by 1.3 dB
+# ac bench; gear at 3 ps damps the Q 17 gate tanks and reads 1.3 dB low
 METHOD = "method=trap reltol=1e-3 xtrtol=7"
 MAX_STEP_S = 1.5e-12
 
@@ -79,10 +82,6 @@ MAX_STEP_S = 1.5e-12
 def open_circuit_amplitude(power_dbm, resistance=100.0):
     """Differential peak voltage of a source that makes this available power into its own resistance."""
     return math.sqrt(8 * resistance * 1e-3 * 10 ** (power_dbm / 10))
-
-
-ROOT = Path(__file__).resolve().parent.parent
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|mismatched|simulation\(s\) aborted|no such vector|cannot open", re.I | re.M)
 
 
 def schedule(step=STEP_S):
