@@ -45,3 +45,39 @@ def test_window_outside_the_run_fails():
 def test_falling_powers_are_refused():
     with pytest.raises(ValueError):
         p1db.compression_point([-10, -20], [0, 0])
+
+
+def run_table(path, a1, a3):
+    """The bench's four columns for y = a1 x - a3 x^3 of the half EMF, over one state's run."""
+    _, end = p1db.schedule()
+    times = np.arange(0, end + 0.1e-9, 1 / (64 * F0))
+    envelope = np.array(p1db.envelope())
+    inputs = np.interp(times, envelope[:, 0], envelope[:, 1]) * np.sin(2 * np.pi * F0 * times)
+    outputs = a1 * inputs / 2 - a3 * (inputs / 2)**3
+    np.savetxt(path, np.column_stack([times, inputs, times, outputs]))
+
+
+def test_small_signal_step_comes_first():
+    segments, _ = p1db.schedule()
+    assert segments[0][3] is None and segments[1][3] == 0
+    assert [power for _, _, power, index in segments if index is not None] == list(p1db.POWERS_DBM)
+
+
+def test_measure_finds_the_compression_point(tmp_path):
+    a1 = 0.1
+    for a3 in (0.02, 0.08):
+        path = tmp_path / f"p1db_{a3}.txt"
+        run_table(path, a1, a3)
+        power, reached, gains = p1db.measure(path)
+        amplitude = np.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * a1 / a3)
+        expected = 10 * np.log10((2 * amplitude) ** 2 / (8 * 100) / 1e-3)
+        assert reached
+        assert gains[0] == pytest.approx(20 * np.log10(a1 / 2), abs=0.01)
+        assert power == pytest.approx(expected, abs=0.3)
+
+
+def test_measure_refuses_a_garbled_table(tmp_path):
+    path = tmp_path / "p1db.txt"
+    np.savetxt(path, np.zeros((10, 3)))
+    with pytest.raises(ValueError):
+        p1db.measure(path)
