@@ -79,7 +79,7 @@ xsp sig gp s vss sg13_lv_nmos w=40u l=0.2u ng=8 ; gm/ID 14, 6 A/m: 0.25 mA at tt
 xsn sig gn s vss sg13_lv_nmos w=40u l=0.2u ng=8 ; as xsp
 xsrp rep vdd s vss sg13_lv_nmos w=80u l=0.2u ng=16 ; twice xsp
 xsrn rep vdd s vss sg13_lv_nmos w=80u l=0.2u ng=16 ; twice xsn
-xts s vb vss vss sg13_lv_nmos w=240u l=0.3u ng=120 ; fifteen xd0: 1.5 mA at tt
+xts s vb vss vss sg13_lv_nmos w=224u l=0.3u ng=112 ; fourteen xd0: 1.4 mA at tt
 xrls sig vdd vss rppd w=2u l=3.4u ; 470 ohm, 0.24 V drop at tt
 xrlr1 rep vdd vss rppd w=2u l=3.4u ; two copies of xrls for twice the current
 xrlr2 rep vdd vss rppd w=2u l=3.4u
