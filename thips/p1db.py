@@ -10,12 +10,12 @@ python3 -m thips.p1db --measure [--folder DIR]  figures from earlier runs
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from thips import spice
 
 
 def tone(times, values, frequency, start, periods):
@@ -63,7 +63,6 @@ def compression_point(powers_dbm, gains):
 
 
 ROOT = Path(__file__).resolve().parent.parent
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|mismatched|simulation\(s\) aborted|no such vector|cannot open", re.I | re.M)
 
 F0 = 19.5e9
 PERIODS_PER_STEP = 20
@@ -160,14 +159,7 @@ wrdata p1db_{code}.txt v(src_p,src_n) v(rfout_p,rfout_n)
 
 
 def simulate(folder, code, step=STEP_S):
-    deck_path = folder / f"p1db_{code}.sp"
-    deck_path.write_text(deck(code, step))
-    log = folder / f"p1db_{code}.log"
-    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    found = ERRORS.search(done.stdout + done.stderr)
-    if done.returncode or found:
-        raise SystemExit(f"p1db: ngspice failed on {deck_path}: {found[0] if found else f'exit {done.returncode}'} (see {log})")
+    spice.simulate(folder, f"p1db_{code}", deck(code, step), "p1db")
 
 
 def measure(path, step=STEP_S):

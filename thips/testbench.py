@@ -7,13 +7,12 @@ $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from thips import codetable, p1db, rf, testmode
+from thips import codetable, p1db, rf, spice, testmode
 
 ROOT = Path(__file__).resolve().parent.parent
 F0 = 19.5e9
@@ -29,7 +28,6 @@ BEFORE_EDGE_S = 0.05e-9
 # the pass starts on the clock edge after FIRST_EDGE_S, and ref_i's b line (g17) rises
 # on the next one, which starts the reading of both references
 LATENCY_LINE = "xdut.gi34"
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|mismatched|simulation\(s\) aborted|no such vector|cannot open", re.I | re.M)
 
 DUT = """xdut rfin_p rfin_n rfout_p rfout_n
 + {gates}
@@ -132,14 +130,7 @@ def output_noise(log):
 
 
 def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    found = ERRORS.search(done.stdout + done.stderr)
-    if done.returncode or found:
-        raise SystemExit(f"testmode: ngspice failed on {deck}: {found[0] if found else f'exit {done.returncode}'} (see {log})")
+    return spice.simulate(folder, name, text, "testmode")
 
 
 def window_mean(times, values, start, stop):
