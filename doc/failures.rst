@@ -122,3 +122,28 @@ npn self-heating in the first Newton steps
 ------------------------------------------
 
 At ss_hot and ss_hot_fastrc the operating point of the detector alone, and of the whole circuit, needs ngspice's gmin stepping, though no bench reaches the transient fallback. Removing one block at a time showed that a single npn stage is enough, and that the same stage with self-heating switched off (selft=0) solves directly. The npn13G2 model carries a thermal resistance of about 11 kK/W for Nx=1, and Newton's first steps from an all-zero start heat it far past any real temperature. A thermal node that starts at the ambient temperature is not something a netlist can give without a nodeset, so the item stays open.
+
+P1dB bench read 1.3 dB under the ac bench
+-----------------------------------------
+
+The p1db transient stepped the input every 10 RF periods with method=gear and steps of up to 3 ps, about 17 points an RF period, and its small-signal gain at code 0 and tt was -19.99 dB against the ac bench's -18.68 dB. A convergence run at -30 dBm showed that the steps had settled within 0.003 dB after 0.8 ns and that the integration was at fault: gear at 3 ps damped the Q 17 gate tanks by 1.31 dB, gear at 1 ps by 0.12 dB, and trap at 1.5 ps by 0.06 dB. The p1db and testmode transients now use trap at 1.5 ps with reltol 1e-3 and xtrtol 7.
+
+Second state of a sweep compressed too late
+-------------------------------------------
+
+After the +10 dBm top of a sweep the bias and the gate feeds give back about 0.15 dB of gain over tens of nanoseconds, so a state swept second in the same run reached its compression point too late. Each state now has its own transient from the operating point.
+
+Gain spread under mismatch
+--------------------------
+
+In 40 mismatch samples at ss_cold the mean gain spread with a sigma of 1.37 dB while the RMS phase stayed under 1.63 degrees. Ten samples with the mismatch of one suspect switched off at a time showed the cause: the 2 by 0.13 um reference diode sat inside the beta-multiplier loop, and its offset moved the buffer current by 24% (sigma). The beta multiplier now runs on long channels (6 by 4 um and 24 by 4 um at 20 uA) apart from the buffer reference, which takes 240 uA in three 2 by 0.13 um instances. The sigma of the mean gain fell to 0.41 dB in 40 samples. The bias block then draws 288 uA at tt and 417 uA at ss_hot_fastrc, over the 0.3 mA that the plan gave it.
+
+Output pole left out of the gain budget
+---------------------------------------
+
+The plan's gain of -12 dB at tt counted the buffer transconductance and the steering-node pole but not the output node. The budget bench measured 335 fF on each output with the first-cut detector: 209 fF from the two arrays (their switch drains and the 40 fF wire load) and 121 fF from the detector's gate feeds. With the 66 ohm load that is a pole at 7.2 GHz, which cost 9.5 dB at 19.5 GHz. The present detector loads each output with about 13 fF, and the output pole costs 6.9 dB at tt.
+
+S vectors missing from a limited save
+-------------------------------------
+
+The budget deck limited its saved vectors with .save, and its .sp then wrote no S vectors, because ngspice keeps a .sp's S, Y and Z vectors only when every vector is saved. The deck issues `save all` before each .sp and clears the list before the next word.

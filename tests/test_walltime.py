@@ -23,6 +23,14 @@ def test_each_run_is_timed_from_its_command_to_its_last_file(tmp_path):
     assert runs == [("spec/ac", 30.0), ("spec/ac", 90.0), ("spec/mc", 60.0)]
 
 
+def test_a_run_with_a_post_script_counts_once(tmp_path):
+    make_run(tmp_path / "spec" / "ac" / "tt", 1000.0, 1090.0)
+    post = tmp_path / "spec" / "ac" / "tt" / "post.log.cmd"
+    post.write_text("python3 -m thips.ac\n")
+    os.utime(post, (1080.0, 1080.0))
+    assert walltime.run_times(tmp_path) == [("spec/ac", 90.0)]
+
+
 def test_table_puts_the_longest_bench_first(tmp_path):
     text = walltime.table([("spec/mc", 60.0), ("spec/ac", 90.0), ("spec/ac", 30.0)])
     lines = text.splitlines()

@@ -17,8 +17,7 @@ def run_times(root):
     """
     root = Path(root)
     runs = []
-    for command in sorted(root.rglob("*.cmd")):
-        folder = command.parent
+    for folder in sorted({command.parent for command in root.rglob("*.cmd")}):
         files = [path for path in folder.iterdir() if path.is_file()]
         start = min(path.stat().st_mtime for path in folder.glob("*.cmd"))
         end = max(path.stat().st_mtime for path in files)
