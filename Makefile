@@ -79,7 +79,7 @@ check: setup ctrl
 
 # runs outside CI, recorded in the README
 crossings: setup ctrl
-	$(SIGNOFF) sim records/crossings.toml vga qaf power detector startup --corner ff_hot_slowrc,ss_cold_fastrc,ff_cold_slowrc,sf,fs -j 4 --out build/crossings
+	$(SIGNOFF) sim records/crossings.toml vga qaf power detector startup --corner ff_hot_slowrc,ss_cold_fastrc,ff_cold_slowrc,sf,fs -j 3 --out build/crossings
 
 testmode-mismatch: setup ctrl
 	$(SIGNOFF) sim records/testmode_mismatch.toml testmode --corner tt --samples 5 -j 5 --out build/testmode_mismatch

@@ -91,7 +91,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - The detector's DC gain stages follow the rectifying pair without offset correction. With the kit's mismatch models the pair's offset (sigma about 14 mV) against a signal of about 30 uV drives out - ref to a rail in most of 20 samples, so the test mode would fail on most parts.
      - serious
      - The gain was moved ahead of the square law and the DC stages were removed. The pair and its replica are 40 and 80 um wide, and their loads are rppd, so the dark reading moves by a few millivolts in a range of several hundred.
-     - Rows detector_mismatch_floor and detector_mismatch_law, 10 samples at each of ss_cold, tt and ff_cold. The floor held in all 30 samples and the dark reading stayed within -16 to -3 mV; the law row is missed in some samples and stays open in signoff/pending with row 20.
+     - Rows detector_mismatch_floor and detector_mismatch_law, 10 samples at each of ss_cold, tt and ff_cold. The floor held in all 30 samples and the dark reading stayed between -20 and -1 mV (CI run of commit 282ec6e); the law row is missed in 25 of the 30 samples and stays open in signoff/pending with row 20.
    * - 17
      - Every word change kicks the output common mode by 8 to 18 mV. A detector whose pair takes the outputs directly while its replica takes their common mode through an RC turns the kick into a differential error that overloads the DC stages past the end of the 2 ns reading, so references alone read below dark and the recovery refuses them.
      - serious

@@ -76,7 +76,7 @@ The detector was planned with an RF gain stage ahead of the square-law pair. A p
 Detector offset under mismatch
 ------------------------------
 
-The detector's DC gain follows the rectifying pair without any offset correction. In 20 mismatch samples at tt the pair's output offset had a sigma of about 14 mV against a signal of about 30 uV at 2.5 mV of input, and out - ref spanned -575 to +538 mV, so most samples sat at a rail. The detector that replaced it puts about 28 dB of RF gain ahead of a pair of larger area and has no DC gain after the pair, so the offset stays at a few millivolts. In 10 mismatch samples at each of ss_cold, tt and ff_cold the dark reading stayed within -16 to -3 mV and the floor held in all 30 (detector bench, see the README).
+The detector's DC gain follows the rectifying pair without any offset correction. In 20 mismatch samples at tt the pair's output offset had a sigma of about 14 mV against a signal of about 30 uV at 2.5 mV of input, and out - ref spanned -575 to +538 mV, so most samples sat at a rail. The detector that replaced it puts about 28 dB of RF gain ahead of a pair of larger area and has no DC gain after the pair, so the offset stays at a few millivolts. In 10 mismatch samples at each of ss_cold, tt and ff_cold the dark reading stayed between -20 and -1 mV and the floor held in all 30 (detector bench in the CI run of commit 282ec6e).
 
 Operating point diverging in the detector
 -----------------------------------------

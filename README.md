@@ -18,19 +18,19 @@ The steering arrays keep the same number of switches on at each buffer drain and
 
 ## Results
 
-Every figure below comes from the CI run of commit 6f9c3c1 (`.ci/run` in a fresh clone, `signoff run signoff/thips.toml`), on the schematic: every block is transistors and kit passives with estimated wire loads, and vga_core is not drawn yet, so the rows named for extracted VGA arrays are judged on its schematic. ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc) and run through d_cosim in the transient ones (p1db, power, testmode). The column Where names the corner of the worst value.
+Every figure in this section comes from the CI run of commit 282ec6e (`.ci/run` in a fresh clone, `signoff run signoff/thips.toml`), on the schematic: every block is transistors and kit passives with estimated wire loads, and vga_core is not drawn yet, so the rows named for extracted VGA arrays are judged on its schematic. ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc, budget) and run through d_cosim in the transient ones (p1db, power, testmode). The column Where names the corner of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RMS phase error at 19.5 GHz, 32 states, whole circuit, typical | at most 8 | 0.5241 | deg | tt | 0.5241 | 0.5241 | met on the schematic |
-| RMS phase error at 19.5 GHz, 32 states, extracted VGA arrays | at most 8 | 1.7337 | deg | ff_cold | 0.5241 | 1.7337 | met on the schematic |
-| RMS gain error at 19.5 GHz, 32 states, extracted VGA arrays | at most 1.2 | 0.3421 | dB | ff_cold | 0.2351 | 0.3421 | met on the schematic |
-| worst differential S11 from 18 to 21 GHz over the 32 states | at most -8 | -13.368 | dB | ff_cold | -20.249 | -13.368 | met on the schematic |
-| input 1 dB compression point at 19.5 GHz | at least -12 | 4.397 | dBm | ss_hot_fastrc | 4.397 | 8 | met on the schematic |
-| supply power, normal mode | at most 24 | 10.307 | mW | tt | 10.307 | 10.307 | met on the schematic |
+| RMS phase error at 19.5 GHz, 32 states, whole circuit, typical | at most 8 | 0.4999 | deg | tt | 0.4999 | 0.4999 | met on the schematic |
+| RMS phase error at 19.5 GHz, 32 states, extracted VGA arrays | at most 8 | 1.5068 | deg | ff_cold | 0.4999 | 1.5068 | met on the schematic |
+| RMS gain error at 19.5 GHz, 32 states, extracted VGA arrays | at most 1.2 | 0.3174 | dB | ff_cold | 0.2353 | 0.3174 | met on the schematic |
+| worst differential S11 from 18 to 21 GHz over the 32 states | at most -8 | -13.361 | dB | ff_cold | -20.292 | -13.361 | met on the schematic |
+| input 1 dB compression point at 19.5 GHz | at least -12 | 0.808 | dBm | ss_hot_fastrc | 0.808 | 8.793 | met on the schematic |
+| supply power, normal mode | at most 24 | 15.156 | mW | tt | 15.156 | 15.156 | met on the schematic |
 | share of 40 fixed-seed mismatch runs at ss, 1.14 V, -40 C with RMS phase error of 9 deg or less | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
-| test-mode phase from detector readings at -20 dBm, 8 states, RMS error against the AC phase | at most 4 | 2.0241 | deg | ss_hot | 0.757 | 2.0241 | met on the schematic |
-| bias within 1% of its final current after the supply ramp ends, fast and slow ramps | at most 1000 | 53.232 | ns | ss_cold ramp=100n | 0 | 53.232 | met on the schematic |
+| test-mode phase from detector readings at -20 dBm, 8 states, RMS error against the AC phase | at most 4 | 2.6118 | deg | ff_cold | 0.333 | 2.6118 | met on the schematic |
+| bias within 1% of its final current after the supply ramp ends, fast and slow ramps | at most 1000 | 193.28 | ns | ss_hot ramp=100n | 0 | 193.28 | met on the schematic |
 | model against transistors, RMS phase error difference | at most 1.5 |  | deg |  |  |  | not measured |
 | self-checking logic bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -40,32 +40,149 @@ Every figure below comes from the CI run of commit 6f9c3c1 (`.ci/run` in a fresh
 | hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
 | setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
 | hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| stretch: RMS phase error at 19.5 GHz | at most 5.6 | 1.7337 | deg | ff_cold | 0.5241 | 1.7337 | met on the schematic (stretch) |
-| stretch: mean gain at 19.5 GHz | at least -8 | -22.026 | dB | ss_cold | -22.026 | -16.766 | missed on the schematic (stretch) |
+| stretch: RMS phase error at 19.5 GHz | at most 5.6 | 1.5068 | deg | ff_cold | 0.4999 | 1.5068 | met on the schematic (stretch) |
+| stretch: mean gain at 19.5 GHz | at least -8 | -19.867 | dB | ss_cold | -19.867 | -16.55 | missed on the schematic (stretch) |
 | largest spread over the 32 codes of the switches on at any buffer drain or output | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest spread over the 32 codes of the DC current into outp or outn | at most 1 | 0.0035 | uA | ss_cold | 0 | 0.0035 | met on the schematic |
+| largest spread over the 32 codes of the DC current into outp or outn | at most 1 | 0 | uA | tt | 0 | 0 | met on the schematic |
 | gate lines that disagree with ctrl's word at the operating point, over the 32 codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bias reference current of the idle circuit, so that a dead or runaway bias fails | at least 20, at most 250 | 55.187 | uA | ss_cold | 55.187 | 93.011 | met on the schematic |
-| output DC level of the idle circuit | at least 0.7, at most 1.1 | 0.99863 | V | ff_cold | 0.91396 | 0.99863 | met on the schematic |
-| bias reference current at the end of the start-up run, so that a bias left at zero current fails | at least 20 | 55.186 | uA | ss_cold ramp=100n | 55.186 | 93.011 | met on the schematic |
+| sigma of the mean gain over 40 fixed-seed mismatch runs at ss, 1.14 V, -40 C | at most 0.5 | 0.4081 | dB | ss_cold, sigma of 40 samples | 0.4081 | 0.4081 | met on the schematic |
+| bias reference current of the idle circuit, so that a dead or runaway bias fails | at least 20, at most 250 | 58.785 | uA | ss_cold | 58.785 | 118.5 | met on the schematic |
+| output DC level of the idle circuit | at least 0.7, at most 1.1 | 1.0405 | V | ff_cold | 0.84268 | 1.0405 | met on the schematic |
+| bias reference current at the end of the start-up run, so that a bias left at zero current fails | at least 20 | 58.785 | uA | ss_cold ramp=100n | 58.785 | 118.5 | met on the schematic |
 | QAF quadrature error at 19.5 GHz, with the buffers as its load | at least -7, at most 7 | 3.7265 | deg | ss_hot_fastrc | -3.1534 | 3.7265 | met on the schematic |
 | QAF I/Q balance at 19.5 GHz, with the buffers as its load | at least -0.5, at most 0.5 | 0.33569 | dB | ff_cold | -0.25731 | 0.33569 | met on the schematic |
 | smallest saturation margin with the signal present, steering arrays with stand-in buffers | at least 50 | 112.82 | mV | ss_cold | 112.82 | 227.83 | met on the schematic |
-| detector reading above dark for 2.5 mV peak differential at 19.5 GHz | at least 0.5 | 0.27401 | mV | ss_hot_fastrc | 0.27401 | 0.90053 | missed on the schematic |
-| departure from square law at 25 mV peak differential | at least -5, at most 5 | -6.4203 | % | ss_hot | -6.4203 | -4.9895 | missed on the schematic |
-| detector settling to 0.1% after a step of RF amplitude | at most 1.5 | 1.5763 | ns | ss_hot | 1.2213 | 1.5763 | missed on the schematic |
+| detector reading above dark for 1.15 mV peak differential at 19.5 GHz, a reference alone at ss_cold | at least 0.5 | 0.73728 | mV | ss_hot | 0.73728 | 2.9163 | met on the schematic |
+| departure from square law at 9.6 mV peak differential, the largest test-mode reading at ff_cold | at least -5, at most 5 | -13.004 | % | ff_cold | -13.004 | -3.2282 | missed on the schematic |
+| detector settling to 0.1% after a step of RF amplitude | at most 1.5 | 1.7913 | ns | ff_cold | 0.95128 | 1.7913 | missed on the schematic |
+| detector supply current | at most 6 | 5.8731 | mA | ss_hot_fastrc | 2.7446 | 5.8731 | met on the schematic |
+| detector reading above dark for 1.15 mV, every one of 10 mismatch samples | at least 0.5 | 0.82337 | mV | ss_cold sample 4 | 0.82337 | 3.3628 | met on the schematic |
+| departure from square law at 9.6 mV with the dark offset present, every one of 10 mismatch samples | at least -5, at most 5 | -18.906 | % | ff_cold sample 9 | -18.906 | -2.6399 | missed on the schematic |
+| smallest test-mode reading above dark against the detector output noise from .noise, 1 Hz to 10 kHz | at least 30 | 35.23 |  | ss_hot | 35.23 | 248.53 | met on the schematic |
+| detector reference current at the end of the start-up run, so that a detector left at zero current fails | at least 4 | 8.3614 | uA | ss_cold ramp=100n | 8.3614 | 15.832 | met on the schematic |
 
-The rows that are not measured (the model and the flow of ctrl) are not built yet, and they stand in `signoff/pending` with the detector's three block rows and the other open items, so the run ends in SIGNOFF OPEN. The detector recovers the phases to 2.0 degrees RMS at worst, but its smallest reading above dark at ss_hot (0.043 mV) is far under the 0.5 mV that the plan budgeted, and without an offset correction it would not survive mismatch; both are open items.
+The rows that are not measured (the model and the flow of ctrl) are not built yet. They stand in `signoff/pending` with the detector's square law, settling and square law under mismatch, and with the other open items, so the run ends in SIGNOFF OPEN.
 
 ![Phase error, gain and worst S11 of the 32 states at the five corners](doc/ac_states.png)
 
-The steering technique shows in the ac bench's table (printed in its run log for every code): at every corner every code keeps 20 switches on at each buffer drain and at each output of each array, the DC current into each output moves by at most 0.0035 uA over the 32 codes, and every gate line agrees with ctrl's word. The QAF alone (qaf bench, schematic) keeps quadrature within 3.7 degrees and I/Q balance within 0.34 dB at the five corners, and its S11 at -13.4 dB or less. The sizes come from the gm/ID tables of thips/gmid.py:
+The steering technique shows in the ac bench's table (printed in its run log for every code): at every corner every code keeps 20 switches on at each buffer drain and at each output of each array, the DC current into each output does not move over the 32 codes (0.0000 uA in its table), and every gate line agrees with ctrl's word. The sizes come from the gm/ID tables of thips/gmid.py:
 
 ![gm/ID tables of sg13_lv at tt](doc/gmid.png)
 
-In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.48 to 1.63 degrees and the RMS gain error reached 0.31 dB. The input P1dB is the largest power swept (+8 dBm) wherever the gain had not yet fallen by 1 dB, so there it is a lower bound.
+In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.48 to 1.41 degrees, the RMS gain error reached 0.29 dB, and the mean gain ran from -20.57 to -19.09 dB with a sigma of 0.40 dB (row gain_spread). The bias block's long-channel beta multiplier, apart from the buffer reference, brought that sigma down from 1.37 dB. The input P1dB was reached at every corner, between +0.8 dBm (ss_hot_fastrc) and +8.8 dBm (ss_cold). The supply power at tt is 15.2 mW, of which the detector takes 5.8 mW.
 
-CI took 43 minutes (2568 s, the run of commit 6f9c3c1) on this machine's 8 cores, over the 30 minutes that it aims at. Most of it is the 40 mismatch samples at ss_cold, whose operating points converge slowly, and the five testmode transients of about 9 minutes each.
+## Detector
+
+The detector takes outp and outn through 97 fF coupling capacitors into three differential npn13G2 stages with tuned loads (the lumped inductor model, loaded by rppd to a Q of about 2 to 3), which give about 28 dB at 19.5 GHz at tt. The last stage drives a source-coupled square-law pair of 40 by 0.2 um devices, which shares its tail with a replica of twice its width whose gates sit at vdd. The current that the pair rectifies is taken from the replica. The two drains are loaded by rppd and reach det_out and det_ref through an rppd and cap_cmim filter. There is no DC gain after the pair, so the dark reading moves by only a few millivolts under mismatch. The RF stages run on a weak-inversion beta multiplier of their own, whose current is n Ut ln(4) over an rppd resistor, so that each npn stage's gain follows a resistor ratio. The pair's tail comes from the bias block's vdet. The input loads each output with about 13 fF, against 121 fF for the first-cut detector. The detector starts from an all-zero supply ramp without a nodeset (startup bench, row detector_startup_current).
+
+At -20 dBm a reference alone gives 1.15 mV peak differential at the core outputs at ss_cold, where the path gain is lowest, and the largest test-mode reading (shifter and reference in phase at ff_cold) gives 9.6 mV. The detector bench applies these two levels through 30 ohm at every corner. The output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, because ngspice's devices are silent in a transient. The testmode bench divides its smallest reading above dark by the output noise of the whole circuit at the same corner.
+
+| Corner | Reading above dark for 1.15 mV (mV) | Square law at 9.6 mV (%) | Settling (ns) | Output noise (uV rms) | Detector current (mA) | testmode: smallest reading above dark (mV) | testmode: output noise (uV rms) | testmode: ratio | testmode: phase error (deg RMS) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.65 | -6.5 | 1.43 | 30.4 | 4.80 | 3.37 | 30.4 | 111 | 0.59 |
+| ss_cold | 0.96 | -5.6 | 1.68 | 25.5 | 2.74 | 1.05 | 25.5 | 41.1 | 0.33 |
+| ss_hot | 0.74 | -3.2 | 0.95 | 33.9 | 4.67 | 1.19 | 33.9 | 35.2 | 0.43 |
+| ss_hot_fastrc | 1.33 | -9.5 | 1.28 | 34.7 | 5.87 | 3.10 | 34.7 | 89.4 | 1.15 |
+| ff_cold | 2.92 | -13.0 | 1.79 | 26.7 | 4.73 | 6.63 | 26.7 | 249 | 2.61 |
+
+The figures come from the detector and testmode benches of the CI run of commit 282ec6e. The ratio of the smallest test-mode reading above dark to the output noise is at least 35 at every corner (row testmode_noise), against 0.013 to 0.024 for the first-cut detector at the same levels, and the floor holds with a margin of 47% at ss_hot. The square law is missed at four corners and settling at two (both in signoff/pending): the RF gain still spreads by about 4 dB over the corners, with its highest value at ff_cold, where the pair then compresses. The path gain at ff_cold fell from -15.4 to -16.6 dB with the bias change, so the largest test-mode reading there is now 8.4 mV; the bench keeps 9.6 mV. The testmode row holds at every corner, with 2.6 degrees RMS at ff_cold, where the square law departs most.
+
+Under mismatch (10 fixed-seed samples at each of ss_cold, tt and ff_cold) the dark reading stayed between -20 and -1 mV, far inside the output's range, the floor held in all 30 samples (0.82 mV at the least), and the ratio of the detector bench's reading to its noise stayed at 30.7 or more. The square law departed by more than 5% in 25 of the 30 samples, by -18.9% at the worst (ff_cold), so the mismatch law row stays open with the nominal one.
+
+Every operating point converges without ngspice's transient fallback and without a nodeset. At ss_hot, ss_hot_fastrc and ff_cold, ngspice still needs gmin stepping for the whole circuit's operating points: the npn13G2 model's self-heating (about 11 K/mW at Nx=1) makes Newton's first steps from an all-zero start overshoot, and with selft=0 the same ac deck at ss_hot solves every operating point directly. The item stays open in signoff/pending.
+
+## Gain budget
+
+The budget bench (benches/budget.sp) splits the gain of code 0 at 19.5 GHz into its stages from the operating point, AC node voltages and probe currents. Its stages add up to the deck's own Sdd21, and that agrees with the ac bench's gain of code 0.
+
+| Stage of code 0 at 19.5 GHz | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| input match, 1 - \|S11\|^2 (dB) | -0.02 | -0.07 | -0.09 |
+| input level against a matched input (dB) | -0.46 | -0.72 | -0.31 |
+| QAF, I gate against the input (dB) | -1.10 | -1.07 | -1.81 |
+| buffer gm (mS) | 15.3 | 12.7 | 16.4 |
+| gm times load resistance (dB) | +0.07 | -0.79 | -0.22 |
+| steering node (dB) | -5.38 | -6.47 | -4.99 |
+| output pole (dB) | -6.94 | -7.48 | -5.96 |
+| port (dB) | -3.26 | -3.21 | -3.40 |
+| sum, equal to the deck's Sdd21 (dB) | -17.10 | -19.81 | -16.79 |
+| capacitance on each output (fF) | 228.6 | 231.1 | 219.3 |
+
+The figures come from `signoff sim signoff/thips.toml budget` at commit eff56cd, whose circuit is that of the CI run. CI does not run the budget bench, because no row uses it. The ac bench gives a mean gain of -17.14 dB at tt in the CI run.
+
+Each decibel of path gain is two decibels of detector reading. The stretch row of -8 dB mean gain is missed by 9.1 dB at tt. The output pole (229 fF on each output at tt, of which 210 fF are the two arrays' switch drains and wire load, 13 fF the detector and 5 fF the load resistor, against the 66 ohm load) costs 6.9 dB, the steering node 5.4 dB (2.0 dB of it the four reference units that are cancelled in normal mode) and the port 3.3 dB. A first attempt on a copy, a centre-tapped output inductor of 2 x 0.18 nH (Q 17) with the tap taken to vdd through 33 ohm, gained 7 dB at tt, ss_cold and ff_cold with the first-cut detector: -11.9 dB at tt, -15.0 dB at ss_cold and -9.9 dB at ff_cold, with phase errors of 0.51, 0.71 and 1.77 degrees RMS and S11 unchanged. Beyond it the array current goes into 50 ohm of port in parallel with about 150 ohm on chip, so reaching -8 dB needs more signal current (the cancelled reference units, the steering-node capacitance and the buffer gm at ss_cold). The tank is not in the design.
+
+## Transient accuracy
+
+A transient at 19.5 GHz must keep the Q 17 gate tanks and the detector's tuned stages undamped. A convergence run of the p1db transient at tt, code 0, with a steady -30 dBm tone compared its gain (output over source EMF plus 6.02 dB) with the ac bench's Sdd21 of -18.68 dB:
+
+| Method | Largest step | reltol | Gain (dB) | Against the AC (dB) |
+|---|---|---|---|---|
+| gear | 3 ps | 1e-3 | -19.985 | -1.31 |
+| gear | 1 ps | 1e-3 | -18.804 | -0.12 |
+| gear | 0.5 ps | 1e-3 | -18.707 | -0.03 |
+| trap | 3 ps | 1e-3 | -18.935 | -0.26 |
+| trap | 2 ps | 1e-3 | -18.791 | -0.11 |
+| trap | 1.5 ps | 1e-3 | -18.741 | -0.06 |
+| trap | 1 ps | 1e-3 | -18.705 | -0.03 |
+| trap | 0.5 ps | 1e-3 | -18.684 | 0.00 |
+
+The p1db and testmode transients use trap at 1.5 ps with reltol 1e-3. The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. After a step the gain settles within 0.003 dB in 0.8 ns. Steps of 3.08 ns gave 6.77 dBm at tt against 6.71 dBm with the bench's 1.03 ns steps. The detector bench uses trap at 0.5 ps. At tt its RF gain in the transient (28.78 dB) agrees with the AC analysis (28.79 dB) and with a run at 0.25 ps within 0.01 dB, while gear at 3 ps lost 3 dB of it at ss_cold.
+
+## Runs outside CI
+
+Two make targets run what is too long for CI. `make crossings` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and `make testmode-mismatch` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml).
+
+The crossings, from `make crossings` at commit eff56cd (schematic): ff at 85 C and 1.14 V with slow passives, ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
+
+| Bench and figure | ff hot, slow RC | ss cold, fast RC | ff cold, slow RC | sf | fs |
+|---|---|---|---|---|---|
+| vga: RMS phase error (deg) | 0.35 | 0.39 | 0.33 | 0.35 | 0.38 |
+| vga: RMS gain error (dB) | 0.23 | 0.23 | 0.23 | 0.23 | 0.23 |
+| vga: smallest saturation margin with signal (mV) | 102 | 114 | 182 | 193 | 195 |
+| qaf: quadrature error (deg) | -4.14 | -2.20 | -0.92 | 1.77 | 0.96 |
+| qaf: I/Q balance (dB) | -0.06 | 0.16 | 0.11 | -0.10 | -0.04 |
+| qaf: worst S11 (dB) | -17.6 | -13.3 | -14.6 | -18.2 | -18.3 |
+| power: supply (mW) | 16.3 | 10.9 | 14.0 | 15.0 | 15.4 |
+| power: bias reference (uA) | 89.7 | 68.8 | 69.1 | 82.6 | 80.5 |
+| power: output DC (V) | 0.84 | 0.97 | 1.02 | 0.96 | 0.95 |
+| detector: reading above dark for 1.15 mV (mV) | 0.59 | 1.54 | 1.54 | 1.66 | 1.60 |
+| detector: square law at 9.6 mV (%) | -11.9 | -16.3 | +3.7 | -6.6 | -7.0 |
+| detector: settling (ns) | 1.88 | 1.90 | 2.00 | 1.03 | 1.82 |
+| detector: reading over output noise | 20.4 | 63.4 | 53.4 | 53.7 | 53.3 |
+| detector: supply (mA) | 5.53 | 3.31 | 4.01 | 4.69 | 4.89 |
+| startup: settling after a 100 ns ramp (ns) | 180 | 79 | 19 | 141 | 145 |
+| startup: detector reference current (uA) | 14.9 | 10.2 | 10.5 | 13.2 | 13.3 |
+
+Every block works at every crossing: the arrays keep their on-count and current spread at zero, the bias and the detector start, and the vga, qaf, floor and current rows hold. The detector's square law and settling miss their rows at the crossings as they do at the corners, and its reading at ff hot with slow passives is 20 times its noise at the 1.15 mV level of ss_cold. The vga bench's lowest margin is at ff hot at low supply, not at ss_cold.
+
+<<TMMC>>
+
+| Run | Result |
+|---|---|
+| qaf bench at ff, 85 C, 1.14 V with slow passives; ss, -40 C with fast passives; ff, -40 C with slow passives (first session) | quadrature -4.14, -2.20 and -0.92 degrees, balance -0.06, +0.16 and +0.11 dB, S11 -17.6, -13.3 and -14.6 dB |
+| qaf bench, 10 mismatch samples at ss_cold (first session) | sigma of 0.50 degrees of quadrature and 0.037 dB of balance |
+| first-cut detector (four DC stages, no RF gain) at the test-mode levels, all five corners | output noise 2.7 to 7.0 mV rms, reading of 0.04 to 0.13 mV for a reference alone, a ratio of 0.013 to 0.024 |
+| p1db at tt with steps of 3.08 ns | 6.77 dBm, against 6.71 dBm with the bench's 1.03 ns steps |
+
+## CI time
+
+CI took 2106 s (35 minutes) for the run of commit 282ec6e on this machine's 8 cores, over the 30 minutes that it aims at. The CI log prints each bench's wall time from its run folders (thips/walltime.py):
+
+| Bench | Runs | Sum of run times (min) | Longest run (min) |
+|---|---|---|---|
+| testmode | 5 | 91.8 | 19.0 |
+| mc | 40 | 27.0 | 0.9 |
+| p1db | 5 | 27.0 | 6.6 |
+| ac | 5 | 18.9 | 5.0 |
+| detector | 35 | 18.2 | 0.6 |
+| ac under the fault q_gate_line | 5 | 17.7 | 4.4 |
+| power | 5 | 5.9 | 1.3 |
+| vga | 5 | 4.8 | 1.0 |
+| startup | 10 | 0.9 | 0.2 |
+| qaf, logic, logic under the fault stride_not_latched | 11 | under 0.1 | under 0.1 |
+
+The testmode transient is the longest run: trap integration at 1.5 ps, which its accuracy needs, takes about 14 minutes a corner on an idle core and 19 minutes with the other benches beside it. The faults run after the benches and add about 6 minutes. The ac and mc operating points that still need gmin stepping at the hot corners (see Detector) cost part of the ac and mc time.
 
 ## Ports
 
@@ -79,17 +196,6 @@ CI took 43 minutes (2568 s, the run of commit 6f9c3c1) on this machine's 8 cores
 
 ctrl (rtl/ctrl.sv) has the inputs phase[4:0], test, stride[1:0], clk and rst_n, and the outputs g[39:0], state[4:0], reading[2:0] and done. With test low it decodes phase combinationally through the table of thips/codetable.py (I and Q on a circle of radius 15, 0.35 degrees RMS of phase and 0.23 dB RMS of gain of its own). test is registered. The first rising clock edge that sees it high latches stride and starts a pass: a dark reading, one of both references together, then for the states 0, s, 2s and so on (s = 2^stride) the shifter alone, ref_i alone, the shifter with ref_i, ref_q alone and the shifter with ref_q. done rises on the edge after the last reading and stays high while test does. thips/testmode.py recovers each state's phase from the readings with the measured angle between the references. Every reading is a magnitude, so the test mode cannot tell a chip whose Q path is inverted from a good one; the AC measurement does.
 
-## Runs outside CI
-
-Each block was designed with its own bench (benches/qaf.sp, vga.sp, detector.sp, startup.sp), run with `signoff sim` at the five corners; since the block rows were added, CI runs them too. The following were run once outside CI with corners of their own and are not repeated there:
-
-| Run | Result |
-|---|---|
-| qaf bench at ff, 85 C, 1.14 V with slow passives; ss, -40 C with fast passives; ff, -40 C with slow passives | quadrature -4.14, -2.20 and -0.92 degrees, balance -0.06, +0.16 and +0.11 dB, S11 -17.6, -13.3 and -14.6 dB |
-| qaf bench, 10 mismatch samples at ss_cold | sigma of 0.50 degrees of quadrature and 0.037 dB of balance |
-| startup bench with ramps of 1 ns, 100 ns and 100 us at seven crossings (ff hot at 1.14 V, ss with fast passives, ff with slow passives, sf, fs, tt hot at 1.26 V) | the bias started every time, within 61 ns of the ramp's end |
-| detector bench, 20 mismatch samples at tt, before the matched gate feeds | out - ref between -575 and +538 mV, most samples at a rail (open item detector_offset) |
-
 ## Running it
 
 A fresh machine needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 with a C++ compiler (for ngspice's vlnggen), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
@@ -102,7 +208,7 @@ The tests and the whole sign-off, which is what `.ci/run` calls after installing
 
     make check
 
-`make` alone sets up the Python environment (`.venv`, from `requirements.txt`) and builds what the benches read from ctrl. `make sim BENCH=qaf CORNER=ff_cold` runs one bench at one corner.
+`make` alone sets up the Python environment (`.venv`, from `requirements.txt`) and builds what the benches read from ctrl. `make sim BENCH=qaf CORNER=ff_cold` runs one bench at one corner, and `make crossings` and `make testmode-mismatch` the runs outside CI.
 
 ## Layout of the project
 
@@ -111,7 +217,8 @@ The tests and the whole sign-off, which is what `.ci/run` calls after installing
 | cells/ | one ngspice subcircuit a block, and the top level `thips.sp`, which only connects them |
 | rtl/ | ctrl in SystemVerilog, its Icarus testbenches, and the wrapper that d_cosim runs |
 | benches/ | the ngspice decks of the benches |
-| thips/ | Python: gm/ID tables, the code table, measurement code and bench post scripts |
+| thips/ | Python: gm/ID tables, the code table, measurement code, the command benches and bench post scripts |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| records/ | the configurations of the runs outside CI |
 | tests/ | pytest tests of the measurement code; self-made inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the design review table, the design failures, and the plots |
