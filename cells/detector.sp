@@ -25,8 +25,8 @@ xd1 vr vr vss vss sg13_lv_nmos w=32u l=0.3u ng=16 ; 6.5 A/m, unit of every rf ta
 xcvr vr vss cap_cmim w=10u l=10u
 
 * tail bias of the square-law pair, from the bias block
-xp0 vb vdet vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; copy of the bias block's xm3: 80 uA
-xd0 vb vb vss vss sg13_lv_nmos w=16u l=0.3u ng=8 ; 5 A/m, unit of the pair tail
+xp0 vb vdet vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; at the density of the bias block's vdet mirror: 85 uA at tt
+xd0 vb vb vss vss sg13_lv_nmos w=16u l=0.3u ng=8 ; 5.3 A/m, unit of the pair tail
 xcb vb vss cap_cmim w=10u l=10u
 
 * rf stage 1
