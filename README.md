@@ -156,7 +156,15 @@ The crossings, from `make crossings` at commit eff56cd (schematic): ff at 85 C a
 
 Every block works at every crossing: the arrays keep their on-count and current spread at zero, the bias and the detector start, and the vga, qaf, floor and current rows hold. The detector's square law and settling miss their rows at the crossings as they do at the corners, and its reading at ff hot with slow passives is 20 times its noise at the 1.15 mV level of ss_cold. The vga bench's lowest margin is at ff hot at low supply, not at ss_cold.
 
-<<TMMC>>
+The testmode bench on five fixed-seed mismatch samples at tt, from `make testmode-mismatch` at commit eff56cd (schematic), met the testmode row in every sample:
+
+| Sample | Dark reading (mV) | Smallest reading above dark (mV) | Reading over output noise | Recovered phase error (deg RMS) |
+|---|---|---|---|---|
+| 1 | -11.05 | 3.04 | 103 | 0.53 |
+| 2 | -12.77 | 3.45 | 114 | 1.53 |
+| 3 | -8.52 | 3.50 | 116 | 1.67 |
+| 4 | -8.36 | 3.13 | 101 | 1.14 |
+| 5 | -13.63 | 3.05 | 100 | 1.11 |
 
 | Run | Result |
 |---|---|
