@@ -69,13 +69,13 @@ The steering technique shows in the ac bench's table (printed in its run log for
 
 ![gm/ID tables of sg13_lv at tt](doc/gmid.png)
 
-In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.48 to 1.41 degrees, the RMS gain error reached 0.29 dB, and the mean gain ran from -20.57 to -19.09 dB with a sigma of 0.40 dB (row gain_spread). The bias block's long-channel beta multiplier, apart from the buffer reference, brought that sigma down from 1.37 dB. The input P1dB was reached at every corner, between +0.8 dBm (ss_hot_fastrc) and +8.8 dBm (ss_cold). The supply power at tt is 15.2 mW, of which the detector takes 5.8 mW.
+In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.48 to 1.41 degrees, the RMS gain error reached 0.29 dB, and the mean gain ran from -20.57 to -19.09 dB with a sigma of 0.40 dB (row gain_spread). The bias block's long-channel beta multiplier, apart from the buffer reference, brought that sigma down from 1.37 dB. The input P1dB was reached at every corner, between +0.8 dBm (ss_hot_fastrc) and +8.8 dBm (ss_cold). The supply power at tt is 15.2 mW, of which the detector takes 5.8 mW. The bias block draws 288 uA at tt and 417 uA at ss_hot_fastrc (runs of its own redesign, outside CI), over the 0.3 mA that the plan gave it.
 
 ## Detector
 
 The detector takes outp and outn through 97 fF coupling capacitors into three differential npn13G2 stages with tuned loads (the lumped inductor model, loaded by rppd to a Q of about 2 to 3), which give about 28 dB at 19.5 GHz at tt. The last stage drives a source-coupled square-law pair of 40 by 0.2 um devices, which shares its tail with a replica of twice its width whose gates sit at vdd. The current that the pair rectifies is taken from the replica. The two drains are loaded by rppd and reach det_out and det_ref through an rppd and cap_cmim filter. There is no DC gain after the pair, so the dark reading moves by only a few millivolts under mismatch. The RF stages run on a weak-inversion beta multiplier of their own, whose current is n Ut ln(4) over an rppd resistor, so that each npn stage's gain follows a resistor ratio. The pair's tail comes from the bias block's vdet. The input loads each output with about 13 fF, against 121 fF for the first-cut detector. The detector starts from an all-zero supply ramp without a nodeset (startup bench, row detector_startup_current).
 
-At -20 dBm a reference alone gives 1.15 mV peak differential at the core outputs at ss_cold, where the path gain is lowest, and the largest test-mode reading (shifter and reference in phase at ff_cold) gives 9.6 mV. The detector bench applies these two levels through 30 ohm at every corner. The output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, because ngspice's devices are silent in a transient. The testmode bench divides its smallest reading above dark by the output noise of the whole circuit at the same corner.
+At -20 dBm a reference alone gave 1.15 mV peak differential at the core outputs at ss_cold, where the path gain is lowest (-20.3 dB before the bias change, -19.9 dB in the CI run, 1.20 mV), and the largest test-mode reading (shifter and reference in phase at ff_cold, -15.4 dB before the bias change, -16.6 dB in the CI run) gave 9.6 mV, now 8.4 mV. The detector bench applies these two levels through 30 ohm at every corner. The output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, because ngspice's devices are silent in a transient. The testmode bench divides its smallest reading above dark by the output noise of the whole circuit at the same corner.
 
 | Corner | Reading above dark for 1.15 mV (mV) | Square law at 9.6 mV (%) | Settling (ns) | Output noise (uV rms) | Detector current (mA) | testmode: smallest reading above dark (mV) | testmode: output noise (uV rms) | testmode: ratio | testmode: phase error (deg RMS) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ At -20 dBm a reference alone gives 1.15 mV peak differential at the core outputs
 | ss_hot_fastrc | 1.33 | -9.5 | 1.28 | 34.7 | 5.87 | 3.10 | 34.7 | 89.4 | 1.15 |
 | ff_cold | 2.92 | -13.0 | 1.79 | 26.7 | 4.73 | 6.63 | 26.7 | 249 | 2.61 |
 
-The figures come from the detector and testmode benches of the CI run of commit 282ec6e. The ratio of the smallest test-mode reading above dark to the output noise is at least 35 at every corner (row testmode_noise), against 0.013 to 0.024 for the first-cut detector at the same levels, and the floor holds with a margin of 47% at ss_hot. The square law is missed at four corners and settling at two (both in signoff/pending): the RF gain still spreads by about 4 dB over the corners, with its highest value at ff_cold, where the pair then compresses. The path gain at ff_cold fell from -15.4 to -16.6 dB with the bias change, so the largest test-mode reading there is now 8.4 mV; the bench keeps 9.6 mV. The testmode row holds at every corner, with 2.6 degrees RMS at ff_cold, where the square law departs most.
+The figures come from the detector and testmode benches of the CI run of commit 282ec6e. The ratio of the smallest test-mode reading above dark to the output noise is at least 35 at every corner (row testmode_noise), against 0.013 to 0.024 for the first-cut detector at the same levels, and the floor holds with a margin of 47% at ss_hot. The square law is missed at four corners and settling at two (both in signoff/pending): the RF gain still spreads by about 4 dB over the corners, with its highest value at ff_cold, where the pair then compresses. The testmode row holds at every corner, with 2.6 degrees RMS at ff_cold, where the square law departs most.
 
 Under mismatch (10 fixed-seed samples at each of ss_cold, tt and ff_cold) the dark reading stayed between -20 and -1 mV, far inside the output's range, the floor held in all 30 samples (0.82 mV at the least), and the ratio of the detector bench's reading to its noise stayed at 30.7 or more. The square law departed by more than 5% in 25 of the 30 samples, by -18.9% at the worst (ff_cold), so the mismatch law row stays open with the nominal one.
 
