@@ -190,7 +190,7 @@ CI took 2106 s (35 minutes) for the run of commit 282ec6e on this machine's 8 co
 | startup | 10 | 0.9 | 0.2 |
 | qaf, logic, logic under the fault stride_not_latched | 11 | under 0.1 | under 0.1 |
 
-The testmode transient is the longest run: trap integration at 1.5 ps, which its accuracy needs, takes about 14 minutes a corner on an idle core and 19 minutes with the other benches beside it. The faults run after the benches and add about 6 minutes. The ac and mc operating points that still need gmin stepping at the hot corners (see Detector) cost part of the ac and mc time.
+The testmode transient is the longest run: trap integration at 1.5 ps, which its accuracy needs, takes about 14 minutes a corner on an idle core and 19 minutes with the other benches beside it. The faults run after the benches and add about 6 minutes. The ac and mc operating points that still need gmin stepping at the hot corners (see Detector) cost part of the ac and mc time. After that run the planted fault q_gate_line moved from the ac bench's steering row to the same figure of the vga bench (row array_steering_current, 1 uA at most), because a fault reruns its row at every corner and the vga bench takes about a minute a corner against four to five for ac. In `signoff run signoff/thips.toml --only faults` at commit 26afbdf the faulted arrays spread their output current by 165 to 187 uA over the 32 codes at the five corners, so the fault is caught at each.
 
 ## Ports
 
