@@ -175,22 +175,22 @@ The testmode bench on five fixed-seed mismatch samples at tt, from `make testmod
 
 ## CI time
 
-CI took 2106 s (35 minutes) for the run of commit 282ec6e on this machine's 8 cores, over the 30 minutes that it aims at. The CI log prints each bench's wall time from its run folders (thips/walltime.py):
+CI took 1737 s (29 minutes) for the run of commit 69ae027 on this machine's 8 cores, within the 30 minutes that it aims at but over the 20 that leave room for the layout, the model and the flow. Its circuit and rows are those of the run of commit 282ec6e, whose figures the Results section gives, except that the planted fault q_gate_line is judged on the vga bench (below); that run took 2106 s. The CI log prints each bench's wall time from its run folders (thips/walltime.py); for the run of commit 69ae027:
 
 | Bench | Runs | Sum of run times (min) | Longest run (min) |
 |---|---|---|---|
-| testmode | 5 | 91.8 | 19.0 |
-| mc | 40 | 27.0 | 0.9 |
-| p1db | 5 | 27.0 | 6.6 |
-| ac | 5 | 18.9 | 5.0 |
-| detector | 35 | 18.2 | 0.6 |
-| ac under the fault q_gate_line | 5 | 17.7 | 4.4 |
-| power | 5 | 5.9 | 1.3 |
-| vga | 5 | 4.8 | 1.0 |
-| startup | 10 | 0.9 | 0.2 |
+| testmode | 5 | 83.4 | 17.3 |
+| p1db | 5 | 26.7 | 5.7 |
+| mc | 40 | 24.0 | 0.8 |
+| ac | 5 | 19.7 | 5.1 |
+| detector | 35 | 18.2 | 0.7 |
+| vga under the fault q_gate_line | 5 | 4.7 | 1.1 |
+| power | 5 | 4.5 | 1.0 |
+| vga | 5 | 4.0 | 1.0 |
+| startup | 10 | 0.7 | 0.1 |
 | qaf, logic, logic under the fault stride_not_latched | 11 | under 0.1 | under 0.1 |
 
-The testmode transient is the longest run: trap integration at 1.5 ps, which its accuracy needs, takes about 14 minutes a corner on an idle core and 19 minutes with the other benches beside it. The faults run after the benches and add about 6 minutes. The ac and mc operating points that still need gmin stepping at the hot corners (see Detector) cost part of the ac and mc time. After that run the planted fault q_gate_line moved from the ac bench's steering row to the same figure of the vga bench (row array_steering_current, 1 uA at most), because a fault reruns its row at every corner and the vga bench takes about a minute a corner against four to five for ac. In `signoff run signoff/thips.toml --only faults` at commit 26afbdf the faulted arrays spread their output current by 165 to 187 uA over the 32 codes at the five corners, so the fault is caught at each.
+The testmode transient is the longest run: trap integration at 1.5 ps, which its accuracy needs, takes about 14 minutes a corner on an idle core and 17 to 19 minutes with the other benches beside it. The ac and mc operating points that still need gmin stepping at the hot corners (see Detector) cost part of the ac and mc time. The planted fault q_gate_line was first judged on the ac bench's steering row, where it reran ac at the five corners (17.7 minutes of runs, about 6 minutes of wall time after the benches in the run of commit 282ec6e). It now fails the same figure of the vga bench (row array_steering_current, 1 uA at most), whose faulted arrays spread their output current by 165 to 187 uA over the 32 codes at the five corners.
 
 ## Ports
 
