@@ -2,6 +2,7 @@ qaf block bench: quadrature, balance and input match at the buffer drains
 
 .include ../cells/qaf.sp
 .include ../cells/buffer.sp
+.include ../cells/bias.sp
 
 vsup vdd 0 {vdd}
 
@@ -13,13 +14,9 @@ xqaf inp inn ip in qp qn vbuf 0 qaf
 xbufi ip in dip din 0 buffer
 xbufq qp qn dqp dqn 0 buffer
 
-* bias reference stand-in
-iref vdd vbuf 80u
-xref vbuf vbuf 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-
-* A start near the bias keeps the first Newton steps within the resistors'
-* voltage check (vmax), which otherwise floods the log.
-.nodeset v(vbuf)=0.67
+* the bias block sets vbuf, as in the whole circuit; an ideal current into a
+* diode needed a nodeset to start
+xbias vbuf vdet vdd 0 bias
 
 * steering node stand-ins
 * 50 ohm stands for the on switches seen from their sources, and 0.7 V puts

@@ -2,16 +2,18 @@ vga block bench: steering arrays with drivers and load over the 32 phase codes
 .include ../cells/vga_core.sp
 .include ../cells/drivers.sp
 .include ../cells/load.sp
+.include ../cells/bias.sp
 .csparam vddv = {vdd}
 
 * The supply net is not called vdd, because ngspice takes a node of an instance
 * line with more than 100 nodes for the parameter of the same name.
 vsupply supply 0 {vdd}
 
-* buffer stand-in, a 25:1 mirror of an 80 uA reference
-iref supply vbias 80u
-xref vbias vbias 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-cbias vbias 0 10p
+* buffer stand-in: 50 um devices at the density of the bias block's 2 um
+* diodes (80 uA each), whose vbuf sets their gates. An ideal current source
+* into a diode left Newton's first step unbounded and every operating point
+* needed gmin stepping.
+xbias vbias vdet supply 0 bias
 xbip dip gip 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
 xbin din gin 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
 xbqp dqp gqp 0 0 sg13_lv_nmos w=50u l=0.13u ng=25

@@ -81,47 +81,17 @@ The detector's DC gain follows the rectifying pair without any offset correction
 Operating point diverging in the detector
 -----------------------------------------
 
-Every operating point of the whole circuit fell back to gmin stepping, about 2.5 s an op at tt and far more at ss_cold with mismatch, where source stepping and the transient fallback were also needed. Removing one block at a time showed that the circuit without the detector solves directly, also at ss_cold with mismatch. From an all-zero start, the common-source nodes of the detector's pairs (the shared tail ``s`` and ``t1`` to ``t4``) leave the supply range during Newton's first iterations, and the OSDI models have no voltage limiting to pull them back. The benches built on an operating point set a .nodeset on those five nodes at their typical values until the detector was redesigned. The present detector has no such tails and no nodeset, and its operating point solves directly at tt, ss_cold and ff_cold (see "npn self-heating in the first Newton steps" for the hot corners).
-
-Test-mode readings carried the word-change glitch
--------------------------------------------------
-
-The first testmode run at tt (the pass of 42 readings with ctrl in the run) gave readings that the recovery refused: ten of them, all references alone, came out at or below the dark reading. Every word change puts a common-mode kick of 8 to 18 mV on outp and outn (gate feedthrough of the switching lines and the steering-node transient, with the 2 pF couplings recharging through 66 and 50 ohm). The detector took its pair's gates straight from the outputs but its replica gates from their common mode through 5.2 kohm, so the replica lagged by about 0.1 ns and the kick became a differential error of 4 to 12 mV at the square-law outputs, against a full-scale signal of 0.094 mV there. The four DC stages overloaded and had not recovered by the end of the 2 ns reading: a reference alone read 99% high. Drivers that make before they break were tried and were worse (958% high), because the feedthrough of the rising lines no longer cancels that of the falling ones, and cross-coupled pull-ups across the line pairs changed nothing. The fix gives the pair's gates and the replica's gates the same feed, 1.3 kohm of rppd in parallel with 100 fF of cap_cmim from each output, so that the kick reaches both sides alike. The testmode bench at tt then recovered the phases to 1.43 degrees RMS of the AC phases. The feed costs about 2.7 dB of detector sensitivity and 100 fF on each output: in the detector's own bench the floor at ss_hot fell to 0.39 mV against the 0.5 mV budget, the square law departs by 6.4% against 5%, and settling takes 1.58 ns against 1.5 ns.
-
-Detector without RF gain at the test-mode levels
-------------------------------------------------
-
-At -20 dBm a reference alone gives about 1 mV peak at the core outputs. A .noise run of the first-cut detector (no RF gain, four DC stages) gave 2.7 to 7.0 mV rms between out and ref from 1 Hz to 10 kHz at the five corners, against a reading of 0.04 to 0.13 mV for that input, so the ratio of the smallest reading to the noise was 0.013 to 0.024. Its pair's input-referred flicker noise (about 25 uV rms for four 12 by 0.13 um devices) is fixed by area, and a square-law pair's reading of peak amplitude v is only v^2/(16 V) referred to its input. The reading must therefore be raised ahead of the pair.
-
-Tuned MOS gain stages ahead of the pair
----------------------------------------
-
-The first redesign put three sg13_lv common-source stages with inductor loads (the QAF's lumped model) ahead of a 40 um pair. With no cascode, each stage's Cgd coupled its tank back into the one before it, so the stages detuned each other: the gain of stage 1 moved by 3 dB when the third inductor was changed, and the cascade peaked sharply near 19 GHz. Only 15 to 21 dB was reached at 19.5 GHz. Cascodes do not fit, because each stage's gate sits at vdd behind the tank inductor. Stages 2 and 3 were replaced by npn13G2 stages, whose base-collector capacitance is a few femtofarads.
-
-A large pair on the last tank
------------------------------
-
-An 80 by 0.2 um pair on 1.6 mA has twice the ratio of a 40 um one at the same square-law error, but its gate capacitance set the last tank's L to 0.45 nH with a loaded Q of about 11. Settling took 2.6 to 3.9 ns against 1.5 ns, and the signal-dependent gate and diffusion capacitance moved the high-Q tanks, so the chain expanded by 1.4 to 2.1 dB at the largest reading. The readings departed from the square law by -18 to +24% over the corners. The pair went back to 40 um, every tank was loaded to a Q of about 2 to 3, and the tanks were placed so that the large-signal shift moves them by as little as possible.
-
-RF gain spread of the bias block's current
+Every operating point of the whole circuit fell back to gmin stepping, about 2.5 s an op at tt and far more at ss_cold with mismatch, where source stepping and the transient fallback were also needed. Removing one block at a time showed that the circuit without the detector solves directly, also at ss_cold with mismatch. From an all-zero start, the common-source nodes of the detector's pairs (the shared tail ``s`` and ``t1`` to ``t4``) leave the supply range during Newton's first iterations, and the OSDI models have no voltage limiting to pull them back. The benches built on an operating point set a .nodeset on those five nodes at their typical values until the detector was redesigned. The present detector has no such tails and no nodeset, and its operating point solves directly at tt, ss_cold and ff_cold (see "npn self-heating in the first Newton steps
 ------------------------------------------
 
-The beta multiplier of the bias block gives 55 uA at ss_cold and 93 uA at ff_cold, and the npn stages biased from it spread by 4.5 dB between those corners, with the high gain at ff_cold where the reading is largest. The rf stages now run on a weak-inversion beta multiplier of their own, whose current is n Ut ln(4) over an rppd resistor, so each npn stage's gm·R follows a resistor ratio. The spread fell to about 4 dB, of which 2.3 dB is the kit's npn corner (hbt wcs at ss_cold against bcs at ff_cold) and about 1 dB the rppd corner. The law row at ff_cold and the noise-ratio row at ss_hot stay in conflict while this spread remains.
+At ss_hot and ss_hot_fastrc the operating point of the detector alone, and of the whole circuit, needs ngspice's gmin stepping, though no bench reaches the transient fallback. Removing one block at a time showed that a single npn stage is enough, and that the same stage with self-heating switched off (selft=0) solves directly. A lone npn13G2 with its base and collector held by sources (tests/cases/npn_hot_op.sp) does the same: above about 65 C ngspice prints "The temperature limiting function received NaN" and hands the operating point to gmin stepping, with any number of Newton iterations (itl1 up to 2000 was run); at 27 C, or with selft=0, it solves directly. ngspice's first Newton step puts every junction at its critical voltage, where each transistor carries about 18 mA whatever its size, and the thermal node of the VBIC model (about 11 kK/W at Nx=1) takes that as hundreds of kelvin; Nx of 2, 4 and 8 did not help. The case stays in the tests, which fail if a later ngspice solves it directly. A thermal node that starts at the ambient temperature is not something a netlist can give without a nodeset, so the item stays open.
 
-Slow replica gate node
-----------------------
+At ff_cold the same self-heating made 13 of the 32 codes of the ac bench need gmin stepping, without the NaN: Newton converged there, but in 100 to 300 iterations. The configuration's ngspice options now allow 300 (itl1), and every operating point of the ac bench at ff_cold solves directly. The mc bench at ss_cold with mismatch still needs gmin stepping in two of three samples tried, with the NaN at -40 C; selft=0 solves the same deck directly.
 
-The replica gates first took the midpoint of the last tank's shunt resistors. A large reading moved that node by 4 mV through the second harmonic, and it settled through 300 ohm and the replica's gate capacitance with a tail of 0.5 ns. The replica gates now sit at vdd like the pair's, whose dc comes through the tank inductors. The inductors' series resistance then drops about 4 mV under the stage current, which gives a dark reading of -6 to -13 mV that the dark reading of each pass removes.
+Ideal reference current in the vga bench
+----------------------------------------
 
-Gear integration damps the tuned stages
----------------------------------------
-
-The testmode transient ran with method=gear and steps of up to 3 ps. With the detector's tuned stages this lost 3 dB of RF gain at small signal and 1 dB at the largest reading (detector bench at ss_cold: floor 0.49 mV at gear 3 ps against 0.95 mV at trap 0.5 ps), and the smallest test-mode readings at ss_cold and ss_hot came out at 0.36 to 0.38 mV. method=trap with steps of at most 2 ps is within 0.15 dB of trap at 0.5 ps, which agrees with the ac analysis within 0.01 dB at tt. The detector bench uses trap at 0.5 ps and the testmode transient trap at 2 ps.
-
-npn self-heating in the first Newton steps
-------------------------------------------
-
-At ss_hot and ss_hot_fastrc the operating point of the detector alone, and of the whole circuit, needs ngspice's gmin stepping, though no bench reaches the transient fallback. Removing one block at a time showed that a single npn stage is enough, and that the same stage with self-heating switched off (selft=0) solves directly. The npn13G2 model carries a thermal resistance of about 11 kK/W for Nx=1, and Newton's first steps from an all-zero start heat it far past any real temperature. A thermal node that starts at the ambient temperature is not something a netlist can give without a nodeset, so the item stays open.
+Every operating point of the vga bench needed gmin stepping at every corner, also with the gates held by sources and without the drivers. The bench's buffer stand-in took its gate voltage from an ideal 80 uA source into a diode-connected 2 um device: from the zero start the diode has no conductance, so Newton's first step put the node at tens of megavolts, and the PSP model has no limiting to pull it back. The stand-in now takes vbuf from the bias block, at the same 80 uA per 2 um, and every operating point of the bench solves directly. The steering-current spread, which had read 0.003 uA, now reads 1.4e-5 uA at tt: the larger figure was the residue of gmin stepping.
 
 P1dB bench read 1.3 dB under the ac bench
 -----------------------------------------
