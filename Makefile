@@ -4,12 +4,16 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON = $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG = signoff/thips.toml
+# every configuration in signoff/: the whole circuit and the drawn vga_core
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the Python that has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 
-.PHONY: all setup ctrl logic test gmid ac sim signoff check crossings testmode-mismatch clean
+.PHONY: all setup ctrl layout logic test gmid ac sim signoff check crossings testmode-mismatch clean
 
-all: setup ctrl
+all: setup ctrl layout
 
 setup: $(VENV)/installed
 
@@ -44,6 +48,12 @@ build/ctrl/ctrl_cosim.so: rtl/ctrl_cosim.sv $(CTRL)
 	test -f build/ctrl/verilator/ctrl_cosim.so
 	cp build/ctrl/verilator/ctrl_cosim.so $@
 
+# vga_core drawn from the kit's PCells; the GDS is never committed
+layout: build/gds/vga_core.gds
+
+build/gds/vga_core.gds: layout/vga_core.py
+	$(PYTHON_EXE) layout/vga_core.py
+
 build/ctrl/ctrl_tb.vvp: $(CTRL) rtl/tb/ctrl_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
@@ -58,30 +68,38 @@ gmid: setup
 	$(PYTHON) -m thips.gmid --plot doc/gmid.png
 
 # the main job: the ac bench at the typical corner
-ac: setup ctrl
+ac: setup ctrl layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 
-sim: setup ctrl
+sim: setup ctrl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-signoff: setup ctrl
-	$(SIGNOFF) run $(CONFIG)
+signoff: setup ctrl layout
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-# what CI runs: the tests, then the whole sign-off, then the open items
-check: setup ctrl
+# what CI runs: the tests, then the whole sign-off of every configuration, then the open items
+check: setup ctrl layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
-	@echo "wall time of each bench:"
-	$(PYTHON) -m thips.walltime build/signoff/thips
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  echo "wall time of each bench of $$name:"; \
+	  $(PYTHON) -m thips.walltime build/signoff/$$name; \
+	done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); echo "$$name: $$verdict"; \
+	  echo "$$verdict" | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 # runs outside CI, recorded in the README
-crossings: setup ctrl
+crossings: setup ctrl layout
 	$(SIGNOFF) sim records/crossings.toml vga qaf power detector startup --corner ff_hot_slowrc,ss_cold_fastrc,ff_cold_slowrc,sf,fs -j 3 --out build/crossings
 
-testmode-mismatch: setup ctrl
+testmode-mismatch: setup ctrl layout
 	$(SIGNOFF) sim records/testmode_mismatch.toml testmode --corner tt --samples 5 -j 5 --out build/testmode_mismatch
 
 clean:

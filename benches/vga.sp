@@ -112,12 +112,33 @@ vg39 gs39 0 dc 0
 rg39 gs39 g39 100
 
 xdrv g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 gi0 gi1 gi2 gi3 gi4 gi5 gi6 gi7 gi8 gi9 gi10 gi11 gi12 gi13 gi14 gi15 gi16 gi17 gi18 gi19 gi20 gi21 gi22 gi23 gi24 gi25 gi26 gi27 gi28 gi29 gi30 gi31 gi32 gi33 gi34 gi35 gi36 gi37 gi38 gi39 gq0 gq1 gq2 gq3 gq4 gq5 gq6 gq7 gq8 gq9 gq10 gq11 gq12 gq13 gq14 gq15 gq16 gq17 gq18 gq19 gq20 gq21 gq22 gq23 gq24 gq25 gq26 gq27 gq28 gq29 gq30 gq31 gq32 gq33 gq34 gq35 gq36 gq37 gq38 gq39 supply 0 drivers
-xvga dip din dqp dqn coreoutp coreoutn gi0 gi1 gi2 gi3 gi4 gi5 gi6 gi7 gi8 gi9 gi10 gi11 gi12 gi13 gi14 gi15 gi16 gi17 gi18 gi19 gi20 gi21 gi22 gi23 gi24 gi25 gi26 gi27 gi28 gi29 gi30 gi31 gi32 gi33 gi34 gi35 gi36 gi37 gi38 gi39 gq0 gq1 gq2 gq3 gq4 gq5 gq6 gq7 gq8 gq9 gq10 gq11 gq12 gq13 gq14 gq15 gq16 gq17 gq18 gq19 gq20 gq21 gq22 gq23 gq24 gq25 gq26 gq27 gq28 gq29 gq30 gq31 gq32 gq33 gq34 gq35 gq36 gq37 gq38 gq39 supply 0 vga_core
+xvga dip din dqp dqn coreoutp coreoutn gi0 gi1 gi2 gi3 gi4 gi5 gi6 gi7 gi8 gi9 gi10 gi11 gi12 gi13 gi14 gi15 gi16 gi17 gi18 gi19 gi20 gi21 gi22 gi23 gi24 gi25 gi26 gi27 gi28 gi29 gi30 gi31 gi32 gi33 gi34 gi35 gi36 gi37 gi38 gi39 gq0 gq1 gq2 gq3 gq4 gq5 gq6 gq7 gq8 gq9 gq10 gq11 gq12 gq13 gq14 gq15 gq16 gq17 gq18 gq19 gq20 gq21 gq22 gq23 gq24 gq25 gq26 gq27 gq28 gq29 gq30 gq31 gq32 gq33 gq34 gq35 gq36 gq37 gq38 gq39 0 vga_core
 vip outp coreoutp dc 0
 vin outn coreoutn dc 0
 xload outp outn rfout_p rfout_n supply load
 rop rfout_p 0 50
 ron rfout_n 0 50
+
+* One replica of an on switch for each kind (d net to out net; kind k is the
+* switch on gate line 4h+k of a group h), outside the
+* array: sources copy its terminal voltages, so it reads the VDS and VDSsat of
+* every conducting switch of that kind, since all of them share the same two
+* nets and an on gate at the supply. The extracted array's devices carry no
+* names that a deck could probe.
+erip_d rip_d 0 outp 0 1
+erip_s rip_s 0 dip 0 1
+xri0 rip_d supply rip_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
+eric_d ric_d 0 outn 0 1
+xri1 ric_d supply rip_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
+erin_s rin_s 0 din 0 1
+xri2 ric_d supply rin_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
+xri3 rip_d supply rin_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
+erqp_s rqp_s 0 dqp 0 1
+xrq0 rip_d supply rqp_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
+xrq1 ric_d supply rqp_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
+erqn_s rqn_s 0 dqn 0 1
+xrq2 ric_d supply rqn_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
+xrq3 rip_d supply rqn_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
 
 .save v(supply) v(dip) v(din) v(dqp) v(dqn) v(outp) v(outn) v(rfout_p) v(rfout_n)
 + v(gip) v(gin) v(gqp) v(gqn) i(vip) i(vin) i(vsupply)
@@ -229,41 +250,21 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
   let worst_switch = 1
   foreach array i q
-    let swing_a = scale*(abs({$acplot}.v(outp) - {$acplot}.v(d{$array}p)) + abs({$acplot}.v(d{$array}p)))
-    let swing_c = scale*(abs({$acplot}.v(outn) - {$acplot}.v(d{$array}p)) + abs({$acplot}.v(d{$array}p)))
-    let swing_b = scale*(abs({$acplot}.v(outn) - {$acplot}.v(d{$array}n)) + abs({$acplot}.v(d{$array}n)))
-    let swing_d = scale*(abs({$acplot}.v(outp) - {$acplot}.v(d{$array}n)) + abs({$acplot}.v(d{$array}n)))
-    foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-      let line_a = 4*group[$unit]
-      let line_c = line_a + 1
-      let line_b = line_a + 2
-      let line_d = line_a + 3
-      let on = {$opplot}.v(g{$array}$&line_a) gt half
-      let margin = @n.xvga.x{$array}{$unit}.xa.nsg13_lv_nmos[vds] - @n.xvga.x{$array}{$unit}.xa.nsg13_lv_nmos[vdss]
+    let swing0 = scale*(abs({$acplot}.v(outp) - {$acplot}.v(d{$array}p)) + abs({$acplot}.v(d{$array}p)))
+    let swing1 = scale*(abs({$acplot}.v(outn) - {$acplot}.v(d{$array}p)) + abs({$acplot}.v(d{$array}p)))
+    let swing2 = scale*(abs({$acplot}.v(outn) - {$acplot}.v(d{$array}n)) + abs({$acplot}.v(d{$array}n)))
+    let swing3 = scale*(abs({$acplot}.v(outp) - {$acplot}.v(d{$array}n)) + abs({$acplot}.v(d{$array}n)))
+    foreach kind 0 1 2 3
+      let on = 0
+      foreach h 0 1 2 3 4 5 6 7 8 9
+        let line = 4*$h + $kind
+        let on = on + ({$opplot}.v(g{$array}$&line) gt half)
+      end
+      let on = on gt 0
+      let margin = @n.xr{$array}{$kind}.nsg13_lv_nmos[vds] - @n.xr{$array}{$kind}.nsg13_lv_nmos[vdss]
       let candidate = on*margin + 1 - on
       let worst_dc = worst_dc + (candidate - worst_dc)*(candidate lt worst_dc)
-      let candidate = on*(margin - swing_a) + 1 - on
-      let worst_switch = worst_switch + (candidate - worst_switch)*(candidate lt worst_switch)
-
-      let on = {$opplot}.v(g{$array}$&line_c) gt half
-      let margin = @n.xvga.x{$array}{$unit}.xc.nsg13_lv_nmos[vds] - @n.xvga.x{$array}{$unit}.xc.nsg13_lv_nmos[vdss]
-      let candidate = on*margin + 1 - on
-      let worst_dc = worst_dc + (candidate - worst_dc)*(candidate lt worst_dc)
-      let candidate = on*(margin - swing_c) + 1 - on
-      let worst_switch = worst_switch + (candidate - worst_switch)*(candidate lt worst_switch)
-
-      let on = {$opplot}.v(g{$array}$&line_b) gt half
-      let margin = @n.xvga.x{$array}{$unit}.xb.nsg13_lv_nmos[vds] - @n.xvga.x{$array}{$unit}.xb.nsg13_lv_nmos[vdss]
-      let candidate = on*margin + 1 - on
-      let worst_dc = worst_dc + (candidate - worst_dc)*(candidate lt worst_dc)
-      let candidate = on*(margin - swing_b) + 1 - on
-      let worst_switch = worst_switch + (candidate - worst_switch)*(candidate lt worst_switch)
-
-      let on = {$opplot}.v(g{$array}$&line_d) gt half
-      let margin = @n.xvga.x{$array}{$unit}.xd.nsg13_lv_nmos[vds] - @n.xvga.x{$array}{$unit}.xd.nsg13_lv_nmos[vdss]
-      let candidate = on*margin + 1 - on
-      let worst_dc = worst_dc + (candidate - worst_dc)*(candidate lt worst_dc)
-      let candidate = on*(margin - swing_d) + 1 - on
+      let candidate = on*(margin - swing$kind) + 1 - on
       let worst_switch = worst_switch + (candidate - worst_switch)*(candidate lt worst_switch)
     end
   end

@@ -13,7 +13,7 @@ xcore dip din dqp dqn outp outn
 + gi22 gi23 gi24 gi25 gi26 gi27 gi28 gi29 gi30 gi31 gi32 gi33 gi34 gi35 gi36 gi37 gi38 gi39
 + gq0 gq1 gq2 gq3 gq4 gq5 gq6 gq7 gq8 gq9 gq10 gq11 gq12 gq13 gq14 gq15 gq16 gq17 gq18 gq19 gq20 gq21
 + gq22 gq23 gq24 gq25 gq26 gq27 gq28 gq29 gq30 gq31 gq32 gq33 gq34 gq35 gq36 gq37 gq38 gq39
-+ vdda vss vga_core
++ vss vga_core
 xload outp outn rfout_p rfout_n vdda load
 xbias vbuf vdet vdda vss bias
 xdetector outp outn vdet det_out det_ref vdda vss detector

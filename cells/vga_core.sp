@@ -9,15 +9,10 @@ xb dn b outn vss sg13_lv_nmos w={w} l=0.13u ng={ng}
 xd dn bn outp vss sg13_lv_nmos w={w} l=0.13u ng={ng}
 .ends steering_unit
 
-.subckt vga_core dip din dqp dqn outp outn gi0 gi1 gi2 gi3 gi4 gi5 gi6 gi7 gi8 gi9 gi10 gi11 gi12 gi13 gi14 gi15 gi16 gi17 gi18 gi19 gi20 gi21 gi22 gi23 gi24 gi25 gi26 gi27 gi28 gi29 gi30 gi31 gi32 gi33 gi34 gi35 gi36 gi37 gi38 gi39 gq0 gq1 gq2 gq3 gq4 gq5 gq6 gq7 gq8 gq9 gq10 gq11 gq12 gq13 gq14 gq15 gq16 gq17 gq18 gq19 gq20 gq21 gq22 gq23 gq24 gq25 gq26 gq27 gq28 gq29 gq30 gq31 gq32 gq33 gq34 gq35 gq36 gq37 gq38 gq39 vdd vss
+.subckt vga_core dip din dqp dqn outp outn gi0 gi1 gi2 gi3 gi4 gi5 gi6 gi7 gi8 gi9 gi10 gi11 gi12 gi13 gi14 gi15 gi16 gi17 gi18 gi19 gi20 gi21 gi22 gi23 gi24 gi25 gi26 gi27 gi28 gi29 gi30 gi31 gi32 gi33 gi34 gi35 gi36 gi37 gi38 gi39 gq0 gq1 gq2 gq3 gq4 gq5 gq6 gq7 gq8 gq9 gq10 gq11 gq12 gq13 gq14 gq15 gq16 gq17 gq18 gq19 gq20 gq21 gq22 gq23 gq24 gq25 gq26 gq27 gq28 gq29 gq30 gq31 gq32 gq33 gq34 gq35 gq36 gq37 gq38 gq39 vss
 
-* wiring across the array
-xwdip dip vss cparasitic c=20f
-xwdin din vss cparasitic c=20f
-xwdqp dqp vss cparasitic c=20f
-xwdqn dqn vss cparasitic c=20f
-xwoutp outp vss cparasitic c=40f
-xwoutn outn vss cparasitic c=40f
+* The drawn block (layout/vga_core.py) gives the wiring: the benches simulate
+* its extracted netlist.
 
 * I array
 * bit 0, two half units
