@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 
-.PHONY: all setup ctrl layout logic test gmid ac sim signoff check crossings testmode-mismatch clean
+.PHONY: all setup ctrl layout layout-png logic test gmid ac sim signoff check crossings testmode-mismatch clean
 
 all: setup ctrl layout
 
@@ -53,6 +53,10 @@ layout: build/gds/vga_core.gds
 
 build/gds/vga_core.gds: layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py
+
+# the README's picture of the drawn block (generated, committed)
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py doc/vga_core_layout.png
 
 build/ctrl/ctrl_tb.vvp: $(CTRL) rtl/tb/ctrl_tb.sv
 	@mkdir -p $(@D)

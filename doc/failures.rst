@@ -117,3 +117,28 @@ S vectors missing from a limited save
 -------------------------------------
 
 The budget deck limited its saved vectors with .save, and its .sp then wrote no S vectors, because ngspice keeps a .sp's S, Y and Z vectors only when every vector is saved. The deck issues `save all` before each .sp and clears the list before the next word.
+
+Drain bus beside an out bus
+---------------------------
+
+The first drawing of vga_core ran each half's bus channel as out bus, I drain bus, shield, Q drain bus, out bus, with the source strips of both devices reaching down or up to their out bus. LVS matched at once, but the ac bench at tt on the extracted array gave 7.5 degrees RMS and 1.19 dB RMS (0.39 degrees and 0.23 dB on the schematic without wire loads), and a mean gain of -19.2 dB against -16.1 dB. The extracted netlist showed why: each drain bus ran 0.4 um from one out bus for the whole 124 um, so dip coupled 28 fF to outn and only 14 fF to outp. That difference is a path around the switches that every state shares, which is a code-dependent phase error, as the review had warned for the I to Q coupling. The out buses now lie over their own devices (no source strip beside a drain strip outside the devices), and grounded shields separate every drain bus from every out bus: the out-coupling imbalance of each drain bus fell to 0.2 fF or less, and the ac bench at tt gave 0.59 degrees and 0.24 dB RMS.
+
+I to Q coupling through the crossing drain strips
+-------------------------------------------------
+
+With the I and Q drain buses in one channel between the two devices of each half, every unit's drain strip runs through the channel and crosses the other array's bus. The extracted coupling between dip and dqp was 2.75 fF against the 2 fF of the layout rule, and neither a 1 um shield between the two buses nor narrower buses (2.14 fF) brought it under: the crossings, not the run of the buses, made it. The Q drain bus now runs above the outer device, so only the Q units' inner drain strips cross the I bus: 1.26 fF.
+
+Wiring capacitance over the estimate
+------------------------------------
+
+The schematic carried 40 fF of estimated wiring on each out net and 20 fF on each steering node. The drawn array has 68 fF on each out net and 39 to 43 fF on each steering node, of which 30 fF and 23 fF go to the grounded shields and the substrate, and about 25 fF between each out net and the four drain buses through the devices' own strips. The mean gain at tt fell from -16.6 dB (schematic with the estimates, CI run of commit 282ec6e) to -17.6 dB on the extracted array. The out buses were narrowed from 1.0 to 0.6 um and moved 0.8 um or more from the shields, the drain buses narrowed to 0.25 um, and the column pitch cut from 2.6 to 2.4 um; before that the out nets carried 100 fF.
+
+DRC of the first drawing
+------------------------
+
+KLayout's deck refused the first drawing for two rules. The via pads were 0.31 um squares of Metal2, under its 0.144 um2 minimum area (M2.d): they are now 0.4 um squares, and 0.24 by 0.64 um on the gate tracks, where a square pad came within 0.18 um of the next track (M2.b). And with substrate taps only at the two ends of a 114 um row, switches lay more than 20 um from a tap (LU.b): a tap now runs along the array's axis of symmetry, between the two halves.
+
+Switch margins probed by device name
+------------------------------------
+
+The vga and ac benches read the saturation margin of every conducting switch from its instance, @n.xvga.xi0.xa.nsg13_lv_nmos[vdss]. The extracted netlist names its devices X0 to X335, one for each finger, so the extracted run stopped with "no such device". Each bench now holds one replica of an on switch of each of the four kinds (drain bus to out bus) per array, outside the array, with sources copying the two nets' voltages and its gate at the supply: all conducting switches of one kind share those voltages, so the replica reads their VDS and VDSsat. On the schematic the replicas gave 205.2 mV against 206.3 mV from the instances at tt.
