@@ -49,10 +49,16 @@ build/ctrl/ctrl_cosim.so: rtl/ctrl_cosim.sv $(CTRL)
 	cp build/ctrl/verilator/ctrl_cosim.so $@
 
 # vga_core drawn from the kit's PCells; the GDS is never committed
-layout: build/gds/vga_core.gds
+layout: build/gds/vga_core.gds build/extracted/vga_core_joined.spice
 
 build/gds/vga_core.gds: layout/vga_core.py
 	$(PYTHON_EXE) layout/vga_core.py
+
+# the netlist that the benches simulate: Magic's extraction (signoff extract, which
+# also matches it against the schematic) with each switch's fingers joined
+build/extracted/vga_core_joined.spice: build/gds/vga_core.gds cells/vga_core.sp thips/fingers.py | setup
+	$(SIGNOFF) extract layout/extract.toml vga_core
+	$(PYTHON) -m thips.fingers build/extracted/vga_core.spice $@
 
 # the README's picture of the drawn block (generated, committed)
 layout-png: layout
@@ -81,13 +87,20 @@ sim: setup ctrl layout
 signoff: setup ctrl layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-# what CI runs: the tests, then the whole sign-off of every configuration, then the open items
+# what CI runs: the tests, then the whole sign-off of every configuration side by side,
+# then the open items. Five more runs than cores let the five long testmode transients,
+# whose rows come late in the specification's order, start at once.
+SIGNOFF_JOBS ?= 13
 check: setup ctrl layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$name.log 2>&1 & \
+	done; wait
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-$$name.log; \
 	  echo "wall time of each bench of $$name:"; \
 	  $(PYTHON) -m thips.walltime build/signoff/$$name; \
 	done

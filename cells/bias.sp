@@ -14,10 +14,10 @@ xp2 nb vdet vdd vdd sg13_lv_pmos w=13u l=1u ng=2 ; copy of xp1, 13 um2: 0.6 mV s
 * takes most of the bias budget for area. Three instances, because the kit
 * draws the length spread once an instance and that part does not shrink with
 * area.
-xp3 vbuf vdet vdd vdd sg13_lv_pmos w=156u l=1u ng=24 ; twelve xp1: 240 uA
-xm1 vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 80 uA at 40 A/m, the buffers' finger
-xm1b vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 80 uA
-xm1c vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 80 uA: 240 uA in 6 um, 8.3:1 into each buffer device
+xp3 vbuf vdet vdd vdd sg13_lv_pmos w=148u l=1u ng=24 ; 11.4 xp1: 228 uA, which keeps the buffers 50 mV from triode with signal at ss_hot_fastrc
+xm1 vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; about 76 uA at tt (38 A/m), the buffers' finger
+xm1b vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 76 uA
+xm1c vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 76 uA: 228 uA in 6 um, 8.3:1 into each buffer device
 
 * decoupling
 xcp vdd vdet cap_cmim w=15u l=15u

@@ -73,8 +73,10 @@ CODES = (0, 4)
 STEP_S = PERIODS_PER_STEP / F0
 
 # trapezoidal steps of at most 1.5 ps keep the small-signal gain within 0.1 dB of the
-# ac bench; gear at 3 ps damps the Q 17 gate tanks and reads 1.3 dB low
-METHOD = "method=trap reltol=1e-3 xtrtol=7"
+# ac bench; gear at 3 ps damps the Q 17 gate tanks and reads 1.3 dB low. KLU gave the
+# same test-mode pass as Sparse 1.3 to a nanovolt in a tenth less time (no .noise here,
+# which KLU breaks)
+METHOD = "method=trap reltol=1e-3 xtrtol=7 klu"
 MAX_STEP_S = 1.5e-12
 
 
