@@ -142,3 +142,13 @@ Switch margins probed by device name
 ------------------------------------
 
 The vga and ac benches read the saturation margin of every conducting switch from its instance, @n.xvga.xi0.xa.nsg13_lv_nmos[vdss]. The extracted netlist names its devices X0 to X335, one for each finger, so the extracted run stopped with "no such device". Each bench now holds one replica of an on switch of each of the four kinds (drain bus to out bus) per array, outside the array, with sources copying the two nets' voltages and its gate at the supply: all conducting switches of one kind share those voltages, so the replica reads their VDS and VDSsat. On the schematic the replicas gave 205.2 mV against 206.3 mV from the instances at tt.
+
+Fingers simulated one by one
+----------------------------
+
+Magic extracts each finger of the switches' two-finger PCells as a transistor of its own, so the first CI run with the drawn array simulated 336 transistors for its 160 switches and 16 dummies. That run (commit 6df7682, SIGNOFF FAIL) took about 40 minutes: each testmode transient ran 25 minutes against 17 to 19 before, and each mc sample 1.2 minutes. It also moved two rows. The mean gain's sigma over the 40 mismatch samples at ss_cold rose to 0.59 dB against 0.41 dB (row gain_spread), and the gain fell by 0.5 dB more than the wiring explains: a finger simulated alone carries up to a fifth more gate capacitance than it has in its device. The benches now simulate Magic's netlist with the fingers of each switch joined into one device of ng=2 (thips/fingers.py, the configuration's extracted netlist), with all its capacitors. At tt, code 0 then read -17.05 dB against -17.57 dB finger by finger, a 6 ns stretch of the testmode transient took 58 s against 96 s, and the 40 mc samples at ss_cold gave a sigma of 0.43 dB.
+
+Buffer headroom with the bias block
+-----------------------------------
+
+Once the vga bench took its buffers' bias from the bias block instead of an ideal 80 uA, the buffers' saturation margin with the signal present at ss_hot_fastrc fell to 49.5 mV against the 50 mV of row vga_headroom (127 mV with the ideal reference). The bias block gives the buffers 45% more current there than at tt, and the steering nodes then sit lower. The buffer reference was cut from 240 to 228 uA (xp3 from 156 to 148 um), which gave 60.1 mV at ss_hot_fastrc.
