@@ -88,15 +88,13 @@ signoff: setup ctrl layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # what CI runs: the tests, then the whole sign-off of every configuration side by side,
-# then the open items. Five more runs than cores let the five long testmode transients,
-# whose rows come late in the specification's order, start at once.
-SIGNOFF_JOBS ?= 13
+# then the open items
 check: setup ctrl layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$name.log 2>&1 & \
+	  $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1 & \
 	done; wait
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -72,12 +72,13 @@ SETTLE_S = 2e-9
 CODES = (0, 4)
 STEP_S = PERIODS_PER_STEP / F0
 
-# trapezoidal steps of at most 1.5 ps keep the small-signal gain within 0.1 dB of the
-# ac bench; gear at 3 ps damps the Q 17 gate tanks and reads 1.3 dB low. KLU gave the
+# trapezoidal steps of at most 2 ps keep the small-signal gain within 0.11 dB of the
+# ac bench (1.5 ps: 0.06 dB, at a third more time); gear at 3 ps damps the Q 17 gate
+# tanks and reads 1.3 dB low. KLU gave the
 # same test-mode pass as Sparse 1.3 to a nanovolt in a tenth less time (no .noise here,
 # which KLU breaks)
 METHOD = "method=trap reltol=1e-3 xtrtol=7 klu"
-MAX_STEP_S = 1.5e-12
+MAX_STEP_S = 2e-12
 
 
 def open_circuit_amplitude(power_dbm, resistance=100.0):

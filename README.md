@@ -168,8 +168,8 @@ The testmode bench on five fixed-seed mismatch samples at tt, from `make testmod
 
 | Run | Result |
 |---|---|
-| qaf bench at ff, 85 C, 1.14 V with slow passives; ss, -40 C with fast passives; ff, -40 C with slow passives (first session) | quadrature -4.14, -2.20 and -0.92 degrees, balance -0.06, +0.16 and +0.11 dB, S11 -17.6, -13.3 and -14.6 dB |
-| qaf bench, 10 mismatch samples at ss_cold (first session) | sigma of 0.50 degrees of quadrature and 0.037 dB of balance |
+| qaf bench at ff, 85 C, 1.14 V with slow passives; ss, -40 C with fast passives; ff, -40 C with slow passives (first cut) | quadrature -4.14, -2.20 and -0.92 degrees, balance -0.06, +0.16 and +0.11 dB, S11 -17.6, -13.3 and -14.6 dB |
+| qaf bench, 10 mismatch samples at ss_cold (first cut) | sigma of 0.50 degrees of quadrature and 0.037 dB of balance |
 | first-cut detector (four DC stages, no RF gain) at the test-mode levels, all five corners | output noise 2.7 to 7.0 mV rms, reading of 0.04 to 0.13 mV for a reference alone, a ratio of 0.013 to 0.024 |
 | p1db at tt with steps of 3.08 ns | 6.77 dBm, against 6.71 dBm with the bench's 1.03 ns steps |
 
