@@ -46,7 +46,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - The load drop is largest at 85 C with fast passives, a corner the plan did not run, and the switches leave saturation.
      - serious
      - Fifth corner ss_hot_fastrc; load drop budget 0.3 V.
-     - Every row runs at ss_hot_fastrc. The ac bench prints the smallest DC saturation margin of the buffers and conducting switches over the 32 codes (146 mV at ss_hot_fastrc in the CI run of commit 6f9c3c1); the vga bench prints the margin with the signal present (113 mV at ss_cold and 127 mV at ss_hot_fastrc with a stand-in bias of 80 uA). Both benches now read the margins of the switches from one replica of an on switch of each kind outside the array, whose terminals copy the array's nets, since the extracted array's devices carry no names a deck can probe.
+     - Every row runs at ss_hot_fastrc. The ac bench prints the smallest DC saturation margin of the buffers and conducting switches over the 32 codes (146 mV at ss_hot_fastrc in the CI run of commit 6f9c3c1); the vga bench prints the margin with the signal present (113 mV at ss_cold and 127 mV at ss_hot_fastrc with a stand-in bias of 80 uA). Both benches now read the margins of the switches from one replica of an on switch of each kind outside the array, whose terminals copy the array's nets, since the extracted array's devices carry no names a deck can probe. With the buffers' bias taken from the bias block instead of a stand-in, the margin with signal fell to 49.5 mV at ss_hot_fastrc; the buffer reference was cut from 240 to 228 uA, and row vga_headroom reads 60.1 mV there, 244.7 mV at the most, in the CI run of commit b0171f3.
    * - 8
      - The dark reading started at test rising, not at a clock edge, so it could hold part of the reference reading and the recovery took the root of a negative power.
      - serious
@@ -121,4 +121,4 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - Interleaved I and Q drain buses couple, and mirror-imaging p against n does not cancel it: 10 fF between an I and a Q bus at the steering node's 50 ohm is about 2.4 degrees and 0.4 dB RMS.
      - minor
      - Each I to Q bus coupling under 2 fF by spacing or a grounded shield, and the extracted coupling printed.
-     - The drawn vga_core (layout/vga_core.py) runs the I drain bus between the two devices of each half and the Q drain bus above the outer device, each between grounded Metal2 shields, and no drain bus beside an out bus; only the Q units' inner drain strips cross the I bus. The wiring bench of the analog configuration (signoff/vga_core.toml) reads the extracted netlist and prints each bus's wiring capacitance, the p to n imbalances and the largest I to Q coupling, held at 2 fF by row iq_coupling: 1.26 fF (signoff run signoff/vga_core.toml at commit 9ef6bfe, SIGNOFF PASS), with row array_phase_rms at 0.55 to 0.61 degrees on the extracted block at its four corners. A first floor plan with each drain bus beside an out bus gave 7.5 degrees RMS in the ac bench at tt (doc/failures.rst, "Drain bus beside an out bus").
+     - The drawn vga_core (layout/vga_core.py) runs the I drain bus between the two devices of each half and the Q drain bus above the outer device, each between grounded Metal2 shields, and no drain bus beside an out bus; only the Q units' inner drain strips cross the I bus. The wiring bench of the analog configuration (signoff/vga_core.toml) reads the extracted netlist and prints each bus's wiring capacitance, the p to n imbalances and the largest I to Q coupling, held at 2 fF by row iq_coupling: 1.26 fF in the CI run of commit b0171f3 (SIGNOFF PASS for signoff/vga_core.toml), with row array_phase_rms at 0.56 to 0.62 degrees on the extracted block at its four corners. A first floor plan with each drain bus beside an out bus gave 7.5 degrees RMS in the ac bench at tt (doc/failures.rst, "Drain bus beside an out bus").

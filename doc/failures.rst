@@ -152,3 +152,8 @@ Buffer headroom with the bias block
 -----------------------------------
 
 Once the vga bench took its buffers' bias from the bias block instead of an ideal 80 uA, the buffers' saturation margin with the signal present at ss_hot_fastrc fell to 49.5 mV against the 50 mV of row vga_headroom (127 mV with the ideal reference). The bias block gives the buffers 45% more current there than at tt, and the steering nodes then sit lower. The buffer reference was cut from 240 to 228 uA (xp3 from 156 to 148 um), which gave 60.1 mV at ss_hot_fastrc.
+
+CI past 30 minutes with the drawn array
+---------------------------------------
+
+The first CI run with the extracted array took about 40 minutes. Its testmode transients started about 13 minutes into the run, after the ac, p1db, power and 40 mc runs whose rows come first in the specification's order, and then ran 25 minutes each with the fingers simulated one by one. Starting five more runs than cores (signoff run -j 13), so that the testmode runs would begin sooner, did not help, because the 40 mc runs still stood ahead of them and every run was slowed: 2237 s. The run was brought to 1618 s by joining the fingers (a 6 ns stretch of the testmode transient in 58 s instead of 96 s; ngspice spends 85% of it evaluating the 450 transistors), by the trapezoidal limit of 2 ps in the p1db and testmode transients (0.11 dB from the AC in the convergence run, against 0.06 dB at 1.5 ps), by KLU in those transients (a tenth faster, with the same readings to a nanovolt), and by running both configurations side by side.

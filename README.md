@@ -18,19 +18,19 @@ The steering arrays keep the same number of switches on at each buffer drain and
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 282ec6e (`.ci/run` in a fresh clone, `signoff run signoff/thips.toml`), on the schematic: every block is transistors and kit passives with estimated wire loads, and vga_core is not drawn yet, so the rows named for extracted VGA arrays are judged on its schematic. ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc, budget) and run through d_cosim in the transient ones (p1db, power, testmode). The column Where names the corner of the worst value.
+Every figure in this section comes from the CI run of commit b0171f3 (`.ci/run` in a fresh clone, `signoff run` on signoff/thips.toml and signoff/vga_core.toml). vga_core is drawn (see Layout of vga_core), and every whole-circuit bench simulates its extracted netlist: Magic's capacitance extraction, with the two fingers of each switch joined into one device. The other blocks are transistors and kit passives with estimated wire loads, which is why signoff calls each status "on the schematic"; the rows named for the extracted VGA arrays say "vga_core extracted". ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc) and run through d_cosim in the transient ones (p1db, power, testmode). The column Where names the corner of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RMS phase error at 19.5 GHz, 32 states, whole circuit, typical | at most 8 | 0.4999 | deg | tt | 0.4999 | 0.4999 | met on the schematic |
-| RMS phase error at 19.5 GHz, 32 states, extracted VGA arrays | at most 8 | 1.5068 | deg | ff_cold | 0.4999 | 1.5068 | met on the schematic |
-| RMS gain error at 19.5 GHz, 32 states, extracted VGA arrays | at most 1.2 | 0.3174 | dB | ff_cold | 0.2353 | 0.3174 | met on the schematic |
-| worst differential S11 from 18 to 21 GHz over the 32 states | at most -8 | -13.361 | dB | ff_cold | -20.292 | -13.361 | met on the schematic |
-| input 1 dB compression point at 19.5 GHz | at least -12 | 0.808 | dBm | ss_hot_fastrc | 0.808 | 8.793 | met on the schematic |
-| supply power, normal mode | at most 24 | 15.156 | mW | tt | 15.156 | 15.156 | met on the schematic |
+| RMS phase error at 19.5 GHz, 32 states, whole circuit, typical | at most 8 | 0.6001 | deg | tt | 0.6001 | 0.6001 | met, vga_core extracted |
+| RMS phase error at 19.5 GHz, 32 states, extracted VGA arrays | at most 8 | 1.6687 | deg | ff_cold | 0.6001 | 1.6687 | met, vga_core extracted |
+| RMS gain error at 19.5 GHz, 32 states, extracted VGA arrays | at most 1.2 | 0.342 | dB | ff_cold | 0.2431 | 0.342 | met, vga_core extracted |
+| worst differential S11 from 18 to 21 GHz over the 32 states | at most -8 | -13.375 | dB | ff_cold | -20.218 | -13.375 | met on the schematic |
+| input 1 dB compression point at 19.5 GHz | at least -12 | 1.49 | dBm | ss_hot_fastrc | 1.49 | 9.89 | met on the schematic |
+| supply power, normal mode | at most 24 | 14.741 | mW | tt | 14.741 | 14.741 | met on the schematic |
 | share of 40 fixed-seed mismatch runs at ss, 1.14 V, -40 C with RMS phase error of 9 deg or less | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
-| test-mode phase from detector readings at -20 dBm, 8 states, RMS error against the AC phase | at most 4 | 2.6118 | deg | ff_cold | 0.333 | 2.6118 | met on the schematic |
-| bias within 1% of its final current after the supply ramp ends, fast and slow ramps | at most 1000 | 193.28 | ns | ss_hot ramp=100n | 0 | 193.28 | met on the schematic |
+| test-mode phase from detector readings at -20 dBm, 8 states, RMS error against the AC phase | at most 4 | 1.7897 | deg | ff_cold | 0.1766 | 1.7897 | met on the schematic |
+| bias within 1% of its final current after the supply ramp ends, fast and slow ramps | at most 1000 | 187.93 | ns | ss_hot ramp=100n | 0 | 187.93 | met on the schematic |
 | model against transistors, RMS phase error difference | at most 1.5 |  | deg |  |  |  | not measured |
 | self-checking logic bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -40,28 +40,29 @@ Every figure in this section comes from the CI run of commit 282ec6e (`.ci/run` 
 | hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
 | setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
 | hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| stretch: RMS phase error at 19.5 GHz | at most 5.6 | 1.5068 | deg | ff_cold | 0.4999 | 1.5068 | met on the schematic (stretch) |
-| stretch: mean gain at 19.5 GHz | at least -8 | -19.867 | dB | ss_cold | -19.867 | -16.55 | missed on the schematic (stretch) |
+| stretch: RMS phase error at 19.5 GHz | at most 5.6 | 1.6687 | deg | ff_cold | 0.6001 | 1.6687 | met, vga_core extracted (stretch) |
+| stretch: mean gain at 19.5 GHz | at least -8 | -20.073 | dB | ss_cold | -20.073 | -16.725 | missed, vga_core extracted (stretch) |
 | largest spread over the 32 codes of the switches on at any buffer drain or output | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | largest spread over the 32 codes of the DC current into outp or outn | at most 1 | 0 | uA | tt | 0 | 0 | met on the schematic |
+| largest spread over the 32 codes of the DC current into outp or outn, steering arrays with their drivers | at most 1 | 4.2436e-05 | uA | ff_cold | 9.2741e-06 | 4.2436e-05 | met on the schematic |
 | gate lines that disagree with ctrl's word at the operating point, over the 32 codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| sigma of the mean gain over 40 fixed-seed mismatch runs at ss, 1.14 V, -40 C | at most 0.5 | 0.4081 | dB | ss_cold, sigma of 40 samples | 0.4081 | 0.4081 | met on the schematic |
-| bias reference current of the idle circuit, so that a dead or runaway bias fails | at least 20, at most 250 | 58.785 | uA | ss_cold | 58.785 | 118.5 | met on the schematic |
-| output DC level of the idle circuit | at least 0.7, at most 1.1 | 1.0405 | V | ff_cold | 0.84268 | 1.0405 | met on the schematic |
-| bias reference current at the end of the start-up run, so that a bias left at zero current fails | at least 20 | 58.785 | uA | ss_cold ramp=100n | 58.785 | 118.5 | met on the schematic |
-| QAF quadrature error at 19.5 GHz, with the buffers as its load | at least -7, at most 7 | 3.7265 | deg | ss_hot_fastrc | -3.1534 | 3.7265 | met on the schematic |
-| QAF I/Q balance at 19.5 GHz, with the buffers as its load | at least -0.5, at most 0.5 | 0.33569 | dB | ff_cold | -0.25731 | 0.33569 | met on the schematic |
-| smallest saturation margin with the signal present, steering arrays with stand-in buffers | at least 50 | 112.82 | mV | ss_cold | 112.82 | 227.83 | met on the schematic |
+| sigma of the mean gain over 40 fixed-seed mismatch runs at ss, 1.14 V, -40 C | at most 0.5 | 0.4438 | dB | ss_cold, sigma of 40 samples | 0.4438 | 0.4438 | met on the schematic |
+| bias reference current of the idle circuit, so that a dead or runaway bias fails | at least 20, at most 250 | 55.918 | uA | ss_cold | 55.918 | 112.74 | met on the schematic |
+| output DC level of the idle circuit | at least 0.7, at most 1.1 | 1.0503 | V | ff_cold | 0.85587 | 1.0503 | met on the schematic |
+| bias reference current at the end of the start-up run, so that a bias left at zero current fails | at least 20 | 55.918 | uA | ss_cold ramp=100n | 55.918 | 112.74 | met on the schematic |
+| QAF quadrature error at 19.5 GHz, with the buffers as its load | at least -7, at most 7 | -2.8552 | deg | ff_cold | -2.8552 | 2.057 | met on the schematic |
+| QAF I/Q balance at 19.5 GHz, with the buffers as its load | at least -0.5, at most 0.5 | 0.30453 | dB | ff_cold | -0.15321 | 0.30453 | met on the schematic |
+| smallest saturation margin with the signal present, steering arrays with stand-in buffers | at least 50 | 60.073 | mV | ss_hot_fastrc | 60.073 | 244.7 | met on the schematic |
 | detector reading above dark for 1.15 mV peak differential at 19.5 GHz, a reference alone at ss_cold | at least 0.5 | 0.73728 | mV | ss_hot | 0.73728 | 2.9163 | met on the schematic |
-| departure from square law at 9.6 mV peak differential, the largest test-mode reading at ff_cold | at least -5, at most 5 | -13.004 | % | ff_cold | -13.004 | -3.2282 | missed on the schematic |
+| departure from square law at 9.6 mV peak differential, the largest test-mode reading at ff_cold | at least -5, at most 5 | -13.004 | % | ff_cold | -13.004 | -3.2279 | missed on the schematic |
 | detector settling to 0.1% after a step of RF amplitude | at most 1.5 | 1.7913 | ns | ff_cold | 0.95128 | 1.7913 | missed on the schematic |
 | detector supply current | at most 6 | 5.8731 | mA | ss_hot_fastrc | 2.7446 | 5.8731 | met on the schematic |
 | detector reading above dark for 1.15 mV, every one of 10 mismatch samples | at least 0.5 | 0.82337 | mV | ss_cold sample 4 | 0.82337 | 3.3628 | met on the schematic |
-| departure from square law at 9.6 mV with the dark offset present, every one of 10 mismatch samples | at least -5, at most 5 | -18.906 | % | ff_cold sample 9 | -18.906 | -2.6399 | missed on the schematic |
-| smallest test-mode reading above dark against the detector output noise from .noise, 1 Hz to 10 kHz | at least 30 | 35.23 |  | ss_hot | 35.23 | 248.53 | met on the schematic |
+| departure from square law at 9.6 mV with the dark offset present, every one of 10 mismatch samples | at least -5, at most 5 | -18.906 | % | ff_cold sample 9 | -18.906 | -2.64 | missed on the schematic |
+| smallest test-mode reading above dark against the detector output noise from .noise, 1 Hz to 10 kHz | at least 30 | 34.92 |  | ss_hot | 34.92 | 221.99 | met on the schematic |
 | detector reference current at the end of the start-up run, so that a detector left at zero current fails | at least 4 | 8.3614 | uA | ss_cold ramp=100n | 8.3614 | 15.832 | met on the schematic |
 
-The rows that are not measured (the model and the flow of ctrl) are not built yet. They stand in `signoff/pending` with the detector's square law, settling and square law under mismatch, and with the other open items, so the run ends in SIGNOFF OPEN.
+The rows that are not measured (the model and the flow of ctrl) are not built yet. They stand in `signoff/pending` with the detector's square law, settling and square law under mismatch, and with the other open items, so the run of signoff/thips.toml ends in SIGNOFF OPEN. The run of signoff/vga_core.toml ends in SIGNOFF PASS (see Layout of vga_core).
 
 ![Phase error, gain and worst S11 of the 32 states at the five corners](doc/ac_states.png)
 
@@ -69,27 +70,60 @@ The steering technique shows in the ac bench's table (printed in its run log for
 
 ![gm/ID tables of sg13_lv at tt](doc/gmid.png)
 
-In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.48 to 1.41 degrees, the RMS gain error reached 0.29 dB, and the mean gain ran from -20.57 to -19.09 dB with a sigma of 0.40 dB (row gain_spread). The bias block's long-channel beta multiplier, apart from the buffer reference, brought that sigma down from 1.37 dB. The input P1dB was reached at every corner, between +0.8 dBm (ss_hot_fastrc) and +8.8 dBm (ss_cold). The supply power at tt is 15.2 mW, of which the detector takes 5.8 mW. The bias block draws 288 uA at tt and 417 uA at ss_hot_fastrc (runs of its own redesign, outside CI), over the 0.3 mA that the plan gave it.
+In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.49 to 1.26 degrees, the RMS gain error reached 0.28 dB, and the mean gain ran from -20.94 to -19.15 dB with a sigma of 0.44 dB (row gain_spread). The bias block's long-channel beta multiplier, apart from the buffer reference, brought that sigma down from 1.37 dB on the first-cut schematic. The input P1dB was reached at every corner, between +1.5 dBm (ss_hot_fastrc) and +9.9 dBm. The supply power at tt is 14.7 mW. The bias block draws 288 uA at tt and 417 uA at ss_hot_fastrc with its first buffer reference of 240 uA (runs of its own redesign, outside CI), over the 0.3 mA that the plan gave it; the reference is now 228 uA, which keeps the buffers 50 mV from triode with the signal present at ss_hot_fastrc (row vga_headroom, 60.1 mV).
 
 ## Detector
 
 The detector takes outp and outn through 97 fF coupling capacitors into three differential npn13G2 stages with tuned loads (the lumped inductor model, loaded by rppd to a Q of about 2 to 3), which give about 28 dB at 19.5 GHz at tt. The last stage drives a source-coupled square-law pair of 40 by 0.2 um devices, which shares its tail with a replica of twice its width whose gates sit at vdd. The current that the pair rectifies is taken from the replica. The two drains are loaded by rppd and reach det_out and det_ref through an rppd and cap_cmim filter. There is no DC gain after the pair, so the dark reading moves by only a few millivolts under mismatch. The RF stages run on a weak-inversion beta multiplier of their own, whose current is n Ut ln(4) over an rppd resistor, so that each npn stage's gain follows a resistor ratio. The pair's tail comes from the bias block's vdet. The input loads each output with about 13 fF, against 121 fF for the first-cut detector. The detector starts from an all-zero supply ramp without a nodeset (startup bench, row detector_startup_current).
 
-At -20 dBm a reference alone gave 1.15 mV peak differential at the core outputs at ss_cold, where the path gain is lowest (-20.3 dB before the bias change, -19.9 dB in the CI run, 1.20 mV), and the largest test-mode reading (shifter and reference in phase at ff_cold, -15.4 dB before the bias change, -16.6 dB in the CI run) gave 9.6 mV, now 8.4 mV. The detector bench applies these two levels through 30 ohm at every corner. The output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, because ngspice's devices are silent in a transient. The testmode bench divides its smallest reading above dark by the output noise of the whole circuit at the same corner.
+At -20 dBm a reference alone gave 1.15 mV peak differential at the core outputs at ss_cold, where the path gain is lowest (-20.3 dB before the bias change, -19.9 dB in the CI run of commit 282ec6e, 1.20 mV), and the largest test-mode reading (shifter and reference in phase at ff_cold, -15.4 dB before the bias change, -16.6 dB in the CI run of commit 282ec6e) gave 9.6 mV, now 8.4 mV. The detector bench applies these two levels through 30 ohm at every corner. The output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, because ngspice's devices are silent in a transient. The testmode bench divides its smallest reading above dark by the output noise of the whole circuit at the same corner.
 
 | Corner | Reading above dark for 1.15 mV (mV) | Square law at 9.6 mV (%) | Settling (ns) | Output noise (uV rms) | Detector current (mA) | testmode: smallest reading above dark (mV) | testmode: output noise (uV rms) | testmode: ratio | testmode: phase error (deg RMS) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.65 | -6.5 | 1.43 | 30.4 | 4.80 | 3.37 | 30.4 | 111 | 0.59 |
-| ss_cold | 0.96 | -5.6 | 1.68 | 25.5 | 2.74 | 1.05 | 25.5 | 41.1 | 0.33 |
-| ss_hot | 0.74 | -3.2 | 0.95 | 33.9 | 4.67 | 1.19 | 33.9 | 35.2 | 0.43 |
-| ss_hot_fastrc | 1.33 | -9.5 | 1.28 | 34.7 | 5.87 | 3.10 | 34.7 | 89.4 | 1.15 |
-| ff_cold | 2.92 | -13.0 | 1.79 | 26.7 | 4.73 | 6.63 | 26.7 | 249 | 2.61 |
+| tt | 1.65 | -6.5 | 1.43 | 30.4 | 4.80 | 3.17 | 30.4 | 104 | 0.50 |
+| ss_cold | 0.96 | -5.6 | 1.68 | 25.5 | 2.74 | 1.01 | 25.5 | 39.5 | 0.18 |
+| ss_hot | 0.74 | -3.2 | 0.95 | 33.9 | 4.67 | 1.18 | 33.9 | 34.9 | 0.29 |
+| ss_hot_fastrc | 1.33 | -9.5 | 1.28 | 34.7 | 5.87 | 3.03 | 34.7 | 87.3 | 1.13 |
+| ff_cold | 2.92 | -13.0 | 1.79 | 26.7 | 4.73 | 5.92 | 26.7 | 222 | 1.79 |
 
-The figures come from the detector and testmode benches of the CI run of commit 282ec6e. The ratio of the smallest test-mode reading above dark to the output noise is at least 35 at every corner (row testmode_noise), against 0.013 to 0.024 for the first-cut detector at the same levels, and the floor holds with a margin of 47% at ss_hot. The square law is missed at four corners and settling at two (both in signoff/pending): the RF gain still spreads by about 4 dB over the corners, with its highest value at ff_cold, where the pair then compresses. The testmode row holds at every corner, with 2.6 degrees RMS at ff_cold, where the square law departs most.
+The figures come from the detector and testmode benches of the CI run of commit b0171f3, with vga_core extracted in the testmode runs. The ratio of the smallest test-mode reading above dark to the output noise is at least 34.9 at every corner (row testmode_noise), against 0.013 to 0.024 for the first-cut detector at the same levels, and the floor holds with a margin of 47% at ss_hot. The square law is missed at four corners and settling at two (both in signoff/pending): the RF gain still spreads by about 4 dB over the corners, with its highest value at ff_cold, where the pair then compresses. The testmode row holds at every corner, with 1.79 degrees RMS at ff_cold, where the square law departs most.
 
 Under mismatch (10 fixed-seed samples at each of ss_cold, tt and ff_cold) the dark reading stayed between -20 and -1 mV, far inside the output's range, the floor held in all 30 samples (0.82 mV at the least), and the ratio of the detector bench's reading to its noise stayed at 30.7 or more. The square law departed by more than 5% in 25 of the 30 samples, by -18.9% at the worst (ff_cold), so the mismatch law row stays open with the nominal one.
 
-Every operating point converges without ngspice's transient fallback and without a nodeset. At ss_hot, ss_hot_fastrc and ff_cold, ngspice still needs gmin stepping for the whole circuit's operating points: the npn13G2 model's self-heating (about 11 K/mW at Nx=1) makes Newton's first steps from an all-zero start overshoot, and with selft=0 the same ac deck at ss_hot solves every operating point directly. The item stays open in signoff/pending.
+No bench reaches ngspice's transient fallback, and the detector has no nodeset. At tt and ff_cold the whole circuit's operating points solve directly, with up to 300 Newton iterations (ff_cold needed more than the default 100); at ss_cold 9 of the ac bench's 65 still take gmin stepping. At ss_hot and ss_hot_fastrc, and in some mismatch samples at ss_cold, ngspice needs gmin stepping for every operating point: even a lone npn13G2 held by sources needs it above about 65 C with its self-heating on, and solves directly with selft=0 (tests/cases/npn_hot_op.sp, held by tests/test_npn_hot_op.py). The item stays open in signoff/pending as a limit of the simulator.
+
+## Layout of vga_core
+
+vga_core, the two steering arrays, is the drawn block. layout/vga_core.py places the kit's sg13_lv_nmos PCells (one of two fingers for each switch of a unit, one of one finger for each switch of a half unit) and draws every wire of the block; `make layout` writes build/gds/vga_core.gds. The layout is 124 by 55 um (6874 um2).
+
+![vga_core: the 40 unit columns with their dummies, the out and drain buses across the middle, and the gate tracks above and below](doc/vga_core_layout.png)
+
+Each unit is a column of its four switches. The 20 I and 20 Q units stand in one row, with two dummy columns at each end, in an order that is symmetric about the row's centre: every bit group, and each array, has its centroid there, and I and Q columns alternate so that a gradient moves both arrays alike. The top half of each column holds the switches on dp and the bottom half their mirror images on dn, so that the outp and outn buses, and the dp and dn buses, are drawn as mirror images about the row's axis. Each out bus runs in Metal2 over its own switches. The I drain bus runs between the two switches of each half and the Q drain bus outside them, each between grounded Metal2 shields, so that no drain bus runs beside an out bus and only the Q units' inner drain strips cross the I bus. The gates of the a and an switches rise in Metal3 to 40 gate tracks above the array, those of b and bn to 40 tracks below. A substrate tap runs along the axis and at both ends.
+
+signoff/vga_core.toml (kind analog) includes the locked vga_core.limits.toml and judges the block alone: KLayout DRC, LVS by Magic and netgen, Magic's extraction (capacitance only), the vga bench's RMS phase over the 32 states on the extracted block at its four corners (row array_phase_rms), and the wiring bench (thips/wiring.py), which reads the extracted capacitors and holds the largest coupling between an I and a Q drain bus at 2 fF (row iq_coupling). Its fault layout_swap exchanges the drain buses of an I unit and a Q unit in the drawing, and LVS refuses it. Magic extracts every finger as a transistor of its own, and a finger simulated alone carries more gate capacitance than it has in its device, so the benches simulate Magic's netlist with the two fingers of each switch joined into one device (thips/fingers.py), with every capacitor kept.
+
+The extracted array beside its schematic (without wire loads), on the ac bench at the five corners. The extracted figures are those of the CI run of commit b0171f3; the schematic ones come from `signoff sim signoff/thips.toml ac --schematic` at the same commit. The schematic with the estimated wire loads (40 fF on each out net, 20 fF on each steering node) gave 0.50 degrees, 0.24 dB and -16.6 dB at tt in the CI run of commit 282ec6e.
+
+| Corner | RMS phase error, extracted (deg) | RMS phase error, schematic (deg) | RMS gain error, extracted (dB) | RMS gain error, schematic (dB) | Mean gain, extracted (dB) | Mean gain, schematic (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.60 | 0.42 | 0.243 | 0.233 | -17.41 | -16.39 |
+| ss_cold | 0.65 | 0.55 | 0.247 | 0.242 | -20.07 | -18.89 |
+| ss_hot | 1.53 | 1.49 | 0.330 | 0.330 | -18.15 | -17.12 |
+| ss_hot_fastrc | 0.61 | 0.50 | 0.245 | 0.241 | -16.73 | -15.88 |
+| ff_cold | 1.67 | 1.60 | 0.342 | 0.328 | -17.03 | -16.01 |
+
+The wiring capacitance of the extracted block, printed by the wiring bench of signoff/vga_core.toml in the same CI run:
+
+| Net | Wiring capacitance (fF) | Pair imbalance (fF) | Coupling to outp less coupling to outn (fF) |
+|---|---|---|---|
+| outp | 67.65 | 0.04 (outp to outn) | |
+| outn | 67.61 | | |
+| dip | 39.09 | 0.001 (dip to din) | 0.10 |
+| din | 39.09 | | 0.10 |
+| dqp | 42.62 | 0.000 (dqp to dqn) | 0.20 |
+| dqn | 42.62 | | 0.20 |
+
+The largest coupling between an I and a Q drain bus is 1.26 fF (dip to dqp, and din to dqn), against 2 fF (row iq_coupling). The vga bench on the extracted block gave 0.56 to 0.62 degrees RMS at its four corners (row array_phase_rms). The wiring costs 0.9 to 1.2 dB of gain and adds up to 0.18 degrees RMS against the schematic; the failures of the drawing are in doc/failures.rst.
 
 ## Gain budget
 
@@ -127,7 +161,7 @@ A transient at 19.5 GHz must keep the Q 17 gate tanks and the detector's tuned s
 | trap | 1 ps | 1e-3 | -18.705 | -0.03 |
 | trap | 0.5 ps | 1e-3 | -18.684 | 0.00 |
 
-The p1db and testmode transients use trap at 1.5 ps with reltol 1e-3. The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. After a step the gain settles within 0.003 dB in 0.8 ns. Steps of 3.08 ns gave 6.77 dBm at tt against 6.71 dBm with the bench's 1.03 ns steps. The detector bench uses trap at 0.5 ps. At tt its RF gain in the transient (28.78 dB) agrees with the AC analysis (28.79 dB) and with a run at 0.25 ps within 0.01 dB, while gear at 3 ps lost 3 dB of it at ss_cold.
+The p1db and testmode transients use trap at 2 ps with reltol 1e-3 (1.5 ps in the CI runs before commit b0171f3). The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. After a step the gain settles within 0.003 dB in 0.8 ns. Steps of 3.08 ns gave 6.77 dBm at tt against 6.71 dBm with the bench's 1.03 ns steps. The detector bench uses trap at 0.5 ps. At tt its RF gain in the transient (28.78 dB) agrees with the AC analysis (28.79 dB) and with a run at 0.25 ps within 0.01 dB, while gear at 3 ps lost 3 dB of it at ss_cold.
 
 ## Runs outside CI
 
@@ -175,22 +209,22 @@ The testmode bench on five fixed-seed mismatch samples at tt, from `make testmod
 
 ## CI time
 
-CI took 1737 s (29 minutes) for the run of commit 69ae027 on this machine's 8 cores, within the 30 minutes that it aims at but over the 20 that leave room for the layout, the model and the flow. Its circuit and rows are those of the run of commit 282ec6e, whose figures the Results section gives, except that the planted fault q_gate_line is judged on the vga bench (below); that run took 2106 s. The CI log prints each bench's wall time from its run folders (thips/walltime.py); for the run of commit 69ae027:
+CI took 1618 s (27 minutes) for the run of commit b0171f3 on this machine's 8 cores, with both configurations run side by side, within the 30 minutes that it aims at. The CI log prints each bench's wall time from its run folders (thips/walltime.py); for that run:
 
-| Bench | Runs | Sum of run times (min) | Longest run (min) |
+| Configuration and bench | Runs | Sum of run times (min) | Longest run (min) |
 |---|---|---|---|
-| testmode | 5 | 83.4 | 17.3 |
-| p1db | 5 | 26.7 | 5.7 |
-| mc | 40 | 24.0 | 0.8 |
-| ac | 5 | 19.7 | 5.1 |
-| detector | 35 | 18.2 | 0.7 |
-| vga under the fault q_gate_line | 5 | 4.7 | 1.1 |
-| power | 5 | 4.5 | 1.0 |
-| vga | 5 | 4.0 | 1.0 |
-| startup | 10 | 0.7 | 0.1 |
-| qaf, logic, logic under the fault stride_not_latched | 11 | under 0.1 | under 0.1 |
+| thips: testmode | 5 | 69.7 | 14.4 |
+| thips: mc | 40 | 41.2 | 1.5 |
+| thips: p1db | 5 | 24.5 | 5.5 |
+| thips: ac | 5 | 18.5 | 5.7 |
+| thips: detector | 35 | 18.0 | 0.7 |
+| thips: power | 5 | 5.7 | 1.3 |
+| thips: vga, and vga under the fault q_gate_line | 10 | 3.3 | 0.4 |
+| thips: startup, qaf, logic, faults | 19 | 1.6 | 0.8 |
+| vga_core: vga | 4 | 6.0 | 1.6 |
+| vga_core: DRC, LVS, extraction, wiring, fault layout_swap | | 0.8 | 0.5 |
 
-The testmode transient is the longest run: trap integration at 1.5 ps, which its accuracy needs, takes about 14 minutes a corner on an idle core and 17 to 19 minutes with the other benches beside it. The ac and mc operating points that still need gmin stepping at the hot corners (see Detector) cost part of the ac and mc time. The planted fault q_gate_line was first judged on the ac bench's steering row, where it reran ac at the five corners (17.7 minutes of runs, about 6 minutes of wall time after the benches in the run of commit 282ec6e). It now fails the same figure of the vga bench (row array_steering_current, 1 uA at most), whose faulted arrays spread their output current by 165 to 187 uA over the 32 codes at the five corners.
+The testmode transient is the longest run, and its rows come after those of ac, p1db, power and the 40 mc samples in the specification's order, so it starts about 11 minutes into the run. The first CI run with the drawn array took about 40 minutes (commit 6df7682, SIGNOFF FAIL), and a second one, with the fingers joined and five runs more than cores, 2237 s (commit 73ba1f5). Two changes brought it to 27 minutes: the benches simulate the extracted netlist with each switch's fingers joined (doc/failures.rst, "Fingers simulated one by one"), and the p1db and testmode transients take trapezoidal steps of at most 2 ps, which the convergence run of Transient accuracy puts 0.11 dB from the AC, with KLU as their solver. The mc samples at ss_cold cost about three times as long as they would with direct operating points, because of the npn self-heating (see Detector).
 
 ## Ports
 
@@ -206,7 +240,7 @@ ctrl (rtl/ctrl.sv) has the inputs phase[4:0], test, stride[1:0], clk and rst_n, 
 
 ## Running it
 
-A fresh machine needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 with a C++ compiler (for ngspice's vlnggen), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+A fresh machine needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 with a C++ compiler (for ngspice's vlnggen), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 The main job, the ac bench of the whole circuit at the typical corner with its table of the 32 states:
 
@@ -216,7 +250,7 @@ The tests and the whole sign-off, which is what `.ci/run` calls after installing
 
     make check
 
-`make` alone sets up the Python environment (`.venv`, from `requirements.txt`) and builds what the benches read from ctrl. `make sim BENCH=qaf CORNER=ff_cold` runs one bench at one corner, and `make crossings` and `make testmode-mismatch` the runs outside CI.
+`make` alone sets up the Python environment (`.venv`, from `requirements.txt`), builds what the benches read from ctrl, draws vga_core (`make layout`, with `$PYTHON_EXE`, the Python that has KLayout's module) and extracts it. `make layout-png` redraws the picture of the layout in doc/. `make sim BENCH=qaf CORNER=ff_cold` runs one bench at one corner, and `make crossings` and `make testmode-mismatch` the runs outside CI.
 
 ## Layout of the project
 
@@ -226,7 +260,8 @@ The tests and the whole sign-off, which is what `.ci/run` calls after installing
 | rtl/ | ctrl in SystemVerilog, its Icarus testbenches, and the wrapper that d_cosim runs |
 | benches/ | the ngspice decks of the benches |
 | thips/ | Python: gm/ID tables, the code table, measurement code, the command benches and bench post scripts |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| layout/ | the KLayout script that draws vga_core, the picture's script, and what `signoff extract` reads |
+| signoff/ | the sign-off configurations (thips.toml, the whole circuit; vga_core.toml, the drawn block), the locked limits and the list of open items |
 | records/ | the configurations of the runs outside CI |
 | tests/ | pytest tests of the measurement code; self-made inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the design review table, the design failures, and the plots |
