@@ -142,7 +142,7 @@ The budget bench (benches/budget.sp) splits the gain of code 0 at 19.5 GHz into 
 | sum, equal to the deck's Sdd21 (dB) | -17.10 | -19.81 | -16.79 |
 | capacitance on each output (fF) | 228.6 | 231.1 | 219.3 |
 
-The figures come from `signoff sim signoff/thips.toml budget` at commit eff56cd, whose circuit is that of the CI run. CI does not run the budget bench, because no row uses it. The ac bench's Sdd21 of code 0 in the CI run is -17.10, -19.81 and -16.78 dB at the same corners, and its mean gain over the 32 codes -17.14 dB at tt.
+The figures come from `signoff sim signoff/thips.toml budget` at commit eff56cd, whose circuit is that of the CI run of commit 282ec6e, with the estimated wire loads of vga_core. CI does not run the budget bench, because no row uses it. The ac bench's Sdd21 of code 0 in that CI run is -17.10, -19.81 and -16.78 dB at the same corners, and its mean gain over the 32 codes -17.14 dB at tt.
 
 Each decibel of path gain is two decibels of detector reading. The stretch row of -8 dB mean gain is missed by 9.1 dB at tt. The output pole (229 fF on each output at tt, of which 210 fF are the two arrays' switch drains and wire load, 13 fF the detector and 5 fF the load resistor, against the 66 ohm load) costs 6.9 dB, the steering node 5.4 dB (2.0 dB of it the four reference units that are cancelled in normal mode) and the port 3.3 dB. A first attempt on a copy, a centre-tapped output inductor of 2 x 0.18 nH (Q 17) with the tap taken to vdd through 33 ohm, gained 7 dB at tt, ss_cold and ff_cold with the first-cut detector: -11.9 dB at tt, -15.0 dB at ss_cold and -9.9 dB at ff_cold, with phase errors of 0.51, 0.71 and 1.77 degrees RMS and S11 unchanged. Beyond it the array current goes into 50 ohm of port in parallel with about 150 ohm on chip, so reaching -8 dB needs more signal current (the cancelled reference units, the steering-node capacitance and the buffer gm at ss_cold). The tank is not in the design.
 
