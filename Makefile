@@ -7,7 +7,7 @@ CONFIG = signoff/thips.toml
 # every configuration in signoff/: the whole circuit and the drawn vga_core
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the Python that has the klayout module
-PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON_EXE ?= python3
 IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 

@@ -121,7 +121,7 @@ The budget deck limited its saved vectors with .save, and its .sp then wrote no 
 Drain bus beside an out bus
 ---------------------------
 
-The first drawing of vga_core ran each half's bus channel as out bus, I drain bus, shield, Q drain bus, out bus, with the source strips of both devices reaching down or up to their out bus. LVS matched at once, but the ac bench at tt on the extracted array gave 7.5 degrees RMS and 1.19 dB RMS (0.39 degrees and 0.23 dB on the schematic without wire loads), and a mean gain of -19.2 dB against -16.1 dB. The extracted netlist showed why: each drain bus ran 0.4 um from one out bus for the whole 124 um, so dip coupled 28 fF to outn and only 14 fF to outp. That difference is a path around the switches that every state shares, which is a code-dependent phase error, as the review had warned for the I to Q coupling. The out buses now lie over their own devices (no source strip beside a drain strip outside the devices), and grounded shields separate every drain bus from every out bus: the out-coupling imbalance of each drain bus fell to 0.2 fF or less, and the ac bench at tt gave 0.59 degrees and 0.24 dB RMS.
+The first drawing of vga_core ran each half's bus channel as out bus, I drain bus, shield, Q drain bus, out bus, with the source strips of both devices reaching down or up to their out bus. LVS matched at once, but the ac bench at tt on the extracted array gave 7.5 degrees RMS and 1.19 dB RMS (0.39 degrees and 0.23 dB on the schematic without wire loads), and a mean gain of -19.2 dB against -16.1 dB. The extracted netlist showed why: each drain bus ran 0.4 um from one out bus along the whole array, so dip coupled 28 fF to outn and only 14 fF to outp. That difference is a path around the switches that every state shares, which is a code-dependent phase error, as the review had warned for the I to Q coupling. The out buses now lie over their own devices (no source strip beside a drain strip outside the devices), and grounded shields separate every drain bus from every out bus: the out-coupling imbalance of each drain bus fell to 0.2 fF or less, and the ac bench at tt gave 0.59 degrees and 0.24 dB RMS.
 
 I to Q coupling through the crossing drain strips
 -------------------------------------------------

@@ -94,7 +94,7 @@ No bench reaches ngspice's transient fallback, and the detector has no nodeset. 
 
 ## Layout of vga_core
 
-vga_core, the two steering arrays, is the drawn block. layout/vga_core.py places the kit's sg13_lv_nmos PCells (one of two fingers for each switch of a unit, one of one finger for each switch of a half unit) and draws every wire of the block; `make layout` writes build/gds/vga_core.gds. The layout is 124 by 55 um (6874 um2).
+vga_core, the two steering arrays, is the drawn block. layout/vga_core.py places the kit's sg13_lv_nmos PCells (one of two fingers for each switch of a unit, one of one finger for each switch of a half unit) and draws every wire of the block; `make layout` writes build/gds/vga_core.gds. The layout is 113.6 by 60.5 um (6874 um2).
 
 ![vga_core: the 40 unit columns with their dummies, the out and drain buses across the middle, and the gate tracks above and below](doc/vga_core_layout.png)
 
@@ -240,7 +240,7 @@ ctrl (rtl/ctrl.sv) has the inputs phase[4:0], test, stride[1:0], clk and rst_n, 
 
 ## Running it
 
-A fresh machine needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 with a C++ compiler (for ngspice's vlnggen), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module (`$PYTHON_EXE`, by default /opt/eda/bin/python3), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+A fresh machine needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 with a C++ compiler (for ngspice's vlnggen), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module (`$PYTHON_EXE`, or `python3` if it has the module), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 The main job, the ac bench of the whole circuit at the typical corner with its table of the 32 states:
 
