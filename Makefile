@@ -1,4 +1,8 @@
 VENV = .venv
+# the Python that has KLayout's module: $PYTHON_EXE, or the python3 found before .venv
+ifndef PYTHON_EXE
+PYTHON_EXE := $(shell command -v python3)
+endif
 VENV_PYTHON ?= python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON = $(VENV)/bin/python
@@ -6,8 +10,6 @@ SIGNOFF ?= signoff
 CONFIG = signoff/thips.toml
 # every configuration in signoff/: the whole circuit and the drawn vga_core
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# the Python that has the klayout module
-PYTHON_EXE ?= python3
 IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 
