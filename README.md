@@ -209,19 +209,19 @@ The testmode bench on five fixed-seed mismatch samples at tt, from `make testmod
 
 ## CI time
 
-CI took 1618 s (27 minutes) for the run of commit b0171f3 on this machine's 8 cores, with both configurations run side by side, within the 30 minutes that it aims at. The CI log prints each bench's wall time from its run folders (thips/walltime.py); for that run:
+CI took 1285 s (21 minutes) for the run of commit 30bf215 on this machine's 8 cores, with both configurations run side by side, within the 30 minutes that it aims at; the run of commit b0171f3, whose figures the sections above give and whose circuit and benches are the same, took 1618 s. The CI log prints each bench's wall time from its run folders (thips/walltime.py); for the run of commit 30bf215:
 
 | Configuration and bench | Runs | Sum of run times (min) | Longest run (min) |
 |---|---|---|---|
-| thips: testmode | 5 | 69.7 | 14.4 |
-| thips: mc | 40 | 41.2 | 1.5 |
-| thips: p1db | 5 | 24.5 | 5.5 |
-| thips: ac | 5 | 18.5 | 5.7 |
-| thips: detector | 35 | 18.0 | 0.7 |
-| thips: power | 5 | 5.7 | 1.3 |
-| thips: vga, and vga under the fault q_gate_line | 10 | 3.3 | 0.4 |
-| thips: startup, qaf, logic, faults | 19 | 1.6 | 0.8 |
-| vga_core: vga | 4 | 6.0 | 1.6 |
+| thips: testmode | 5 | 51.8 | 10.6 |
+| thips: mc | 40 | 33.3 | 1.2 |
+| thips: p1db | 5 | 21.8 | 4.7 |
+| thips: ac | 5 | 17.3 | 5.1 |
+| thips: detector | 35 | 14.1 | 0.5 |
+| thips: power | 5 | 4.7 | 1.0 |
+| thips: vga, and vga under the fault q_gate_line | 10 | 2.2 | 0.3 |
+| thips: startup, qaf, logic, faults | 19 | 1.1 | 0.5 |
+| vga_core: vga | 4 | 5.9 | 1.6 |
 | vga_core: DRC, LVS, extraction, wiring, fault layout_swap | | 0.8 | 0.5 |
 
 The testmode transient is the longest run, and its rows come after those of ac, p1db, power and the 40 mc samples in the specification's order, so it starts about 11 minutes into the run. The first CI run with the drawn array took about 40 minutes (commit 6df7682, SIGNOFF FAIL), and a second one, with the fingers joined and five runs more than cores, 2237 s (commit 73ba1f5). Two changes brought it to 27 minutes: the benches simulate the extracted netlist with each switch's fingers joined (doc/failures.rst, "Fingers simulated one by one"), and the p1db and testmode transients take trapezoidal steps of at most 2 ps, which the convergence run of Transient accuracy puts 0.11 dB from the AC, with KLU as their solver. The mc samples at ss_cold cost about three times as long as they would with direct operating points, because of the npn self-heating (see Detector).
