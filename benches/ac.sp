@@ -1,6 +1,7 @@
 THIPS ac: 32 states, 4-port S-parameters from 18 to 21 GHz at the operating point of each word
 .include ../cells/thips.sp
 .include gate_sources.sp
+.include switch_replicas.sp
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -19,25 +20,8 @@ xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
 + det_out det_ref vdd vss thips
 
-* One replica of an on switch for each kind: kind k is the switch on gate line
-* 4h+k of a group h (0 dp to outp, 1 dp to outn, 2 dn to outn, 3 dn to outp).
-* Sources copy its terminal voltages, so it reads the VDS and VDSsat of every
-* conducting switch of that kind; the extracted array's devices carry no names
-* that a deck could probe.
-erp rp 0 xdut.outp 0 1
-ern rn 0 xdut.outn 0 1
-erip rip 0 xdut.dip 0 1
-erin rin 0 xdut.din 0 1
-erqp rqp 0 xdut.dqp 0 1
-erqn rqn 0 xdut.dqn 0 1
-xri0 rp vdd rip 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xri1 rn vdd rip 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xri2 rn vdd rin 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xri3 rp vdd rin 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xrq0 rp vdd rqp 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xrq1 rn vdd rqp 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xrq2 rn vdd rqn 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xrq3 rp vdd rqn 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
+* switch replicas for the saturation margins
+xreplicas xdut.outp xdut.outn xdut.dip xdut.din xdut.dqp xdut.dqn vdd switch_replicas
 
 .control
 .include ../build/ctrl/words.spice
@@ -69,7 +53,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
         let on = on + (v(xdut.g{$array}$&line) gt vddv/2)
       end
       let on = on gt 0
-      let margin = 1e3*(@n.xr{$array}{$kind}.nsg13_lv_nmos[vds] - @n.xr{$array}{$kind}.nsg13_lv_nmos[vdss]) + 1e6*(1 - on)
+      let margin = 1e3*(@n.xreplicas.xr{$array}{$kind}.nsg13_lv_nmos[vds] - @n.xreplicas.xr{$array}{$kind}.nsg13_lv_nmos[vdss]) + 1e6*(1 - on)
       let margin_mv = margin_mv + (margin - margin_mv)*(margin lt margin_mv)
     end
   end

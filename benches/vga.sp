@@ -3,6 +3,7 @@ vga block bench: steering arrays with drivers and load over the 32 phase codes
 .include ../cells/drivers.sp
 .include ../cells/load.sp
 .include ../cells/bias.sp
+.include switch_replicas.sp
 .csparam vddv = {vdd}
 
 * The supply net is not called vdd, because ngspice takes a node of an instance
@@ -119,26 +120,8 @@ xload outp outn rfout_p rfout_n supply load
 rop rfout_p 0 50
 ron rfout_n 0 50
 
-* One replica of an on switch for each kind (d net to out net; kind k is the
-* switch on gate line 4h+k of a group h), outside the
-* array: sources copy its terminal voltages, so it reads the VDS and VDSsat of
-* every conducting switch of that kind, since all of them share the same two
-* nets and an on gate at the supply. The extracted array's devices carry no
-* names that a deck could probe.
-erip_d rip_d 0 outp 0 1
-erip_s rip_s 0 dip 0 1
-xri0 rip_d supply rip_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-eric_d ric_d 0 outn 0 1
-xri1 ric_d supply rip_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-erin_s rin_s 0 din 0 1
-xri2 ric_d supply rin_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xri3 rip_d supply rin_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-erqp_s rqp_s 0 dqp 0 1
-xrq0 rip_d supply rqp_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xrq1 ric_d supply rqp_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-erqn_s rqn_s 0 dqn 0 1
-xrq2 ric_d supply rqn_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
-xrq3 rip_d supply rqn_s 0 sg13_lv_nmos w=2.6u l=0.13u ng=2
+* switch replicas for the saturation margins
+xreplicas outp outn dip din dqp dqn supply switch_replicas
 
 .save v(supply) v(dip) v(din) v(dqp) v(dqn) v(outp) v(outn) v(rfout_p) v(rfout_n)
 + v(gip) v(gin) v(gqp) v(gqn) i(vip) i(vin) i(vsupply)
@@ -261,7 +244,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
         let on = on + ({$opplot}.v(g{$array}$&line) gt half)
       end
       let on = on gt 0
-      let margin = @n.xr{$array}{$kind}.nsg13_lv_nmos[vds] - @n.xr{$array}{$kind}.nsg13_lv_nmos[vdss]
+      let margin = @n.xreplicas.xr{$array}{$kind}.nsg13_lv_nmos[vds] - @n.xreplicas.xr{$array}{$kind}.nsg13_lv_nmos[vdss]
       let candidate = on*margin + 1 - on
       let worst_dc = worst_dc + (candidate - worst_dc)*(candidate lt worst_dc)
       let candidate = on*(margin - swing$kind) + 1 - on

@@ -218,7 +218,8 @@ def draw():
             for name, lo, hi in BUSES:
                 if name == "shield":
                     d.via1(xt + 0.25, (lo + hi) / 2)
-        d.label(1, "vss", x0 - 1.35, 1.0) if side > 0 else None
+        if side > 0:
+            d.label(1, "vss", x0 - 1.35, 1.0)
 
     # a substrate tap along the axis, within the latch-up rule's 20 um of every switch
     d.side = 1
