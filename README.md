@@ -148,7 +148,7 @@ Each decibel of path gain is two decibels of detector reading. The stretch row o
 
 ## Transient accuracy
 
-A transient at 19.5 GHz must keep the Q 17 gate tanks and the detector's tuned stages undamped. A convergence run of the p1db transient at tt, code 0, with a steady -30 dBm tone compared its gain (output over source EMF plus 6.02 dB) with the ac bench's Sdd21 of -18.68 dB:
+A transient at 19.5 GHz must keep the Q 17 gate tanks and the detector's tuned stages undamped. A convergence run of the p1db transient at tt, code 0, with a steady -30 dBm tone compared its gain (output over source EMF plus 6.02 dB) with the ac bench's Sdd21 of -18.68 dB. It ran outside CI on the first-cut circuit (schematic, before the bias block's redesign), and it was not run again on the extracted array:
 
 | Method | Largest step | reltol | Gain (dB) | Against the AC (dB) |
 |---|---|---|---|---|
