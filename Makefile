@@ -13,7 +13,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 
-.PHONY: all setup ctrl layout layout-png logic test gmid ac sim signoff check crossings testmode-mismatch clean
+.PHONY: all setup ctrl layout layout-png flow flow-png logic test gmid ac sim signoff check crossings testmode-mismatch clean
 
 all: setup ctrl layout
 
@@ -65,6 +65,20 @@ build/extracted/vga_core_joined.spice: build/gds/vga_core.gds cells/vga_core.sp 
 # the README's picture of the drawn block (generated, committed)
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py doc/vga_core_layout.png
+
+# ctrl through the stock OpenROAD flow into build/flow (never committed), then
+# each corner timed alone; the flow bench runs the same script
+FLOW_GDS = build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
+
+flow:
+	flow/run.sh
+
+$(FLOW_GDS): $(CTRL) flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
+	flow/run.sh
+
+# the README's picture of the routed ctrl (generated, committed)
+flow-png: $(FLOW_GDS)
+	$(PYTHON_EXE) flow/png.py doc/ctrl_layout.png
 
 build/ctrl/ctrl_tb.vvp: $(CTRL) rtl/tb/ctrl_tb.sv
 	@mkdir -p $(@D)
