@@ -157,3 +157,23 @@ CI past 30 minutes with the drawn array
 ---------------------------------------
 
 The first CI run with the extracted array took about 40 minutes. Its testmode transients started about 13 minutes into the run, after the ac, p1db, power and 40 mc runs whose rows come first in the specification's order, and then ran 25 minutes each with the fingers simulated one by one. Starting five more runs than cores (signoff run -j 13), so that the testmode runs would begin sooner, did not help, because the 40 mc runs still stood ahead of them and every run was slowed: 2237 s. The run was brought to 1618 s by joining the fingers (a 6 ns stretch of the testmode transient in 58 s instead of 96 s; ngspice spends 85% of it evaluating the 450 transistors), by the trapezoidal limit of 2 ps in the p1db and testmode transients (0.11 dB from the AC in the convergence run, against 0.06 dB at 1.5 ps), by KLU in those transients (a tenth faster, with the same readings to a nanovolt), and by running both configurations side by side.
+
+Clock period of zero in the flow's synthesis
+--------------------------------------------
+
+The stock flow finds the clock period that it hands to ABC by matching a ``set clk_period`` line or a literal ``-period`` in the SDC. With ``-period $period`` its synthesis log read "Setting clock period to 0", so ABC mapped ctrl for delay alone. The SDC now sets ``clk_period`` to 2.0, and synthesis reads 2000 ps.
+
+Negative setup slack on the phase-to-gate path
+----------------------------------------------
+
+The combinational path from phase to the gate lines is seven logic levels plus port buffers, 1.21 ns at the slow corner with the derate. With 0.4 ns of port delay on both its ends and 10 fF loads, the flow's repair gave up (RSZ-0062) at -0.11 ns of setup slack at the slow corner, and with 0.2 ns on the gate lines and a uniform 60 fF load at -0.063 ns. No register receives a gate line, only the drivers' buffer stage, so the gate lines now keep 0.2 ns and each carries the input capacitance of its own driver (14 to 70 fF). The setup slack at the slow corner is then +0.076 ns.
+
+A Python without yaml in the flow
+---------------------------------
+
+The flow reads its defaults through ``$(PYTHON_EXE) scripts/defaults.py``, and its stage scripts run ``python3`` from PATH, both needing yaml. Under make the project's virtual environment comes first on PATH and has no yaml, and the flow printed ModuleNotFoundError and carried on with empty defaults. flow/run.sh now takes the virtual environment off PATH for the flow, hands that python3 to the flow as PYTHON_EXE, and stops first if it can't import yaml.
+
+The flow's hold report mixes its corners
+----------------------------------------
+
+The flow's own final report gives 0.1829 ns of hold slack, a figure that combines the slow and fast corners, where the fast corner alone gives 0.1888 ns. The flow bench therefore times each corner in its own OpenROAD session with only that corner's Liberty, the committed SDC and the flow's parasitics.
