@@ -161,16 +161,21 @@ def main():
     table = np.loadtxt(folder / "pass.txt")
     times, reading, clock, line, done = table[:, 0], table[:, 1] - table[:, 3], table[:, 5], table[:, 7], table[:, 9]
 
-    sequence = []
+    sequence, rows = [], []
     for index in range(READINGS):
         end = FIRST_EDGE_S + PERIOD_S * (index + 2) - BEFORE_EDGE_S
         sequence.append(window_mean(times, reading, end - AVERAGED_PERIODS / F0, end))
-    dark, references, states = testmode.split_pass(sequence)
-
-    print("reading  state  kind  value_mv")
-    for index, value in enumerate(sequence):
         kind = index if index < 2 else 2 + (index - 2) % 5
         state = 0 if index < 2 else CODES[(index - 2) // 5]
+        rows.append((index, state, kind, end - AVERAGED_PERIODS / F0, end, sequence[-1]))
+    dark, references, states = testmode.split_pass(sequence)
+
+    # the datasheet's plot of the pass
+    np.savetxt(folder / "readings.txt", rows, fmt=["%d", "%d", "%d", "%.6e", "%.6e", "%.9e"],
+               header="index state kind start_s end_s reading_v")
+
+    print("reading  state  kind  value_mv")
+    for index, state, kind, _, _, value in rows:
         print(f"{index:7d} {state:6d} {kind:5d} {1000 * value:9.4f}")
     print(f"dark_mv = {1000 * dark:.4f}")
     smallest = min(sequence[1:]) - dark
@@ -187,6 +192,8 @@ def main():
     print(f"done_at_end = {int(window_mean(times, done, end_of_pass, end_of_pass + 0.4e-9) > vdd / 2)}")
 
     recovered, beta = testmode.recover(dark, references, states)
+    np.savetxt(folder / "phases.txt", np.column_stack([CODES, recovered, ac_phases]), fmt=["%d", "%.4f", "%.4f"],
+               header="state recovered_deg ac_deg")
     for code, found, expected in zip(CODES, recovered, ac_phases):
         print(f"state {code:2d}: recovered {found:8.2f} deg, ac {expected:8.2f} deg")
     print(f"reference_angle_deg = {beta:.3f}")
