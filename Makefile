@@ -134,15 +134,18 @@ detector-law: setup
 	$(SIGNOFF) sim $(CONFIG) detector_law --corner $(FIVE_CORNERS) -j 2 --out build/detector_law
 
 # the datasheet's curves in doc/ from the folders of a run (make check leaves build/signoff/thips),
-# of make noise-figure and of make detector-law; RUN_NAME is the run that the plots name
+# of make noise-figure and of make detector-law; each *_NAME is the run that the plots name
 RUN ?= build/signoff/thips
 RUN_NAME ?= $(RUN)
 NOISE ?= build/noise
+NOISE_NAME ?= make noise-figure
 LAW ?= build/detector_law
+LAW_NAME ?= make detector-law
+DOC ?= doc
 datasheet-plots: setup
-	$(PYTHON) -m thips.plots $(wildcard $(addprefix $(RUN)/spec/ac/,$(subst $(comma), ,$(FIVE_CORNERS)))) doc/ac_states.png \
+	$(PYTHON) -m thips.plots $(wildcard $(addprefix $(RUN)/spec/ac/,$(subst $(comma), ,$(FIVE_CORNERS)))) $(DOC)/ac_states.png \
 	  --title "Phase error, gain and worst Sdd11 of the 32 states ($(RUN_NAME))"
-	$(PYTHON) -m thips.curves plots $(RUN) $(NOISE) $(LAW) --out doc --run "$(RUN_NAME)"
+	$(PYTHON) -m thips.curves plots "$(RUN)=$(RUN_NAME)" "$(NOISE)=$(NOISE_NAME)" "$(LAW)=$(LAW_NAME)" --out $(DOC)
 
 clean:
 	rm -rf build spec $(VENV)

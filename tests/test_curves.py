@@ -94,8 +94,10 @@ def test_corner_folders(tmp_path):
     for root, corner in (("one", "ff_cold"), ("one", "tt"), ("two", "ss_hot")):
         (tmp_path / root / "spec" / "ac" / corner).mkdir(parents=True)
     (tmp_path / "one" / "spec" / "ac" / "ss_cold_s1").mkdir()
-    found = curves.corner_folders([tmp_path / "one", tmp_path / "two"], "ac")
-    assert [corner for corner, _ in found] == ["tt", "ss_hot", "ff_cold"]
+    found = curves.corner_folders([f"{tmp_path / 'one'}=CI run", tmp_path / "two"], "ac")
+    assert [(corner, run) for corner, _, run in found] == [("tt", "CI run"), ("ss_hot", str(tmp_path / "two")),
+                                                          ("ff_cold", "CI run")]
+    assert found[1][1] == tmp_path / "two" / "spec" / "ac" / "ss_hot"
     with pytest.raises(FileNotFoundError):
         curves.corner_folders([tmp_path / "one"], "noise")
     (tmp_path / "two" / "spec" / "ac" / "tt").mkdir()

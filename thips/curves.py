@@ -1,9 +1,9 @@
 """Curves of the datasheet, from the run folders of signoff sim or of a sign-off run.
 
 python3 -m thips.curves law [--folder DIR]                       figures of the detector_law bench
-python3 -m thips.curves plots ROOT [ROOT ...] --out DIR --run TEXT
+python3 -m thips.curves plots ROOT[=RUN] [ROOT[=RUN] ...] --out DIR
     every plot, from the folders ROOT/spec/BENCH/CORNER of the ac, p1db, testmode,
-    detector_law and noise benches
+    detector_law and noise benches; each plot's title names the runs that it shows
 """
 
 import argparse
@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from thips import codetable, noise, p1db, rf, testmode
+from thips.plots import save_png
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ss_hot_fastrc", "ff_cold")
 F0 = 19.5e9
@@ -26,18 +27,22 @@ LARGE_MV = 9.6
 
 
 def corner_folders(roots, bench):
-    """(corner, folder) of every corner that one of the roots holds for this bench, in the corners' order."""
+    """(corner, folder, run) of every corner that one of the roots holds for this bench, in the corners' order.
+
+    Each root is a folder that holds spec/BENCH/CORNER, or FOLDER=RUN to name the run that made it.
+    """
     found = {}
     for root in roots:
+        path, _, run = str(root).partition("=")
         for corner in CORNERS:
-            folder = Path(root) / "spec" / bench / corner
+            folder = Path(path) / "spec" / bench / corner
             if folder.is_dir():
                 if corner in found:
-                    raise ValueError(f"two runs of {bench} at {corner}: {found[corner]} and {folder}")
-                found[corner] = folder
+                    raise ValueError(f"two runs of {bench} at {corner}: {found[corner][0]} and {folder}")
+                found[corner] = (folder, run or path)
     if not found:
         raise FileNotFoundError(f"no run of the {bench} bench under {', '.join(map(str, roots))}")
-    return [(corner, found[corner]) for corner in CORNERS if corner in found]
+    return [(corner, *found[corner]) for corner in CORNERS if corner in found]
 
 
 def read_table(path, columns, rows=None):
@@ -118,7 +123,7 @@ def p1db_curve(folder, code):
     return inputs, inputs + gains + 20 * math.log10(2), power, reached
 
 
-def plots(roots, out, run):
+def plots(roots, out):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -127,11 +132,12 @@ def plots(roots, out, run):
     out.mkdir(parents=True, exist_ok=True)
     written = []
 
-    def save(figure, name, title):
-        figure.suptitle(f"{title} ({run})", fontsize=9)
+    def save(figure, name, title, *found):
+        runs = sorted({run for folders in found for _, _, run in folders})
+        figure.suptitle(f"{title} ({', '.join(runs)})", fontsize=9)
         figure.tight_layout()
         path = out / name
-        figure.savefig(path, dpi=DPI)
+        save_png(figure, path, DPI)
         plt.close(figure)
         written.append(path)
 
@@ -142,7 +148,8 @@ def plots(roots, out, run):
 
     # S11 of the 32 states
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    for corner, folder in corner_folders(roots, "ac"):
+    found = corner_folders(roots, "ac")
+    for corner, folder, _ in found:
         networks = [rf.read_sweep(folder / f"sp_{code}") for code in range(codetable.STATES)]
         levels = np.array([20 * np.log10(np.abs(rf.mixed_mode(network)[:, 0, 0])) for network in networks])
         frequency = networks[0].f / 1e9
@@ -151,11 +158,12 @@ def plots(roots, out, run):
     axis.axhline(-8, color="k", linestyle=":", linewidth=1)
     style(axis, "frequency (GHz)", "Sdd11 (dB)")
     axis.legend(fontsize=7, title="worst of 32, band: spread", title_fontsize=7)
-    save(figure, "s11.png", "Input match of the 32 states")
+    save(figure, "s11.png", "Input match of the 32 states", found)
 
     # P1dB of the two states
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
-    for corner, folder in corner_folders(roots, "p1db"):
+    found = corner_folders(roots, "p1db")
+    for corner, folder, _ in found:
         for axis, code in zip(axes, p1db.CODES):
             inputs, outputs, power, reached = p1db_curve(folder, code)
             line, = axis.plot(inputs, outputs, marker=".", label=f"{corner}: {power:+.1f} dBm" + ("" if reached else " or more"))
@@ -167,11 +175,12 @@ def plots(roots, out, run):
         style(axis, "available input power (dBm)", "output power (dBm)" if code == p1db.CODES[0] else "")
         axis.set_title(f"state {code}", fontsize=8)
         axis.legend(fontsize=7, title="input P1dB", title_fontsize=7)
-    save(figure, "p1db.png", "Output against input power at 19.5 GHz, circle at 1 dB compression")
+    save(figure, "p1db.png", "Output against input power at 19.5 GHz, circle at 1 dB compression", found)
 
     # detector law
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
-    for corner, folder in corner_folders(roots, "detector_law"):
+    found = corner_folders(roots, "detector_law")
+    for corner, folder, _ in found:
         amplitude, reading = read_law(folder / "law.txt")
         k, departure = square_law(amplitude, reading)
         line, = axes[0].loglog(amplitude, reading, marker=".", linestyle="none", label=corner)
@@ -183,18 +192,18 @@ def plots(roots, out, run):
     for limit in (-5, 5):
         axes[1].axhline(limit, color="k", linestyle=":", linewidth=1)
     axes[0].legend(fontsize=7)
-    save(figure, "detector_law.png", f"Detector law, lines: square law fitted up to {SMALL_MV:g} mV")
+    save(figure, "detector_law.png", f"Detector law, lines: square law fitted up to {SMALL_MV:g} mV", found)
 
     # test-mode pass
     figure, axes = plt.subplots(1, 3, figsize=(12, 3.6), gridspec_kw={"width_ratios": [2, 1, 1]})
-    folders = corner_folders(roots, "testmode")
-    shown, folder = next(((corner, folder) for corner, folder in folders if corner == "tt"), folders[0])
+    found = corner_folders(roots, "testmode")
+    shown, folder, _ = next((row for row in found if row[0] == "tt"), found[0])
     times, reading = read_pass(folder / "pass.txt")
     rows = read_readings(folder / "readings.txt")
     axes[0].plot(times * 1e9, reading * 1e3, linewidth=0.5, color="0.5")
     axes[0].plot((rows[:, 3] + rows[:, 4]) / 2 * 1e9, rows[:, 5] * 1e3, marker=".", linestyle="none", color="C0")
     style(axes[0], "time (ns)", f"det_out - det_ref at {shown} (mV)")
-    for corner, folder in folders:
+    for corner, folder, _ in found:
         states, recovered, ac = read_phases(folder / "phases.txt")
         offset = math.degrees(np.angle(np.mean(np.exp(1j * np.radians(recovered - ac)))))
         line, = axes[1].plot(rf.wrap(ac), rf.wrap(recovered - offset), marker="o", linestyle="none", markerfacecolor="none",
@@ -204,11 +213,12 @@ def plots(roots, out, run):
     style(axes[1], "AC phase (deg)", "recovered phase (deg)")
     style(axes[2], "state", "recovered less AC phase (deg)")
     axes[2].legend(fontsize=7)
-    save(figure, "testmode_pass.png", "Test-mode pass at -20 dBm: readings, recovered phase of 8 states")
+    save(figure, "testmode_pass.png", "Test-mode pass at -20 dBm: readings, recovered phase of 8 states", found)
 
     # noise figure
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
-    for corner, folder in corner_folders(roots, "noise"):
+    found = corner_folders(roots, "noise")
+    for corner, folder, _ in found:
         frequency, figures, _ = noise.read_run(folder)
         line, = axes[0].plot(frequency / 1e9, figures.max(axis=0), label=corner)
         axes[0].fill_between(frequency / 1e9, figures.min(axis=0), figures.max(axis=0), color=line.get_color(), alpha=0.15)
@@ -217,7 +227,7 @@ def plots(roots, out, run):
     style(axes[0], "frequency (GHz)", "NF (dB), worst of 32 and spread")
     style(axes[1], "state", "NF at 19.5 GHz (dB)")
     axes[0].legend(fontsize=7)
-    save(figure, "noise_figure.png", "Noise figure, estimate from .noise, 100 ohm source at 290 K")
+    save(figure, "noise_figure.png", "Noise figure, estimate from .noise, 100 ohm source at 290 K", found)
     return written
 
 
@@ -227,9 +237,8 @@ def main(argv=None):
     law = commands.add_parser("law", help="figures of the detector_law bench")
     law.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     plot = commands.add_parser("plots", help="the datasheet's plots")
-    plot.add_argument("roots", type=Path, nargs="+", help="folders that hold spec/BENCH/CORNER")
+    plot.add_argument("roots", nargs="+", help="folders that hold spec/BENCH/CORNER, each as FOLDER=RUN to name its run")
     plot.add_argument("--out", type=Path, required=True)
-    plot.add_argument("--run", required=True, help="the run that the plots name")
     args = parser.parse_args(argv)
 
     if args.command == "law":
@@ -246,7 +255,7 @@ def main(argv=None):
         print(f"law_error_worst_pct = {departure[np.argmax(np.abs(departure))]:.3f}")
         return 0
 
-    for path in plots(args.roots, args.out, args.run):
+    for path in plots(args.roots, args.out):
         print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
     return 0
 

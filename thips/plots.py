@@ -4,6 +4,7 @@ python3 -m thips.plots RUN_FOLDER PNG --title "what ran"
 """
 
 import argparse
+import io
 import sys
 from pathlib import Path
 
@@ -12,6 +13,16 @@ import numpy as np
 from thips import codetable, rf
 
 F0 = 19.5e9
+
+
+def save_png(figure, path, dpi=80, colors=64):
+    """The figure as a PNG of a few colours, which keeps a line plot of this size under about 60 kB."""
+    from PIL import Image
+
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=dpi)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=colors).save(path, optimize=True)
 
 
 def main(argv=None):
@@ -46,7 +57,7 @@ def main(argv=None):
     axes[0].legend(fontsize=7)
     figure.suptitle(args.title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(args.png)
+    save_png(figure, args.png)
     return 0
 
 
