@@ -54,7 +54,7 @@ Pins
      - Step between the states of a test-mode pass, s = 2^stride (1, 2, 4 or 8). Latched when a pass starts.
    * - clk
      - digital in
-     - Test-mode clock, period 2 ns or longer. Not needed in normal operation.
+     - Test-mode clock, period 2 ns or longer. Normal operation needs no clock, but one rising edge with test low is needed to leave test mode.
    * - rst_n
      - digital in
      - Asynchronous reset of ctrl, active low.
@@ -396,7 +396,7 @@ In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.49 to 1.26 
 Typical curves
 --------------
 
-The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector-law runs outside CI. Each figure's title names its run. The ac, p1db and testmode curves are extracted, the detector law is schematic, and the noise figure is an extracted estimate from .noise.
+The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector-law runs outside CI (``make noise-figure`` and ``make detector-law``). Each figure's title names its runs. The ac, p1db and testmode curves are extracted, the detector law is schematic, and the noise figure is an extracted estimate from .noise.
 
 .. figure:: ac_states.png
 

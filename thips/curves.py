@@ -18,6 +18,7 @@ from thips import codetable, noise, p1db, rf, testmode
 from thips.plots import save_png
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ss_hot_fastrc", "ff_cold")
+COLORS = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
 F0 = 19.5e9
 DPI = 80
 # a level is in the square law's fit up to this amplitude (mV peak differential)
@@ -132,8 +133,8 @@ def plots(roots, out):
     out.mkdir(parents=True, exist_ok=True)
     written = []
 
-    def save(figure, name, title, *found):
-        runs = sorted({run for folders in found for _, _, run in folders})
+    def save(figure, name, title, found):
+        runs = sorted({run for _, _, run in found})
         figure.suptitle(f"{title} ({', '.join(runs)})", fontsize=9)
         figure.tight_layout()
         path = out / name
@@ -153,8 +154,8 @@ def plots(roots, out):
         networks = [rf.read_sweep(folder / f"sp_{code}") for code in range(codetable.STATES)]
         levels = np.array([20 * np.log10(np.abs(rf.mixed_mode(network)[:, 0, 0])) for network in networks])
         frequency = networks[0].f / 1e9
-        line, = axis.plot(frequency, levels.max(axis=0), label=corner)
-        axis.fill_between(frequency, levels.min(axis=0), levels.max(axis=0), color=line.get_color(), alpha=0.15)
+        axis.plot(frequency, levels.max(axis=0), color=COLORS[corner], label=corner)
+        axis.fill_between(frequency, levels.min(axis=0), levels.max(axis=0), color=COLORS[corner], alpha=0.15)
     axis.axhline(-8, color="k", linestyle=":", linewidth=1)
     style(axis, "frequency (GHz)", "Sdd11 (dB)")
     axis.legend(fontsize=7, title="worst of 32, band: spread", title_fontsize=7)
@@ -166,11 +167,12 @@ def plots(roots, out):
     for corner, folder, _ in found:
         for axis, code in zip(axes, p1db.CODES):
             inputs, outputs, power, reached = p1db_curve(folder, code)
-            line, = axis.plot(inputs, outputs, marker=".", label=f"{corner}: {power:+.1f} dBm" + ("" if reached else " or more"))
+            label = f"{corner}: {power:+.1f} dBm" + ("" if reached else " or more")
+            axis.plot(inputs, outputs, marker=".", color=COLORS[corner], label=label)
             small = outputs[0] - inputs[0]
-            axis.plot(inputs, inputs + small, color=line.get_color(), linestyle=":", linewidth=1)
+            axis.plot(inputs, inputs + small, color=COLORS[corner], linestyle=":", linewidth=1)
             if reached:
-                axis.plot(power, power + small - 1, marker="o", color=line.get_color(), markerfacecolor="none")
+                axis.plot(power, power + small - 1, marker="o", color=COLORS[corner], markerfacecolor="none")
     for axis, code in zip(axes, p1db.CODES):
         style(axis, "available input power (dBm)", "output power (dBm)" if code == p1db.CODES[0] else "")
         axis.set_title(f"state {code}", fontsize=8)
@@ -183,10 +185,10 @@ def plots(roots, out):
     for corner, folder, _ in found:
         amplitude, reading = read_law(folder / "law.txt")
         k, departure = square_law(amplitude, reading)
-        line, = axes[0].loglog(amplitude, reading, marker=".", linestyle="none", label=corner)
+        axes[0].loglog(amplitude, reading, marker=".", linestyle="none", color=COLORS[corner], label=corner)
         sweep = np.geomspace(amplitude[0], amplitude[-1], 50)
-        axes[0].loglog(sweep, k * sweep**2, color=line.get_color(), linewidth=1)
-        axes[1].plot(amplitude, departure, marker=".", color=line.get_color(), label=corner)
+        axes[0].loglog(sweep, k * sweep**2, color=COLORS[corner], linewidth=1)
+        axes[1].plot(amplitude, departure, marker=".", color=COLORS[corner], label=corner)
     style(axes[0], "peak differential amplitude at the core outputs (mV)", "reading above dark (mV)")
     style(axes[1], "peak differential amplitude at the core outputs (mV)", "departure from square law (%)")
     for limit in (-5, 5):
@@ -206,9 +208,9 @@ def plots(roots, out):
     for corner, folder, _ in found:
         states, recovered, ac = read_phases(folder / "phases.txt")
         offset = math.degrees(np.angle(np.mean(np.exp(1j * np.radians(recovered - ac)))))
-        line, = axes[1].plot(rf.wrap(ac), rf.wrap(recovered - offset), marker="o", linestyle="none", markerfacecolor="none",
-                             label=corner)
-        axes[2].plot(states, testmode.centred(rf.wrap(recovered - ac)), marker=".", color=line.get_color(), label=corner)
+        axes[1].plot(rf.wrap(ac), rf.wrap(recovered - offset), marker="o", linestyle="none", markerfacecolor="none",
+                     color=COLORS[corner], label=corner)
+        axes[2].plot(states, testmode.centred(rf.wrap(recovered - ac)), marker=".", color=COLORS[corner], label=corner)
     axes[1].plot([-180, 180], [-180, 180], color="k", linewidth=0.5)
     style(axes[1], "AC phase (deg)", "recovered phase (deg)")
     style(axes[2], "state", "recovered less AC phase (deg)")
@@ -220,10 +222,10 @@ def plots(roots, out):
     found = corner_folders(roots, "noise")
     for corner, folder, _ in found:
         frequency, figures, _ = noise.read_run(folder)
-        line, = axes[0].plot(frequency / 1e9, figures.max(axis=0), label=corner)
-        axes[0].fill_between(frequency / 1e9, figures.min(axis=0), figures.max(axis=0), color=line.get_color(), alpha=0.15)
+        axes[0].plot(frequency / 1e9, figures.max(axis=0), color=COLORS[corner], label=corner)
+        axes[0].fill_between(frequency / 1e9, figures.min(axis=0), figures.max(axis=0), color=COLORS[corner], alpha=0.15)
         axes[1].plot(range(codetable.STATES), [noise.at(frequency, row, F0) for row in figures], marker=".",
-                     color=line.get_color(), label=corner)
+                     color=COLORS[corner], label=corner)
     style(axes[0], "frequency (GHz)", "NF (dB), worst of 32 and spread")
     style(axes[1], "state", "NF at 19.5 GHz (dB)")
     axes[0].legend(fontsize=7)
