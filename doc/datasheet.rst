@@ -471,7 +471,7 @@ A pass therefore holds 2 + 5 x 32/s readings: 42 readings for stride 2 (8 states
 Timing
 ~~~~~~
 
-The clock period must be 2 ns or longer. The gate word changes 0.10 to 0.13 ns after the rising edge (testmode bench, CI run of commit 6f9c3c1), and the detector then settles to 0.1% of an amplitude step in 0.95 to 1.79 ns (detector bench, CI run of commit b0171f3). The 1.5 ns allowed for settling is exceeded at ss_cold and ff_cold, and the item is open. The testmode bench runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
+The clock period must be 2 ns or longer. The gate word changes 0.14 ns after the rising edge at tt (clock_to_gate_ns of the testmode bench, ``signoff sim`` at tt at commit 417d529, whose circuit is that of commit b0171f3), and the detector then settles to 0.1% of an amplitude step in 0.95 to 1.79 ns (detector bench, CI run of commit b0171f3). The 1.5 ns allowed for settling is exceeded at ss_cold and ff_cold, and the item is open. The testmode bench runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
 
 Recovery
 ~~~~~~~~
@@ -494,14 +494,14 @@ Q_SENSE is +1, the sense in which Q leads I, and the code table of thips/codetab
 Reading bandwidth and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, since the devices are silent in the transient pass. It is 25.5 to 34.7 uV rms over the corners, against a smallest reading above dark of 1.01 to 5.92 mV, a ratio of at least 34.9 (row testmode_noise, at least 30, CI run of commit b0171f3). The band stands for a tester's meter that integrates each reading for 50 us or longer and compares it with the dark reading of the same pass. Such a tester holds clk between edges for as long as its meter needs. The recovered phase errors in the tables above come from noiseless transients, so they hold no noise.
+The detector output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, since the devices are silent in the transient pass. It is 25.5 to 34.7 uV rms over the corners, against a smallest reading above dark of 1.01 to 5.92 mV, a ratio of at least 34.9 (row testmode_noise, at least 30, CI run of commit b0171f3). The band stands for a tester's meter that integrates each reading for 50 us or longer and compares it with the dark reading of the same pass. Such a tester would hold clk between edges for as long as its meter needs, which has not been simulated. The recovered phase errors in the tables above come from noiseless transients, so they hold no noise.
 
 Under mismatch the dark reading stays between -20 and -1 mV (detector bench, 10 samples at each of ss_cold, tt and ff_cold), and the pass subtracts it. The testmode bench on five mismatch samples at tt gave recovered phase errors of 0.53 to 1.67 degrees RMS (``make testmode-mismatch`` at commit eff56cd, schematic).
 
 Limits of the test mode
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-A Q path inverted on the chip, for example with dqp and dqn exchanged, can't be seen by the test mode. Every reading is the power of a sum of two vectors, so it depends only on the cosine of the angle between them, and the cosine does not change sign with the angle. Inverting the Q path negates ref_q and the Q part of every state, which turns the whole set of vectors into the mirror image, about the ref_i axis, of a good chip whose references are 180 degrees - beta apart. Mirror images give exactly the same readings. The recovery takes the sense of rotation from Q_SENSE, so for such a chip it returns a reference angle of 180 degrees - beta and, for each state, the negative of its true phase: the states appear to step forward by 11.25 degrees with errors as small as a good chip's, while the chip steps backward. Only a measurement that sees the sign of the phase, such as the S-parameter measurement of the ac bench, catches an inverted Q path (test_swapped_q_sign_is_caught).
+A Q path inverted on the chip, for example with dqp and dqn exchanged, can't be seen by the test mode. Every reading is the power of a sum of two vectors, so it depends only on the cosine of the angle between them, and the cosine does not change sign with the angle. Inverting the Q path negates ref_q and the Q part of every state, which turns the whole set of vectors into the mirror image, about the ref_i axis, of a good chip whose references are 180 degrees - beta apart. Mirror images give exactly the same readings. The recovery takes the sense of rotation from Q_SENSE, so for such a chip it returns a reference angle of 180 degrees - beta and, for each state, the negative of its true phase: the states appear to step forward by 11.25 degrees a code with errors as small as a good chip's, while the chip steps backward (test_inverted_q_path_reads_as_its_mirror_image). Only a measurement that sees the sign of the phase, such as the S-parameter measurement of the ac bench, catches an inverted Q path (test_swapped_q_sign_is_caught).
 
 Verilog-A model
 ---------------

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from thips import testmode
+from thips import codetable, testmode
 
 BETA = 100.0
 
@@ -71,3 +71,18 @@ def test_garbled_reading_fails():
     sequence[5] = float("nan")
     with pytest.raises(ValueError):
         testmode.recover(*testmode.split_pass(sequence))
+
+
+def test_inverted_q_path_reads_as_its_mirror_image():
+    # the datasheet's limit of the test mode: the recovery returns the negative of each true phase
+    beta = math.radians(BETA)
+    ref_i, ref_q = 0.3, -0.33 * np.exp(1j * beta)
+    weights = [codetable.weights(code) for code in range(0, codetable.STATES, 4)]
+    states = [(i - q * np.exp(1j * beta)) / 15 for i, q in weights]
+    sequence = [0.0, abs(ref_i + ref_q) ** 2]
+    for state in states:
+        sequence += [abs(vector) ** 2 for vector in (state, ref_i, state + ref_i, ref_q, state + ref_q)]
+    recovered, found = testmode.recover(*testmode.split_pass(sequence))
+    assert found == pytest.approx(180.0 - BETA, abs=1e-9)
+    assert recovered == pytest.approx(-np.degrees(np.angle(states)), abs=1e-9)
+    assert np.all(np.diff(np.unwrap(np.radians(recovered))) > 0)
