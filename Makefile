@@ -143,6 +143,7 @@ LAW ?= build/detector_law
 LAW_NAME ?= make detector-law
 DOC ?= doc
 datasheet-plots: setup
+	mkdir -p $(DOC)
 	$(PYTHON) -m thips.plots $(wildcard $(addprefix $(RUN)/spec/ac/,$(subst $(comma), ,$(FIVE_CORNERS)))) $(DOC)/ac_states.png \
 	  --title "Phase error, gain and worst Sdd11 of the 32 states ($(RUN_NAME))"
 	$(PYTHON) -m thips.curves plots "$(RUN)=$(RUN_NAME)" "$(NOISE)=$(NOISE_NAME)" "$(LAW)=$(LAW_NAME)" --out $(DOC)
