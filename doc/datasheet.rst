@@ -118,7 +118,7 @@ The RF input is a 19.5 GHz tone from a 100 ohm differential source, and the outp
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, the figures come from the CI run of commit b0171f3 (``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows. The noise figure comes from ``make noise-figure`` at commit abb73d0, whose circuit is that of commit b0171f3.
+Unless a row says otherwise, the figures come from the CI run of commit b0171f3 (``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows. The noise figure comes from ``make noise-figure`` at commit 8a6c8a5, whose circuit is that of commit b0171f3.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ Unless a row says otherwise, the figures come from the CI run of commit b0171f3 
      - none
      - dB
      - extracted, estimate from .noise
-     - make noise-figure, abb73d0
+     - make noise-figure, 8a6c8a5
    * - Samples of 40 at ss_cold with RMS phase error of 9 deg or less
      - 40
      - 40
@@ -333,14 +333,14 @@ The figures of each corner follow. The mean gain of each corner is the mean of t
      - 20.44
      - 19.44
      - 18.10
-     - noise-figure abb73d0
+     - noise-figure 8a6c8a5
    * - Noise figure at 19.5 GHz, worst state (dB)
      - 19.89
      - 20.86
      - 21.42
      - 20.14
      - 18.84
-     - noise-figure abb73d0
+     - noise-figure 8a6c8a5
    * - Detector reading above dark for 1.15 mV (mV)
      - 1.65
      - 0.96
