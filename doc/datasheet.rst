@@ -471,7 +471,7 @@ A pass therefore holds 2 + 5 x 32/s readings: 42 readings for stride 2 (8 states
 Timing
 ~~~~~~
 
-The clock period must be 2 ns or longer. The gate word changes 0.14 ns after the rising edge at tt and 0.12 ns at ff_cold (clock_to_gate_ns of the testmode bench, ``signoff sim`` at commit 417d529, whose circuit is that of commit b0171f3), and the detector then settles to 0.1% of an amplitude step in 0.95 to 1.79 ns (detector bench, CI run of commit b0171f3). The 1.5 ns allowed for settling is exceeded at ss_cold and ff_cold, and the item is open. The testmode bench runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
+The clock period must be 2 ns or longer. The gate word changes 0.14 ns after the rising edge at tt and 0.12 ns at ff_cold (clock_to_gate_ns of the testmode bench, ``signoff sim`` at commits 417d529 for tt and 00dd52b for ff_cold, whose circuit is that of commit b0171f3), and the detector then settles to 0.1% of an amplitude step in 0.95 to 1.79 ns (detector bench, CI run of commit b0171f3). The 1.5 ns allowed for settling is exceeded at ss_cold and ff_cold, and the item is open. The testmode bench runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
 
 Recovery
 ~~~~~~~~
