@@ -177,3 +177,13 @@ The flow's hold report mixes its corners
 ----------------------------------------
 
 The flow's own final report gives 0.1829 ns of hold slack, a figure that combines the slow and fast corners, where the fast corner alone gives 0.1888 ns. The flow bench therefore times each corner in its own OpenROAD session with only that corner's Liberty, the committed SDC and the flow's parasitics.
+
+Noise source away from 290 K
+----------------------------
+
+The noise figure is defined with the source at 290 K, but ngspice holds every resistor at the circuit's temperature. A matched 6 dB pad at ``.temp 85`` gave a noise factor of 4.37 instead of 4.00 with ``temp=16.85`` on each resistor, and zero noise everywhere with ``dtemp={16.85-temper}``. The noise bench now reads the temperature back at the operating point and alters the source resistors' ``dtemp`` so that they sit at 290 K. The pad test (tests/cases/noise_pad.sp) holds this at 290 K and at 85 C.
+
+Vectors written against the wrong scale
+---------------------------------------
+
+In the detector's law sweep, ``wrdata`` of vectors made with ``let`` after a transient wrote them against the transient's time scale, with thousands of rows of garbage. The sweep now prints one ``echo`` line for each level. In the noise bench, ``setplot previous`` after ``noise`` reaches the spectrum only while no summary of contributions is asked for, since such a summary adds a plot.
