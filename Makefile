@@ -13,9 +13,9 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 
-.PHONY: all setup ctrl layout layout-png logic test gmid ac sim signoff check crossings testmode-mismatch clean
+.PHONY: all setup ctrl layout model layout-png logic test gmid ac sim signoff check crossings testmode-mismatch clean
 
-all: setup ctrl layout
+all: setup ctrl layout model
 
 setup: $(VENV)/installed
 
@@ -62,6 +62,13 @@ build/extracted/vga_core_joined.spice: build/gds/vga_core.gds cells/vga_core.sp 
 	$(SIGNOFF) extract layout/extract.toml vga_core
 	$(PYTHON) -m thips.fingers build/extracted/vga_core.spice $@
 
+# the Verilog-A model, which every configuration's simulations load ([spice] osdi)
+model: build/model/thips.osdi
+
+build/model/thips.osdi: model/thips.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # the README's picture of the drawn block (generated, committed)
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py doc/vga_core_layout.png
@@ -80,18 +87,18 @@ gmid: setup
 	$(PYTHON) -m thips.gmid --plot doc/gmid.png
 
 # the main job: the ac bench at the typical corner
-ac: setup ctrl layout
+ac: setup ctrl layout model
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 
-sim: setup ctrl layout
+sim: setup ctrl layout model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-signoff: setup ctrl layout
+signoff: setup ctrl layout model
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # what CI runs: the tests, then the whole sign-off of every configuration side by side,
 # then the open items
-check: setup ctrl layout
+check: setup ctrl layout model
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
@@ -113,10 +120,10 @@ check: setup ctrl layout
 	done; exit $$status
 
 # runs outside CI, recorded in the README
-crossings: setup ctrl layout
+crossings: setup ctrl layout model
 	$(SIGNOFF) sim records/crossings.toml vga qaf power detector startup --corner ff_hot_slowrc,ss_cold_fastrc,ff_cold_slowrc,sf,fs -j 3 --out build/crossings
 
-testmode-mismatch: setup ctrl layout
+testmode-mismatch: setup ctrl layout model
 	$(SIGNOFF) sim records/testmode_mismatch.toml testmode --corner tt --samples 5 -j 5 --out build/testmode_mismatch
 
 clean:
