@@ -80,7 +80,7 @@ build/ctrl/ctrl_tb.vvp: $(CTRL) rtl/tb/ctrl_tb.sv
 logic: build/ctrl/ctrl_tb.vvp build/ctrl/table_words.hex
 	vvp -n build/ctrl/ctrl_tb.vvp | sed '/\$$finish/d'
 
-test: setup ctrl
+test: setup ctrl model
 	$(PYTHON) -m pytest -q tests
 
 gmid: setup

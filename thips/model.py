@@ -458,8 +458,26 @@ def report_parameters(parameters, index):
     print(f"detector_settle_ns = {1e9 * parameters['det_settle_s']:.3f}")
 
 
+def comparison(model, transistors):
+    """The model's figures and the transistors', the difference of their RMS phase errors, and the
+    common rotation of the model's states against the transistors' with its spread."""
+    model, transistors = np.asarray(model, dtype=complex), np.asarray(transistors, dtype=complex)
+    if model.shape != (codetable.STATES,) or transistors.shape != model.shape:
+        raise ValueError(f"expected {codetable.STATES} states of each")
+    figures = {}
+    for name, values in (("model", model), ("transistor", transistors)):
+        for key, value in rf.summary(values).items():
+            figures[f"{name}_{key}"] = value
+    ratio = model / transistors
+    offset = np.angle(np.mean(ratio / np.abs(ratio)))
+    figures["state_phase_offset_deg"] = math.degrees(offset)
+    figures["state_phase_spread_deg"] = float(np.max(np.abs(np.degrees(np.angle(ratio * np.exp(-1j * offset))))))
+    figures["phase_rms_delta_deg"] = abs(figures["model_phase_rms_deg"] - figures["transistor_phase_rms_deg"])
+    return figures
+
+
 def report_states(model, transistors):
-    figures = {"model": rf.summary(model), "transistor": rf.summary(transistors)}
+    figures = comparison(model, transistors)
     errors = {"model": rf.phase_errors(model), "transistor": rf.phase_errors(transistors)}
     print("code  model_deg  transistor_deg  difference_deg  model_db  transistor_db")
     for code in range(codetable.STATES):
@@ -467,13 +485,10 @@ def report_states(model, transistors):
         print(f"{code:4d} {errors['model'][code]:10.3f} {errors['transistor'][code]:15.3f} {difference:15.3f}"
               f" {20 * math.log10(abs(model[code])):9.3f} {20 * math.log10(abs(transistors[code])):14.3f}")
     for name in ("model", "transistor"):
-        print(f"{name}_phase_rms_deg = {figures[name]['phase_rms_deg']:.4f}")
-        print(f"{name}_gain_rms_db = {figures[name]['gain_rms_db']:.4f}")
-        print(f"{name}_gain_mean_db = {figures[name]['gain_mean_db']:.4f}")
-    offset = np.angle(np.mean(model / transistors))
-    print(f"state_phase_offset_deg = {math.degrees(offset):.4f}")
-    print(f"state_phase_spread_deg = {float(np.max(np.abs(np.degrees(np.angle(model / transistors * np.exp(-1j * offset)))))):.4f}")
-    print(f"phase_rms_delta_deg = {abs(figures['model']['phase_rms_deg'] - figures['transistor']['phase_rms_deg']):.4f}")
+        for key in ("phase_rms_deg", "gain_rms_db", "gain_mean_db"):
+            print(f"{name}_{key} = {figures[f'{name}_{key}']:.4f}")
+    for key in ("state_phase_offset_deg", "state_phase_spread_deg", "phase_rms_delta_deg"):
+        print(f"{key} = {figures[key]:.4f}")
 
 
 if __name__ == "__main__":

@@ -171,6 +171,21 @@ def state_gain(parameters, index, word_value):
     return total
 
 
+def output_voltages(parameters, index, current):
+    """(v_o, v_rf) for a current difference sunk at the core outputs, with 50 ohm on each side of rfout."""
+    y_out, y_couple, y_pad = (parameters[key][index] for key in ("y_out", "y_couple", "y_pad"))
+    share = (y_couple / 2) / (y_couple / 2 + y_pad + 1 / (2 * PORT_OHM))
+    v_o = -current / 2 / (y_out + y_couple / 2 * (1 - share))
+    return v_o, share * v_o
+
+
+def transmission(parameters, index, word_value):
+    """Sdd21 of a word, from a 50 ohm source on each side of rfin to 50 ohm loads."""
+    v_in = 1 / (1 + 2 * PORT_OHM * parameters["y_in"][index])
+    _, v_rf = output_voltages(parameters, index, state_gain(parameters, index, word_value) * v_in)
+    return 2 * v_rf
+
+
 def unit_weights(found, array, index=0):
     """Weight of each magnitude half group in units of the code table, and the fitted weight of one unit.
 
@@ -230,13 +245,16 @@ def compression_1db(gate_volts, drain_currents, points=256):
 
 
 ORDERS = np.round(np.arange(1.0, 4.001, 0.01), 2)
+# the knee given to a detector that does not compress within the sweep
+NO_KNEE_V = 10.0
 
 
 def detector_law(amplitudes, readings):
     """(dark, gain, knee, order) of reading = dark + gain p / (1 + (p / knee^2)^order), p = amplitude^2.
 
     The first amplitude must be zero (the dark reading). For each order of ORDERS, 1/(reading - dark)
-    is linear in 1/p and p^(order-1); the order with the least relative error is kept.
+    is linear in 1/p and p^(order-1), and the order with the least relative error is kept. Readings
+    that do not compress give a square law with the knee at NO_KNEE_V.
     """
     a, r = np.asarray(amplitudes, dtype=float), np.asarray(readings, dtype=float)
     if len(a) < 4 or len(a) != len(r) or a[0] != 0 or np.any(np.diff(a) <= 0) or not np.all(np.isfinite(r)):
@@ -246,20 +264,20 @@ def detector_law(amplitudes, readings):
     if np.any(above <= 0):
         raise ValueError("a reading at or below the dark reading")
     p = a[1:] ** 2
-    best = None
+    gain = float(np.sum(above * p) / np.sum(p * p))
+    best = (float(np.max(np.abs(gain * p / above - 1))), gain, NO_KNEE_V, 1.0)
     for order in ORDERS:
         basis = np.column_stack([1 / p, p ** (order - 1)]) * above[:, None]
         (inverse_gain, knee_term), *_ = np.linalg.lstsq(basis, np.ones_like(p), rcond=None)
         if inverse_gain <= 0 or knee_term <= 0:
             continue
         gain = 1 / inverse_gain
-        model = gain * p / (1 + knee_term * gain * p ** order)
-        error = float(np.max(np.abs(model / above - 1)))
-        if best is None or error < best[0]:
+        error = float(np.max(np.abs(gain * p / (1 + knee_term * gain * p ** order) / above - 1)))
+        if error < best[0]:
             best = (error, gain, (knee_term * gain) ** (-1 / (2 * order)), float(order))
-    if best is None:
-        raise ValueError("the readings do not compress as the law has it")
-    return float(dark), best[1], best[2], best[3]
+    if best[1] <= 0:
+        raise ValueError("the reading does not rise with the amplitude")
+    return float(dark), float(best[1]), float(best[2]), best[3]
 
 
 def settle_time(times, values, start, stop, period, tolerance=1e-3):
