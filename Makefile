@@ -13,7 +13,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 
-.PHONY: all setup ctrl layout model layout-png logic test gmid ac sim signoff check crossings testmode-mismatch clean
+.PHONY: all setup ctrl layout model layout-png logic test gmid ac sim signoff check crossings testmode-mismatch model-records clean
 
 all: setup ctrl layout model
 
@@ -120,11 +120,16 @@ check: setup ctrl layout model
 	done; exit $$status
 
 # runs outside CI, recorded in the README
-crossings: setup ctrl layout model
+crossings: setup ctrl layout
 	$(SIGNOFF) sim records/crossings.toml vga qaf power detector startup --corner ff_hot_slowrc,ss_cold_fastrc,ff_cold_slowrc,sf,fs -j 3 --out build/crossings
 
-testmode-mismatch: setup ctrl layout model
+testmode-mismatch: setup ctrl layout
 	$(SIGNOFF) sim records/testmode_mismatch.toml testmode --corner tt --samples 5 -j 5 --out build/testmode_mismatch
+
+# the model's block runs at the five corners, then the records that use the model
+model-records: setup ctrl layout model
+	$(SIGNOFF) sim records/model.toml model --corner tt,ss_cold,ss_hot,ss_hot_fastrc,ff_cold -j 2 --out build/model_records
+	$(PYTHON) -m thips.modelrecords build/model_records/spec/model --out records --plots doc
 
 clean:
 	rm -rf build spec $(VENV)

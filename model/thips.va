@@ -1,8 +1,12 @@
 // THIPS at one frequency: each state's complex gain and the detector's law, with
 // parameters from block runs at one corner (thips/model.py writes the card).
 //
-// A complex transfer k = a + jb at the card's frequency f0 is made continuous-time as
-// a*x + (b/w0)*ddt(x), which is exact at f0 and only there.
+// A complex admittance y = a + jb at the card's frequency f0 is made continuous-time as
+// a*v + (b/w0)*ddt(v), which is exact at f0 and only there. Along the signal path each
+// signal x travels with x' = ddt(x)/w0, which is x a quarter period ahead at f0: a complex
+// transfer k = a + jb gives a*x + b*x', and its own quarter-period signal a*x' - b*x, also
+// exact at f0. The input is differentiated once, and no derivative is nested, since nested
+// derivatives of a stepped input stall the transient.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -10,9 +14,7 @@
 // tanh's describing function is 1 dB below its slope at an amplitude of 0.7127
 `define TANH_1DB 0.7127
 
-// Inner nodes carry currents as volts across 1 kohm, and the squared output in mV^2,
-// so that intermodulation and small readings stay well above the solver's vntol.
-`define SENSE 1e3
+// the squared output is carried in mV^2, so that small readings stay well above vntol
 `define SQUARE 1e-6
 
 // one half group: its four states weighted by how high its two gate lines are
@@ -33,8 +35,8 @@ module thips_model(rfin_p, rfin_n, rfout_p, rfout_n,
     electrical g0, g1, g2, g3, g4, g5, g6, g7, g8, g9, g10, g11, g12, g13, g14, g15, g16, g17, g18, g19,
                g20, g21, g22, g23, g24, g25, g26, g27, g28, g29, g30, g31, g32, g33, g34, g35, g36, g37, g38, g39;
 
-    // core outputs (outp, outn), coupling midpoints, buffer gates and drains, detector filter
-    electrical outp, outn, gate_i, gate_q, drain_i, drain_q, square, power_1, power_2;
+    // core outputs, the input a quarter period ahead, detector filter
+    electrical outp, outn, ahead, square, power_1, power_2;
 
     parameter real f0 = 19.5e9 from (0:inf);
     parameter real gate_width = 0.02 from (0:inf);
@@ -105,7 +107,8 @@ module thips_model(rfin_p, rfin_n, rfout_p, rfout_n,
     parameter real det_r_out = 800 from (0:inf);
     parameter real det_r_ref = 1000 from (0:inf);
 
-    real w0, a, b, v_in, v_out, w_i_re, w_i_im, w_q_re, w_q_im, limit_i, limit_q, linear_i, linear_q;
+    real w0, a, b, v_in, v_ahead, v_out, w_i_re, w_i_im, w_q_re, w_q_im, limit_i, limit_q;
+    real gate_i, gate_i_ahead, gate_q, gate_q_ahead, drain_i, drain_i_ahead, drain_q, drain_q_ahead;
     real current, power, reading;
 
     analog function real level;
@@ -121,17 +124,24 @@ module thips_model(rfin_p, rfin_n, rfout_p, rfout_n,
         v_in = V(rfin_p, rfin_n);
         I(rfin_p, rfin_n) <+ y_in_re * v_in + y_in_im / w0 * ddt(v_in);
 
+        I(ahead) <+ V(ahead) - ddt(v_in) / w0;
+        v_ahead = V(ahead);
+
         // QAF
-        I(gate_i) <+ V(gate_i) - (h_i_re * v_in + h_i_im / w0 * ddt(v_in));
-        I(gate_q) <+ V(gate_q) - (h_q_re * v_in + h_q_im / w0 * ddt(v_in));
+        gate_i = h_i_re * v_in + h_i_im * v_ahead;
+        gate_i_ahead = h_i_re * v_ahead - h_i_im * v_in;
+        gate_q = h_q_re * v_in + h_q_im * v_ahead;
+        gate_q_ahead = h_q_re * v_ahead - h_q_im * v_in;
 
         // buffers, limited smoothly by tanh to the 1 dB point of the block run
-        linear_i = gm_i_re * V(gate_i) + gm_i_im / w0 * ddt(V(gate_i));
-        linear_q = gm_q_re * V(gate_q) + gm_q_im / w0 * ddt(V(gate_q));
+        // The quarter-period signal is limited alike, which keeps the pair a quarter period
+        // apart for the fundamental and for the third-order products near f0.
         limit_i = sqrt(gm_i_re * gm_i_re + gm_i_im * gm_i_im) * v1db_i / `TANH_1DB;
         limit_q = sqrt(gm_q_re * gm_q_re + gm_q_im * gm_q_im) * v1db_q / `TANH_1DB;
-        I(drain_i) <+ V(drain_i) - `SENSE * limit_i * tanh(linear_i / limit_i);
-        I(drain_q) <+ V(drain_q) - `SENSE * limit_q * tanh(linear_q / limit_q);
+        drain_i = limit_i * tanh((gm_i_re * gate_i + gm_i_im * gate_i_ahead) / limit_i);
+        drain_i_ahead = limit_i * tanh((gm_i_re * gate_i_ahead - gm_i_im * gate_i) / limit_i);
+        drain_q = limit_q * tanh((gm_q_re * gate_q + gm_q_im * gate_q_ahead) / limit_q);
+        drain_q_ahead = limit_q * tanh((gm_q_re * gate_q_ahead - gm_q_im * gate_q) / limit_q);
 
         // steering arrays
         w_i_re = 0;
@@ -161,9 +171,9 @@ module thips_model(rfin_p, rfin_n, rfout_p, rfout_n,
 
         // The arrays sink a current difference from outp and outn, half of it through a
         // branch between them.
-        current = y_dark_re * v_in + y_dark_im / w0 * ddt(v_in)
-                + (w_i_re * V(drain_i) + w_i_im / w0 * ddt(V(drain_i))) / `SENSE
-                + (w_q_re * V(drain_q) + w_q_im / w0 * ddt(V(drain_q))) / `SENSE;
+        current = y_dark_re * v_in + y_dark_im * v_ahead
+                + w_i_re * drain_i + w_i_im * drain_i_ahead
+                + w_q_re * drain_q + w_q_im * drain_q_ahead;
         I(outp, outn) <+ current / 2;
 
         // output network

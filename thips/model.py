@@ -237,23 +237,10 @@ wrdata detector.txt v(inp) v(inn) v(out) v(ref)
 """
 
 
-def sp_deck(title, dut, extra=""):
-    """The 32 states by .sp at 19.5 GHz, with the built words at the drivers or the model's gate inputs."""
+def sp_control(frequency=F0):
+    """The 32 states by .sp at one frequency, with the built words at the gate sources."""
     sparams = " ".join(f"S_{a}_{b}" for a in range(1, 5) for b in range(1, 5))
-    return f"""THIPS model: {title}
-{includes()}
-{extra}
-.include {ROOT / 'benches' / 'gate_sources.sp'}
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-vp1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
-vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
-vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
-rdo det_out 0 1meg
-rdr det_ref 0 1meg
-{dut}
-.control
+    return f""".control
 {(ROOT / 'build' / 'ctrl' / 'words.spice').read_text()}op
 set opplot = $curplot
 setplot const
@@ -264,11 +251,32 @@ foreach code {" ".join(str(code) for code in range(codetable.STATES))}
     let level = w[$k]*vddv
     alter vg$k dc = $&level
   end
-  sp lin 1 {F0:g} {F0:g}
+  sp lin 1 {frequency:g} {frequency:g}
   wrdata sp_$code {sparams}
 end
 .endc
-.end
+"""
+
+
+PORTS = """vp1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
+vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
+vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50"""
+
+
+def sp_deck(title, dut, extra=""):
+    """The 32 states at 19.5 GHz, at the drivers' inputs or at the model's gate inputs."""
+    return f"""THIPS model: {title}
+{includes()}
+{extra}
+.include {ROOT / 'benches' / 'gate_sources.sp'}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+{PORTS}
+rdo det_out 0 1meg
+rdr det_ref 0 1meg
+{dut}
+{sp_control()}.end
 """
 
 
