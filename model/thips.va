@@ -16,6 +16,8 @@
 
 // the squared output is carried in mV^2, so that small readings stay well above vntol
 `define SQUARE 1e-6
+// an inductive input's current is carried as volts across 1 kohm
+`define COIL_OHM 1e3
 
 // one half group: its four states weighted by how high its two gate lines are
 `define HALF_GROUP(line_a, line_b, plus_re, plus_im, minus_re, minus_im, outp_re, outp_im, outn_re, outn_im, sum_re, sum_im) \
@@ -35,8 +37,8 @@ module thips_model(rfin_p, rfin_n, rfout_p, rfout_n,
     electrical g0, g1, g2, g3, g4, g5, g6, g7, g8, g9, g10, g11, g12, g13, g14, g15, g16, g17, g18, g19,
                g20, g21, g22, g23, g24, g25, g26, g27, g28, g29, g30, g31, g32, g33, g34, g35, g36, g37, g38, g39;
 
-    // core outputs, the input a quarter period ahead, detector filter
-    electrical outp, outn, ahead, square, power_1, power_2;
+    // core outputs, the input a quarter period ahead, an inductive input's current, detector filter
+    electrical outp, outn, ahead, coil, square, power_1, power_2;
 
     parameter real f0 = 19.5e9 from (0:inf);
     parameter real gate_width = 0.02 from (0:inf);
@@ -121,8 +123,17 @@ module thips_model(rfin_p, rfin_n, rfout_p, rfout_n,
         w0 = 2 * `M_PI * f0;
 
         // input match
+        // A negative capacitance would make the transient unstable, so an inductive input
+        // is an inductor, with 1 mohm in series to hold its current at DC.
         v_in = V(rfin_p, rfin_n);
-        I(rfin_p, rfin_n) <+ y_in_re * v_in + y_in_im / w0 * ddt(v_in);
+        I(rfin_p, rfin_n) <+ y_in_re * v_in;
+        if (y_in_im >= 0) begin
+            I(rfin_p, rfin_n) <+ y_in_im / w0 * ddt(v_in);
+            I(coil) <+ V(coil);
+        end else begin
+            I(rfin_p, rfin_n) <+ V(coil) / `COIL_OHM;
+            I(coil) <+ -1 / (w0 * y_in_im) / `COIL_OHM * ddt(V(coil)) + 1e-6 * V(coil) - v_in;
+        end
 
         I(ahead) <+ V(ahead) - ddt(v_in) / w0;
         v_ahead = V(ahead);

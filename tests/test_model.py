@@ -150,33 +150,6 @@ def test_missing_probe_run_fails():
         modelfit.weights(runs, parameters["y_array"])
 
 
-def test_compression_of_a_tanh():
-    volts = np.linspace(-1, 1, 201)
-    limit, slope = 12e-3, 0.014
-    v1db, found_slope = modelfit.compression_1db(volts, limit * np.tanh(slope * volts / limit))
-    assert found_slope == pytest.approx(slope, rel=3e-3)
-    assert v1db == pytest.approx(modelfit.TANH_1DB * limit / slope, rel=3e-3)
-
-
-def test_compression_of_a_cubic():
-    volts = np.linspace(-1, 1, 401)
-    slope, cubic = 0.014, 0.02
-    v1db, _ = modelfit.compression_1db(volts, slope * volts - cubic * volts**3)
-    assert v1db == pytest.approx(math.sqrt((1 - 10 ** (-1 / 20)) * 4 * slope / (3 * cubic)), rel=3e-3)
-
-
-def test_compression_sweep_must_be_whole():
-    volts = np.linspace(-1, 1, 201)
-    with pytest.raises(ValueError):
-        modelfit.compression_1db(volts, 0.01 * volts)
-    with pytest.raises(ValueError):
-        modelfit.compression_1db(volts + 0.005, np.tanh(volts))
-    with pytest.raises(ValueError):
-        modelfit.compression_1db(volts, -np.tanh(volts))
-    with pytest.raises(ValueError):
-        modelfit.compression_1db(volts[::-1], np.tanh(volts[::-1]))
-
-
 def law(amplitudes, dark=-0.011, gain=1300.0, knee=0.016, order=2.5):
     p = np.asarray(amplitudes) ** 2
     return dark + gain * p / (1 + (p / knee**2) ** order)
@@ -283,3 +256,34 @@ def test_comparison_catches_a_swapped_q_sign_and_refuses_missing_states():
         model.comparison(transistors[:31], transistors[:31])
     with pytest.raises(ValueError):
         model.comparison(np.where(np.arange(32) == 3, 0, transistors), transistors)
+
+
+def test_card_refuses_an_inductive_output():
+    parameters = card_parameters(synthetic())
+    parameters["y_couple"] = np.array([0.003 - 0.2j])
+    with pytest.raises(ValueError, match="y_couple"):
+        modelfit.card("c", F0, parameters)
+
+
+def test_compression_of_a_known_path(tmp_path):
+    gain, cubic = 0.07, 0.005
+    step = model.COMPRESSION_STEP_S
+    times = np.arange(0, model.COMPRESSION_SETTLE_S + len(model.COMPRESSION_POWERS_DBM) * step + 2 / F0, 1 / (128 * F0))
+    index = np.clip(((times - model.COMPRESSION_SETTLE_S) // step).astype(int), 0, len(model.COMPRESSION_POWERS_DBM) - 1)
+    levels = np.array([p1db_amplitude(power) for power in model.COMPRESSION_POWERS_DBM])[index]
+    emf = levels * np.sin(2 * np.pi * F0 * times)
+    output = gain * emf - cubic * emf**3
+    np.savetxt(tmp_path / "compression.txt", np.column_stack([times, emf, times, output]))
+    parameters = synthetic()
+    found = model.compression_parameters(tmp_path, parameters, 0)
+    amplitude = math.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * gain / cubic)
+    assert found["path_p1db_dbm"] == pytest.approx(10 * math.log10(amplitude**2 / 800 / 1e-3), abs=0.15)
+    v_in = abs(1 / (1 + 100 * parameters["y_in"][0])) * p1db_amplitude(found["path_p1db_dbm"])
+    assert found["v1db_i"] == pytest.approx(abs(parameters["h_i"][0]) * v_in, rel=1e-9)
+    np.savetxt(tmp_path / "compression.txt", np.column_stack([times, emf, times, gain * emf]))
+    with pytest.raises(ValueError, match="not 1 dB compressed"):
+        model.compression_parameters(tmp_path, parameters, 0)
+
+
+def p1db_amplitude(power):
+    return math.sqrt(8 * 100 * 1e-3 * 10 ** (power / 10))

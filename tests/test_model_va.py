@@ -16,12 +16,14 @@ OSDI = ROOT / "build" / "model" / "thips.osdi"
 F0 = 19.5e9
 
 
-def run(tmp_path, name, body):
+def run(tmp_path, name, body, y_in=None):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
     if not OSDI.exists():
         pytest.fail(f"{OSDI} is not built (make model)")
     parameters = card_parameters(synthetic())
+    if y_in is not None:
+        parameters["y_in"] = np.array([y_in])
     deck = f"""model test {name}
 {modelfit.card("card", F0, parameters)}
 vdd vdd 0 1.2
@@ -33,7 +35,8 @@ nmodel rfin_p rfin_n rfout_p rfout_n {" ".join(f"g{k}" for k in range(codetable.
 .end
 """
     (tmp_path / f"{name}.sp").write_text(deck)
-    env = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    env = {**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)}
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True, env=env)
     text = done.stdout + done.stderr
     assert done.returncode == 0 and "error" not in text.lower(), text
@@ -44,8 +47,11 @@ def gates(word_value):
     return "\n".join(f"vg{k} g{k} 0 {1.2 * (word_value >> k & 1)}" for k in range(codetable.LINES))
 
 
-@pytest.mark.parametrize("code", [0, 5, 19])
-def test_states_by_sp(tmp_path, code):
+INDUCTIVE = 0.0111 - 0.0006j
+
+
+@pytest.mark.parametrize("code, y_in", [(0, None), (5, None), (19, None), (5, INDUCTIVE)])
+def test_states_by_sp(tmp_path, code, y_in):
     word = codetable.code_word(code)
     sparams = " ".join(f"S_{a}_{b}" for a in range(1, 5) for b in range(1, 5))
     parameters = run(tmp_path, "sp", f"""{gates(word)}
@@ -58,12 +64,12 @@ pre_osdi {OSDI}
 op
 sp lin 1 {F0:g} {F0:g}
 wrdata sp {sparams}
-.endc""")
+.endc""", y_in)
     found = rf.sdd21(rf.read_sweep(tmp_path / "sp"), F0)
     assert found == pytest.approx(modelfit.transmission(parameters, 0, word), rel=1e-4)
 
 
-def tone_run(tmp_path, name, amplitude, periods=80):
+def tone_run(tmp_path, name, amplitude, periods=80, y_in=None):
     """A differential tone of this EMF amplitude from 50 ohm each side, code 0; returns times and vectors."""
     stop = periods / F0
     run(tmp_path, name, f"""{gates(codetable.code_word(0))}
@@ -78,7 +84,7 @@ pre_osdi {OSDI}
 option method=trap
 tran 0.5p {stop:.6e} 0 0.5p
 wrdata {name}.txt v(rfout_p,rfout_n) v(det_out,det_ref) v(det_ref)
-.endc""")
+.endc""", y_in)
     table = np.loadtxt(tmp_path / f"{name}.txt")
     return table[:, 0], table[:, 1], table[:, 3], table[:, 5], stop
 
@@ -95,12 +101,14 @@ def test_detector_reading_of_a_tone(tmp_path):
     assert np.mean(reference[window]) == pytest.approx(0.9, rel=1e-3)
 
 
-def test_one_db_compression_at_the_gate_amplitude_of_the_card(tmp_path):
+@pytest.mark.parametrize("y_in", [None, INDUCTIVE])
+def test_one_db_compression_at_the_gate_amplitude_of_the_card(tmp_path, y_in):
     parameters = card_parameters(synthetic())
-    v_in = 1 / (1 + 100 * parameters["y_in"][0])
+    y = parameters["y_in"][0] if y_in is None else y_in
+    v_in = 1 / (1 + 100 * y)
     emf = parameters["v1db_i"] / abs(parameters["h_i"][0] * v_in)
     gains = []
     for name, amplitude in (("small", emf / 100), ("large", emf)):
-        times, output, _, _, stop = tone_run(tmp_path, name, amplitude, periods=40)
+        times, output, _, _, stop = tone_run(tmp_path, name, amplitude, periods=40, y_in=y_in)
         gains.append(20 * math.log10(p1db.tone(times, output, F0, stop - 10 / F0, 10) / amplitude))
     assert gains[0] - gains[1] == pytest.approx(1.0, abs=0.03)

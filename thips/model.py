@@ -127,50 +127,43 @@ save {vectors}
 """
 
 
-# the buffers' drain current against a DC difference of their gate voltages about vbuf,
-# with the arrays, load and drivers as in the path
-BUFFER_SPAN_V = 1.0
-BUFFER_STEP_V = 0.01
+# The path's compression: a 19.5 GHz tone stepped in power through the blocks of the path
+# deck in one state, each step of 16 periods measured over its last 4. The model lays it on
+# the buffers, as the gate amplitude at which the path is 1 dB compressed.
+COMPRESSION_POWERS_DBM = (-30.0, -4.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0)
+COMPRESSION_CODE = 4
+COMPRESSION_SETTLE_S = 1.5e-9
+COMPRESSION_STEP_S = 16 / F0
+COMPRESSION_PERIODS = 4
 
 
-def buffer_deck(vdd):
-    return f"""THIPS model: the buffers' DC transfer with the arrays as load
+def compression_deck(vdd):
+    points, time = [(0.0, p1db.open_circuit_amplitude(COMPRESSION_POWERS_DBM[0]))], COMPRESSION_SETTLE_S
+    for power in COMPRESSION_POWERS_DBM:
+        level = p1db.open_circuit_amplitude(power)
+        points += [(time + 1e-12, level), (time + COMPRESSION_STEP_S, level)]
+        time += COMPRESSION_STEP_S
+    pwl = "\n".join(f"+ {t:.6e} {v:.6e}" for t, v in points)
+    return f"""THIPS model: the path's compression at 19.5 GHz in state {COMPRESSION_CODE}
 {includes()}
 .include {ROOT / 'benches' / 'gate_sources.sp'}
-vsupply supply 0 {{vdd}}
-vss vss 0 0
-xbias vbuf vdet supply vss bias
-vdiff diff 0 0
-bgp sp 0 v = v(vbuf) + v(diff) / 2
-bgn sn 0 v = v(vbuf) - v(diff) / 2
-rgip sp ip 50
-rgin sn in 50
-rgqp sp qp 50
-rgqn sn qn 50
-xbuffer_i ip in bip bin vss buffer
-xbuffer_q qp qn bqp bqn vss buffer
-vbip bip dip 0
-vbin bin din 0
-vbqp bqp dqp 0
-vbqn bqn dqn 0
-xcore dip din dqp dqn outp outn
-+ {GATES_I}
-+ {GATES_Q}
-+ vss vga_core
-xload outp outn rfout_p rfout_n supply load
-rop rfout_p 0 50
-ron rfout_n 0 50
-xdrivers {GATES}
-+ {GATES_I}
-+ {GATES_Q}
-+ supply vss drivers
-
+{PATH}
+* differential 19.5 GHz source, 50 ohm each side, stepped amplitude
+venv env 0 pwl(
+{pwl})
+bsrc_p srcp 0 v=0.5*v(env)*sin(2*pi*{F0:g}*time)
+bsrc_n srcn 0 v=-0.5*v(env)*sin(2*pi*{F0:g}*time)
+rsrcp srcp rfin_p 50
+rsrcn srcn rfin_n 50
+rlp rfout_p 0 50
+rln rfout_n 0 50
+* the p1db bench's integration settings
+.option {p1db.METHOD}
 .control
-set wr_singlescale
-set wr_vecnames
-{levels(modelfit.dark_word(), vdd)}
-dc vdiff {-BUFFER_SPAN_V} {BUFFER_SPAN_V} {BUFFER_STEP_V}
-wrdata buffer.txt i(vbip) i(vbin) i(vbqp) i(vbqn)
+{levels(codetable.code_word(COMPRESSION_CODE), vdd)}
+save v(srcp) v(srcn) v(rfout_p) v(rfout_n)
+tran 2p {time * 1e9 + 0.05:.4f}n 0 {p1db.MAX_STEP_S * 1e12:g}p
+wrdata compression.txt v(srcp,srcn) v(rfout_p,rfout_n)
 .endc
 .end
 """
@@ -180,7 +173,7 @@ wrdata buffer.txt i(vbip) i(vbin) i(vbqp) i(vbqn)
 # lie between 1 and 10 mV; each is held long enough to settle and be averaged
 DETECTOR_LEVELS_V = (0.0, 1e-3, 2e-3, 3.5e-3, 5e-3, 7e-3, 9.6e-3, 12e-3)
 DETECTOR_START_S = 3e-9
-DETECTOR_HOLD_S = 2.2e-9
+DETECTOR_HOLD_S = 1.8e-9
 DETECTOR_PERIODS = 10
 DETECTOR_GUARD_S = 50e-12
 DETECTOR_STEP_S = 0.5e-12
@@ -325,13 +318,23 @@ def read_columns(path, names):
     return table[:, 0], {name: table[:, k + 1] for k, name in enumerate(names)}
 
 
-def buffer_parameters(folder):
-    volts, currents = read_columns(folder / "buffer.txt", ["i(vbip)", "i(vbin)", "i(vbqp)", "i(vbqn)"])
-    found = {}
-    for array in modelfit.ARRAYS:
-        drawn = -(currents[f"i(vb{array}p)"] - currents[f"i(vb{array}n)"])
-        found[f"v1db_{array}"], found[f"gm_dc_{array}"] = modelfit.compression_1db(volts, drawn)
-    return found
+def compression_parameters(folder, parameters, index):
+    """The gate amplitudes of the model's 1 dB point, from the path's compression against the EMF."""
+    table = np.loadtxt(folder / "compression.txt")
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise ValueError(f"{folder / 'compression.txt'}: expected 4 columns")
+    gains = []
+    for step in range(len(COMPRESSION_POWERS_DBM)):
+        end = COMPRESSION_SETTLE_S + (step + 1) * COMPRESSION_STEP_S
+        start = end - COMPRESSION_PERIODS / F0
+        emf = p1db.tone(table[:, 0], table[:, 1], F0, start, COMPRESSION_PERIODS)
+        gains.append(20 * np.log10(p1db.tone(table[:, 0], table[:, 3], F0, start, COMPRESSION_PERIODS) / emf))
+    power, reached = p1db.compression_point(COMPRESSION_POWERS_DBM, gains)
+    if not reached:
+        raise ValueError(f"the path is not 1 dB compressed at {power:g} dBm")
+    v_in = abs(1 / (1 + 2 * modelfit.PORT_OHM * parameters["y_in"][index])) * p1db.open_circuit_amplitude(power)
+    return {"path_p1db_dbm": power, "path_gains_db": gains,
+            **{f"v1db_{array}": abs(parameters[f"h_{array}"][index]) * v_in for array in modelfit.ARRAYS}}
 
 
 def detector_parameters(folder):
@@ -405,8 +408,11 @@ def main(argv=None):
 
     simulate(folder, "path", path_deck(vdd, args.frequencies))
     frequencies, parameters = path_parameters(folder)
-    simulate(folder, "buffer", buffer_deck(vdd))
-    parameters.update(buffer_parameters(folder))
+    at = int(np.argmin(np.abs(frequencies - F0)))
+    if abs(frequencies[at] - F0) > 1e3:
+        raise SystemExit(f"model: the sweep misses {F0 / 1e9:g} GHz")
+    simulate(folder, "compression", compression_deck(vdd))
+    parameters.update(compression_parameters(folder, parameters, at))
     simulate(folder, "detector", detector_deck(parameters["output_dc"]))
     parameters.update(detector_parameters(folder))
 
@@ -415,9 +421,6 @@ def main(argv=None):
         path = folder / f"card_{frequency / 1e9:.2f}ghz.lib"
         path.write_text(modelfit.card(CARD, frequency, parameters, index))
         cards.append(path)
-    at = int(np.argmin(np.abs(frequencies - F0)))
-    if abs(frequencies[at] - F0) > 1e3:
-        raise SystemExit(f"model: the sweep misses {F0 / 1e9:g} GHz")
     card_f0 = cards[at]
     report_parameters(parameters, at)
     print(f"weight_error_pct = {modelfit.weight_error_pct(parameters['weights'], at):.4f}")
@@ -450,8 +453,9 @@ def report_parameters(parameters, index):
     print(f"qaf_balance_db = {20 * math.log10(abs(h_q / h_i)):.3f}")
     for array in modelfit.ARRAYS:
         print(f"buffer_gm_{array}_ms = {1e3 * abs(parameters[f'gm_{array}'][index]):.3f}")
-        print(f"buffer_gm_dc_{array}_ms = {1e3 * parameters[f'gm_dc_{array}']:.3f}")
         print(f"buffer_v1db_{array}_mv = {1e3 * parameters[f'v1db_{array}']:.1f}")
+    print(f"state {COMPRESSION_CODE}, gain against the EMF at each power: " + " ".join(f"{gain:.3f}" for gain in parameters["path_gains_db"]))
+    print(f"path_input_p1db_dbm = {parameters['path_p1db_dbm']:.3f}")
     z_in = 1 / parameters["y_in"][index]
     print(f"input_resistance_ohm = {z_in.real:.2f}")
     print(f"input_reactance_ohm = {z_in.imag:.2f}")

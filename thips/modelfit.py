@@ -12,8 +12,6 @@ from thips import codetable
 CMIM_SERIES_OHM = 0.055
 PORT_OHM = 50.0
 
-# tanh's describing function is 1 dB below its slope at this amplitude (model/thips.va)
-TANH_1DB = 0.7127
 # two equal poles settle to 0.1% of a step after this many time constants
 TWO_POLE_SETTLE = 9.2335
 
@@ -210,40 +208,6 @@ def weight_error_pct(found, index=0):
     return worst
 
 
-def compression_1db(gate_volts, drain_currents, points=256):
-    """Gate amplitude at which the fundamental of the drain current falls 1 dB below the slope at zero.
-
-    gate_volts is a rising DC sweep of the differential gate voltage, symmetric about zero.
-    The fundamental of a sine of amplitude A is taken through the swept curve.
-    """
-    v, i = np.asarray(gate_volts, dtype=float), np.asarray(drain_currents, dtype=float)
-    if len(v) < 5 or len(v) != len(i) or np.any(np.diff(v) <= 0) or not np.all(np.isfinite(i)):
-        raise ValueError("the sweep needs rising gate voltages and one finite current each")
-    centre = int(np.argmin(np.abs(v)))
-    if abs(v[centre]) > 1e-9 or centre in (0, len(v) - 1):
-        raise ValueError("the sweep does not pass through zero")
-    slope = (i[centre + 1] - i[centre - 1]) / (v[centre + 1] - v[centre - 1])
-    if slope <= 0:
-        raise ValueError("the drain current does not rise with the gate voltage")
-    angles = (np.arange(points) + 0.5) * 2 * np.pi / points
-    top = min(-v[0], v[-1])
-
-    def gain(amplitude):
-        return 2 * np.mean(np.interp(amplitude * np.sin(angles), v, i) * np.sin(angles)) / (amplitude * slope)
-
-    target = 10 ** (-1 / 20)
-    amplitudes = np.linspace(top / 200, top, 400)
-    gains = np.array([gain(a) for a in amplitudes])
-    below = np.flatnonzero(gains <= target)
-    if len(below) == 0:
-        raise ValueError(f"no 1 dB compression within the swept {top:.3f} V")
-    k = below[0]
-    if k == 0:
-        raise ValueError("compressed already at the smallest amplitude")
-    share = (gains[k - 1] - target) / (gains[k - 1] - gains[k])
-    return float(amplitudes[k - 1] + share * (amplitudes[k] - amplitudes[k - 1])), float(slope)
-
-
 ORDERS = np.round(np.arange(1.0, 4.001, 0.01), 2)
 # the knee given to a detector that does not compress within the sweep
 NO_KNEE_V = 10.0
@@ -314,5 +278,9 @@ def card(name, frequency, parameters, index=0):
     for key, value in values.items():
         if not math.isfinite(value):
             raise ValueError(f"{key} is not finite")
+    # the model makes these capacitances, which must not be negative in a transient
+    for key in ("y_out", "y_couple", "y_pad"):
+        if values[f"{key}_im"] < 0:
+            raise ValueError(f"{key} is inductive, which the model can't make")
     lines = [f".model {name} thips_model"] + [f"+ {key}={value:.10g}" for key, value in values.items()]
     return "\n".join(lines) + "\n"

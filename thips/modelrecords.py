@@ -9,6 +9,7 @@ python3 -m thips.modelrecords RUNS --out records --plots doc
 
 import argparse
 import math
+import os
 import re
 import sys
 import time
@@ -54,11 +55,12 @@ def cards(folder):
     return found
 
 
-def head(title, card, vdd):
+def head(title, card, vdd, gate_sources=True):
+    sources = f".include {ROOT / 'benches' / 'gate_sources.sp'}" if gate_sources else ""
     return f"""THIPS model record: {title}
 .include {card}
 .param vdd={vdd}
-.include {ROOT / 'benches' / 'gate_sources.sp'}
+{sources}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 rdo det_out 0 1meg
@@ -164,7 +166,7 @@ def input_p1db(path):
 
 def pass_deck(card, vdd, stop):
     amplitude = p1db.open_circuit_amplitude(testbench.INPUT_DBM) / 2
-    return f"""{head('one test-mode pass at stride 0', card, vdd)}
+    return f"""{head('one test-mode pass at stride 0', card, vdd, gate_sources=False)}
 {testbench.cosim()}
 vsrc_p src_p 0 sin(0 {amplitude:.6e} {F0:g})
 vsrc_n src_n 0 sin(0 {-amplitude:.6e} {F0:g})
@@ -231,6 +233,10 @@ def main(argv=None):
     parser.add_argument("--plots", type=Path, default=ROOT / "doc")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "model_records" / "decks")
     args = parser.parse_args(argv)
+    # one thread a run, as signoff's start-up file has it
+    args.work.mkdir(parents=True, exist_ok=True)
+    (args.work / ".spiceinit").write_text("set num_threads=1\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(args.work.resolve())
     code_words = [int(line.split()[1], 16) for line in (ROOT / "build" / "ctrl" / "words.txt").read_text().split("\n") if line.strip()]
     if len(code_words) != codetable.STATES:
         raise SystemExit("model records: build/ctrl/words.txt does not hold 32 words")
