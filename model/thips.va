@@ -54,7 +54,7 @@ module thips_model(rfin_p, rfin_n, rfout_p, rfout_n,
     parameter real h_q_im = 0.5;
 
     // buffers: drain current difference against gate voltage difference, arrays as load,
-    // and the gate amplitude at which the drain current is 1 dB compressed
+    // and the gate amplitude at which the whole path was 1 dB compressed in its block run
     parameter real gm_i_re = 0.016;
     parameter real gm_i_im = 0.0;
     parameter real gm_q_re = 0.016;
