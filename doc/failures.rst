@@ -187,3 +187,33 @@ Vectors written against the wrong scale
 ---------------------------------------
 
 In the detector's law sweep, ``wrdata`` of vectors made with ``let`` after a transient wrote them against the transient's time scale, with thousands of rows of garbage. The sweep now prints one ``echo`` line for each level. In the noise bench, ``setplot previous`` after ``noise`` reaches the spectrum only while no summary of contributions is asked for, since such a summary adds a plot.
+
+Model transient stalled on a stepped input
+------------------------------------------
+
+The first Verilog-A model chained ``ddt`` through the QAF, the buffers and the weights, so the drive's third derivative entered it, and the stepped-power run of the records stopped with "timestep too small" at its first step. Each signal along the path is now carried with its quarter-period copy, so that a complex gain is a sum of the two and only the input is differentiated.
+
+Model compression from a DC sweep
+---------------------------------
+
+The buffers' DC transfer put the 1 dB gate amplitude at 690 mV, which gave the model an input P1dB of 5.24 dBm at tt against 7.54 dBm from the p1db bench. The compression parameter now comes from a stepped-power run of the path in state 4, which reproduces the bench's gains step by step (7.55 dBm).
+
+Detector law of the model
+-------------------------
+
+A law of the form k p / (1 + c p), with p the squared output amplitude, departed by -11% at 9.4 mV, where the detector's readings depart by -6.4%: the readings are flat to about 7 mV and then compress sharply. The model takes a law with a knee and an order, fitted within 0.55%.
+
+Inductive input in the model card
+---------------------------------
+
+At ss_hot the path's input impedance is 88.5 + j4.96 ohm, which the model's capacitive input branch would have taken as a negative capacitance, unstable in a transient. It was seen in the card before a transient ran. The input is now an inductor branch where it is inductive, and the card refuses an inductive output network.
+
+Model runs on two threads
+-------------------------
+
+Outside signoff, without its start-up file, ngspice ran the records and the compiled-model tests on two threads. A ``.spiceinit`` with ``num_threads=1`` now sets one thread for them.
+
+A half-width bit group below the phase limit
+--------------------------------------------
+
+The planted fault that halves the units of the I array's bit-2 group moves the model's RMS phase error at tt from 0.58 to 2.46 degrees (the transistors read 2.45), far inside the specification's 8 degrees. The model's own phase row therefore holds typical to the steering arrays' share of the phase budget, 2 degrees, and a row on the model's half-group weights (0.09% of full scale against 1%, 5.9% with the fault) stands beside it.
