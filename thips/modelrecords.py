@@ -168,22 +168,7 @@ def pass_deck(card, vdd, stop):
     amplitude = p1db.open_circuit_amplitude(testbench.INPUT_DBM) / 2
     return f"""{head('one test-mode pass at stride 0', card, vdd, gate_sources=False)}
 {testbench.cosim()}
-vsrc_p src_p 0 sin(0 {amplitude:.6e} {F0:g})
-vsrc_n src_n 0 sin(0 {-amplitude:.6e} {F0:g})
-rsrc_p src_p rfin_p 50
-rsrc_n src_n rfin_n 50
-rout_p rfout_p 0 50
-rout_n rfout_n 0 50
-vphase4 phase4 0 0
-vphase3 phase3 0 0
-vphase2 phase2 0 0
-vphase1 phase1 0 0
-vphase0 phase0 0 0
-vstride1 stride1 0 0
-vstride0 stride0 0 0
-vtest test 0 pwl(0 0 {testbench.TEST_RISE_S:.4e} 0 {testbench.TEST_RISE_S + 50e-12:.4e} {{vdd}})
-vrst rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
-vclk clk 0 pulse(0 {{vdd}} {testbench.FIRST_EDGE_S - 25e-12:.4e} 50p 50p {testbench.PERIOD_S / 2 - 50e-12:.4e} {testbench.PERIOD_S:.4e})
+{testbench.pass_sources(amplitude, 0)}
 .option {p1db.METHOD}
 .save v(det_out) v(det_ref)
 .tran 2p {stop:.4e} 0 {p1db.MAX_STEP_S * 1e12:g}p

@@ -85,13 +85,9 @@ def cosim():
     return (ROOT / "benches" / "ctrl_cosim.sp").read_text().replace("$ROOT", str(ROOT))
 
 
-def transient_deck(folder, stop):
-    amplitude = math.sqrt(8 * 100 * 1e-3 * 10 ** (INPUT_DBM / 10)) / 2
-    stride = [STRIDE >> 1 & 1, STRIDE & 1]
-    return f"""THIPS testmode, one pass at {INPUT_DBM:g} dBm with ctrl in the run
-{header(folder)}
-{cosim()}
-vsrc_p src_p 0 sin(0 {amplitude:.6e} {F0:g})
+def pass_sources(amplitude, stride):
+    """The tone through 50 ohm, the 50 ohm loads, ctrl's inputs and its clock for one test-mode pass."""
+    return f"""vsrc_p src_p 0 sin(0 {amplitude:.6e} {F0:g})
 vsrc_n src_n 0 sin(0 {-amplitude:.6e} {F0:g})
 rsrc_p src_p rfin_p 50
 rsrc_n src_n rfin_n 50
@@ -102,11 +98,19 @@ vphase3 phase3 0 0
 vphase2 phase2 0 0
 vphase1 phase1 0 0
 vphase0 phase0 0 0
-vstride1 stride1 0 {{vdd*{stride[0]}}}
-vstride0 stride0 0 {{vdd*{stride[1]}}}
+vstride1 stride1 0 {{vdd*{stride >> 1 & 1}}}
+vstride0 stride0 0 {{vdd*{stride & 1}}}
 vtest test 0 pwl(0 0 {TEST_RISE_S:.4e} 0 {TEST_RISE_S + 50e-12:.4e} {{vdd}})
 vrst rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
-vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE_S - 25e-12:.4e} 50p 50p {PERIOD_S / 2 - 50e-12:.4e} {PERIOD_S:.4e})
+vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE_S - 25e-12:.4e} 50p 50p {PERIOD_S / 2 - 50e-12:.4e} {PERIOD_S:.4e})"""
+
+
+def transient_deck(folder, stop):
+    amplitude = math.sqrt(8 * 100 * 1e-3 * 10 ** (INPUT_DBM / 10)) / 2
+    return f"""THIPS testmode, one pass at {INPUT_DBM:g} dBm with ctrl in the run
+{header(folder)}
+{cosim()}
+{pass_sources(amplitude, STRIDE)}
 {DUT}
 * the p1db bench's integration settings, which also hold the detector's tuned
 * stages within 0.15 dB; with d_cosim in the run ngspice otherwise takes trtol 1
