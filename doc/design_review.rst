@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case, and the first design work found two faults of the detector; these three rows follow row 14. A review of the revised plan after the first cut added rows 18 to 22. "Not yet" names the part that will bring the cover. Row 22 is covered by the drawn vga_core.
+The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case, and the first design work found two faults of the detector; these three rows follow row 14. A review of the revised plan after the first cut added rows 18 to 22. Row 22 is covered by the drawn vga_core.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - Every reading is a magnitude of a real combination of I and Q, so the test mode cannot tell an inverted Q path from a good one.
      - minor
      - One sign constant (Q_SENSE in the code table) serves the table and the recovery. The AC measurement catches a swapped sign, and the datasheet states the limit.
-     - test_swapped_q_sign_is_caught. Datasheet: not yet.
+     - test_swapped_q_sign_is_caught; test_inverted_q_path_reads_as_its_mirror_image. The datasheet states the limit (Test mode, Limits of the test mode).
    * - 15
      - A start-up row that compares the bias with the transient's own final value passes a bias that never starts, and a dead circuit can pass every other row because they start from an operating point.
      - serious

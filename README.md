@@ -125,6 +125,16 @@ The wiring capacitance of the extracted block, printed by the wiring bench of si
 
 The largest coupling between an I and a Q drain bus is 1.26 fF (dip to dqp, and din to dqn), against 2 fF (row iq_coupling). The vga bench on the extracted block gave 0.56 to 0.62 degrees RMS at its four corners (row array_phase_rms). The wiring costs 0.9 to 1.2 dB of gain and adds up to 0.18 degrees RMS against the schematic; the failures of the drawing are in doc/failures.rst.
 
+## Flow of ctrl
+
+ctrl goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, flow/run.sh, into build/flow), read from rtl/ctrl.sv by the flow's slang front end, at a 2 ns clock with a timing derate of 5% early and late on cells and nets in the SDC. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the standard cells together, and the flow bench then times each corner alone, in its own OpenROAD session with that corner's Liberty, the committed SDC and the flow's parasitics. The derate figure is measured on each corner's worst setup and hold paths, as the ratio of their data delay with the derate to that without it. The route figure is the detailed router's violation count plus the nets with antenna violations.
+
+FLOWTABLE
+
+The port delays count from the registers' mean clock arrival: 0.4 ns on the inputs and on state, reading and done, and 0.2 ns on the gate lines, which meet no register but only the drivers' stage. Each gate line is loaded with the input capacitance of its own driver (14 to 70 fF). The routed block is 121 by 121 um with 305 cells. `make flow-png` redraws its picture.
+
+![Routed ctrl](doc/ctrl_layout.png)
+
 ## Gain budget
 
 The budget bench (benches/budget.sp) splits the gain of code 0 at 19.5 GHz into its stages from the operating point, AC node voltages and probe currents. Its stages add up to the deck's own Sdd21, and that agrees with the ac bench's gain of code 0.
@@ -163,9 +173,42 @@ A transient at 19.5 GHz must keep the Q 17 gate tanks and the detector's tuned s
 
 The p1db and testmode transients use trap at 2 ps with reltol 1e-3 (1.5 ps in the CI runs before commit b0171f3). The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. After a step the gain settles within 0.003 dB in 0.8 ns. Steps of 3.08 ns gave 6.77 dBm at tt against 6.71 dBm with the bench's 1.03 ns steps. The detector bench uses trap at 0.5 ps. At tt its RF gain in the transient (28.78 dB) agrees with the AC analysis (28.79 dB) and with a run at 0.25 ps within 0.01 dB, while gear at 3 ps lost 3 dB of it at ss_cold.
 
+## Verilog-A model
+
+model/thips.va models THIPS at one frequency, with the top level's ports (rfin, rfout, the 40 gate lines g, det_out, det_ref, vdd, vss). `make model` compiles it with OpenVAF, and every configuration loads it. Its parameters come from block runs at the corner where it is used (thips/model.py writes them as a card), made through the same netlists as the transistor benches, so the drawn vga_core is extracted there too.
+
+| Part | Equation | Parameters, from the block runs |
+|---|---|---|
+| input | i_in = y_in v_in | the path's input admittance, 50 ohm to 50 ohm |
+| QAF | v_gi = h_i v_in, v_gq = h_q v_in | the buffer gate voltages with the buffers as load |
+| buffers | i_d = L tanh(gm v_g / L), L = abs(gm) v_1dB / 0.7127 | gm from the drain probes; v_1dB from a stepped-power run of state 4 |
+| arrays | i_out = y_dark v_in + sum over half groups of w(group, state) i_d | 61 words: the all-cancelled word, then each of the 20 half groups moved alone to each of its other states |
+| load and ports | i_out into y_out, y_couple to rfout, y_pad across rfout | the dark word driven from the output |
+| detector | reading = dark + k p / (1 + (p / knee^2)^n), p the squared output amplitude through two poles | the detector alone at the output's DC level, stepped in amplitude |
+
+A complex admittance a + jb at f0 is written a v + (b / w0) ddt(v), exact at f0 only. Each signal along the path travels with its quarter-period copy, so that only the input is differentiated. A gate line counts as high above vdd/2 through a smooth step, so a word selects each half group's state as ctrl's drivers do.
+
+The model bench (command bench `model`, 3.6 CPU minutes at tt) makes the block runs, writes the card, simulates the model over the 32 states, and simulates the whole transistor circuit at 19.5 GHz. Its figures at tt, from the CI run of commit CIRUN: MODELTABLE
+
+The planted fault i_bit_half_width halves the width of the I array's bit-2 units in the schematic and in the drawing alike, so that LVS still matches. Its block runs then see the narrower units, and the model's RMS phase error at tt rises from 0.58 to 2.46 degrees (the transistors read 2.45), and the largest departure of a half group's weight from the code table from 0.09% to 5.9% of full scale (signoff sim of the model bench at tt, with the patch applied to a copy at commit c1803fe). The fault is held by the model's own phase row, which keeps typical within the steering arrays' share of the phase budget, 2 degrees.
+
+The model serves the records that are too long for CI (`make model-records`, commit eed1cea, about 27 minutes on 2 cores). Each comes from the model, with its card made at the corner from the block runs:
+
+| Record | Result |
+|---|---|
+| model against the transistors at 19.5 GHz, five corners (records/model_corners.csv) | RMS phase error within 0.009 to 0.022 degrees, mean gain within 0.013 dB |
+| input P1dB, 32 states, five corners (records/model_linearity.csv) | 7.52 to 7.54 dBm at tt; lowest 1.46 dBm, at ss_hot_fastrc, code 27; the 1 dB point reached in every state |
+| output IP3, 32 states, five corners, two tones 390 MHz apart | -1.3 to -0.6 dBm at tt, -6.8 to +1.5 dBm over the corners |
+| RMS phase error, 17 to 22 GHz, a card at each frequency (records/model_frequency.csv) | at tt 5.40 degrees at 17 GHz, 0.58 at 19.5 GHz, 3.58 at 22 GHz |
+| one test-mode pass at stride 0, all 32 states, tt, with the model's detector law (records/model_testmode.csv) | 0.58 degrees RMS of recovered phase error against the model's AC phases, 0.57 against the transistors' |
+
+The model's compression is one tanh a buffer, so its IIP3 is its P1dB plus 9 dB by construction, and its P1dB hardly moves with the state, where the p1db bench at tt gives 7.84 dBm for code 0 and 7.54 dBm for code 4. Every state of the model is rotated by 0.49 degrees against the transistors at tt, because the arrays' output admittance moves slightly between the dark word and the code words; the rotation is common to the 32 states and drops out of every RMS figure.
+
+![RMS phase and gain error from 17 to 22 GHz, from the model](doc/model_frequency.png)
+
 ## Runs outside CI
 
-Two make targets run what is too long for CI. `make crossings` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and `make testmode-mismatch` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml).
+Make targets run what is too long for CI. `make crossings` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and `make testmode-mismatch` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml). `make model-records` makes the model's records (see Verilog-A model). `make noise-figure` runs the noise bench at the five corners and writes records/noise_figure.txt, and `make detector-law` runs the detector's law sweep (ten levels from 0.5 to 12 mV) at the five corners. `make datasheet-plots RUN=... RUN_NAME=...` draws the datasheet's curves in doc/ from the folders of a run and of those two.
 
 The crossings, from `make crossings` at commit eff56cd (schematic): ff at 85 C and 1.14 V with slow passives, ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
 
@@ -199,6 +242,20 @@ The testmode bench on five fixed-seed mismatch samples at tt, from `make testmod
 | 3 | -8.52 | 3.50 | 116 | 1.67 |
 | 4 | -8.36 | 3.13 | 101 | 1.14 |
 | 5 | -13.63 | 3.05 | 100 | 1.11 |
+
+The noise figure of the signal path is an estimate from .noise (benches/noise.sp): the whole circuit at the operating point of each of the 32 words, its input-referred noise against 4kT of the 100 ohm differential source held at 290 K, with the 50 ohm output loads noiseless. From `make noise-figure` at commit 8a6c8a5 (vga_core extracted), in dB at 19.5 GHz:
+
+| Corner | Code 0 | Worst of 32 (code) | Mean of 32 | Worst from 17 to 22 GHz |
+|---|---|---|---|---|
+| tt | 19.19 | 19.89 (27) | 19.38 | 22.34 |
+| ss_cold | 20.27 | 20.86 (27) | 20.40 | 23.41 |
+| ss_hot | 20.44 | 21.42 (27) | 20.65 | 24.32 |
+| ss_hot_fastrc | 19.44 | 20.14 (27) | 19.65 | 22.52 |
+| ff_cold | 18.10 | 18.84 (29) | 18.07 | 20.99 |
+
+In a scratch run of the deck at tt, code 0, the steering switches gave 46% of the output noise at 19.5 GHz, the load's rppd resistors 35%, the drivers 7%, the I buffer 6%, the QAF 2.5% and the detector 2%.
+
+Earlier runs outside CI:
 
 | Run | Result |
 |---|---|
@@ -240,7 +297,7 @@ ctrl (rtl/ctrl.sv) has the inputs phase[4:0], test, stride[1:0], clk and rst_n, 
 
 ## Running it
 
-A fresh machine needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 with a C++ compiler (for ngspice's vlnggen), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module (`$PYTHON_EXE`, or `python3` if it has the module), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+A fresh machine needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 with a C++ compiler (for ngspice's vlnggen), OpenVAF (`openvaf`) for the Verilog-A model, the stock OpenROAD flow under `$FLOW_HOME` with its yosys and openroad, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a Python with KLayout's module (`$PYTHON_EXE`, or `python3` if it has the module), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 The main job, the ac bench of the whole circuit at the typical corner with its table of the 32 states:
 
@@ -250,7 +307,7 @@ The tests and the whole sign-off, which is what `.ci/run` calls after installing
 
     make check
 
-`make` alone sets up the Python environment (`.venv`, from `requirements.txt`), builds what the benches read from ctrl, draws vga_core (`make layout`, with `$PYTHON_EXE`, the Python that has KLayout's module) and extracts it. `make layout-png` redraws the picture of the layout in doc/. `make sim BENCH=qaf CORNER=ff_cold` runs one bench at one corner, and `make crossings` and `make testmode-mismatch` the runs outside CI.
+`make` alone sets up the Python environment (`.venv`, from `requirements.txt`), builds what the benches read from ctrl, draws vga_core (`make layout`, with `$PYTHON_EXE`, the Python that has KLayout's module) and extracts it. `make layout-png` redraws the picture of the layout in doc/. `make model` compiles the Verilog-A model, and `make flow` runs ctrl through the stock OpenROAD flow. `make sim BENCH=qaf CORNER=ff_cold` runs one bench at one corner, and the targets of Runs outside CI make the records.
 
 ## Layout of the project
 
@@ -260,8 +317,10 @@ The tests and the whole sign-off, which is what `.ci/run` calls after installing
 | rtl/ | ctrl in SystemVerilog, its Icarus testbenches, and the wrapper that d_cosim runs |
 | benches/ | the ngspice decks of the benches |
 | thips/ | Python: gm/ID tables, the code table, measurement code, the command benches and bench post scripts |
+| model/ | the Verilog-A model |
+| flow/ | the OpenROAD flow script of ctrl, its configuration, constraints and timing script |
 | layout/ | the KLayout script that draws vga_core, the picture's script, and what `signoff extract` reads |
 | signoff/ | the sign-off configurations (thips.toml, the whole circuit; vga_core.toml, the drawn block), the locked limits and the list of open items |
-| records/ | the configurations of the runs outside CI |
+| records/ | the configurations of the runs outside CI and their generated tables |
 | tests/ | pytest tests of the measurement code; self-made inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table, the design failures, and the plots |
+| doc/ | the datasheet, the design review table, the design failures, and the plots |
