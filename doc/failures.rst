@@ -217,3 +217,13 @@ A half-width bit group below the phase limit
 --------------------------------------------
 
 The planted fault that halves the units of the I array's bit-2 group moves the model's RMS phase error at tt from 0.58 to 2.46 degrees (the transistors read 2.45), far inside the specification's 8 degrees. The model's own phase row therefore holds typical to the steering arrays' share of the phase budget, 2 degrees, and a row on the model's half-group weights (0.09% of full scale against 1%, 5.9% with the fault) stands beside it.
+
+Two drawings of vga_core at once
+--------------------------------
+
+In the CI run of commit 40c9d10 the planted fault i_bit_half_width was not judged: its patched copy and the copy of the fault q_gate_line drew vga_core at the same time, and the kit's PCell library, which writes each preprocessed PCell module under a fixed name in the temporary folder and deletes it after loading, found its file deleted by the other drawing. layout/vga_core.py now gives the library a temporary folder of its own.
+
+CI over 30 minutes with the model fault
+---------------------------------------
+
+The same run took 1703 s, and the model fault, judged after the benches, would have added the model bench's 3.5 minutes on its own. In 30 of the 40 mc samples at ss_cold every word's operating point failed Newton's 300 iterations before gmin stepping solved it, and raising the limit to 1000 or 3000 iterations did not help. The mc deck now goes straight to gmin stepping (sample 2: 31 s against 94 s, the same S-parameters within 2e-10), and the model bench runs its compression transient and the transistor circuit beside its other block runs (2.0 minutes at tt against 3.5, with the same figures).

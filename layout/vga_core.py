@@ -22,12 +22,20 @@ Floor plan (um; y = 0 is the array's axis of symmetry):
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path += [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes each preprocessed PCell module under a fixed name in
+# the temporary folder and deletes it, so two drawings at once (a fault's copy beside
+# the project's) delete each other's files; each drawing gets a folder of its own.
+_PCELL_TMP = tempfile.TemporaryDirectory(prefix="vga_core_pcells_")
+tempfile.tempdir = _PCELL_TMP.name
+
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCells)
 
 OUT = Path(__file__).resolve().parent.parent / "build" / "gds" / "vga_core.gds"

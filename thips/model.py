@@ -13,6 +13,7 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -406,15 +407,26 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
-    simulate(folder, "path", path_deck(vdd, args.frequencies))
-    frequencies, parameters = path_parameters(folder)
-    at = int(np.argmin(np.abs(frequencies - F0)))
-    if abs(frequencies[at] - F0) > 1e3:
-        raise SystemExit(f"model: the sweep misses {F0 / 1e9:g} GHz")
-    simulate(folder, "compression", compression_deck(vdd))
-    parameters.update(compression_parameters(folder, parameters, at))
-    simulate(folder, "detector", detector_deck(parameters["output_dc"]))
-    parameters.update(detector_parameters(folder))
+    # The compression transient, the longest block run, and the whole transistor circuit
+    # need nothing from the other runs, so they run beside the path and detector runs,
+    # each ngspice on one thread.
+    (folder / "model").mkdir(exist_ok=True)
+    (folder / "transistors").mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        compression = pool.submit(simulate, folder, "compression", compression_deck(vdd))
+        transistors = None if args.no_transistors else pool.submit(
+            simulate, folder / "transistors", "transistors", transistor_deck())
+        simulate(folder, "path", path_deck(vdd, args.frequencies))
+        frequencies, parameters = path_parameters(folder)
+        at = int(np.argmin(np.abs(frequencies - F0)))
+        if abs(frequencies[at] - F0) > 1e3:
+            raise SystemExit(f"model: the sweep misses {F0 / 1e9:g} GHz")
+        simulate(folder, "detector", detector_deck(parameters["output_dc"]))
+        parameters.update(detector_parameters(folder))
+        compression.result()
+        parameters.update(compression_parameters(folder, parameters, at))
+        if transistors is not None:
+            transistors.result()
 
     cards = []
     for index, frequency in enumerate(frequencies):
@@ -427,10 +439,7 @@ def main(argv=None):
     if args.no_transistors:
         return 0
 
-    (folder / "model").mkdir(exist_ok=True)
-    (folder / "transistors").mkdir(exist_ok=True)
     simulate(folder / "model", "model", model_deck(card_f0))
-    simulate(folder / "transistors", "transistors", transistor_deck())
     model = states(folder / "model", "")
     transistors = states(folder / "transistors", "")
     report_states(model, transistors)
