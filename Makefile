@@ -15,7 +15,7 @@ IVERILOG = iverilog -g2012 -Wall
 CTRL = rtl/ctrl.sv
 FIVE_CORNERS = tt,ss_cold,ss_hot,ss_hot_fastrc,ff_cold
 
-.PHONY: all setup ctrl layout model layout-png flow flow-png logic test gmid ac sim signoff check crossings testmode-mismatch model-records noise-figure detector-law datasheet-plots clean
+.PHONY: all setup ctrl layout model layout-png flow flow-png logic test gmid ac sim signoff check crossings testmode-mismatch model-records noise-figure detector-law datasheet-plots datasheet-tables clean
 
 all: setup ctrl layout model
 
@@ -175,6 +175,12 @@ datasheet-plots: setup
 	$(PYTHON) -m thips.plots $(wildcard $(addprefix $(RUN)/spec/ac/,$(subst $(comma), ,$(FIVE_CORNERS)))) $(DOC)/ac_states.png \
 	  --title "Phase error, gain and worst Sdd11 of the 32 states ($(RUN_NAME))"
 	$(PYTHON) -m thips.curves plots "$(RUN)=$(RUN_NAME)" "$(NOISE)=$(NOISE_NAME)" "$(LAW)=$(LAW_NAME)" --out $(DOC)
+
+# the datasheet's tables of electrical characteristics from a run and the noise record
+NOISE_RECORD ?= records/noise_figure.txt
+NOISE_RECORD_NAME ?= make noise-figure
+datasheet-tables: setup
+	$(PYTHON) -m thips.datasheet $(RUN) "$(RUN_NAME)" $(NOISE_RECORD) "$(NOISE_RECORD_NAME)" $(DOC)/datasheet_figures.rst
 
 clean:
 	rm -rf build spec $(VENV)

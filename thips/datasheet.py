@@ -1,0 +1,195 @@
+"""The datasheet's tables of electrical characteristics, from a sign-off run and the noise record.
+
+python3 -m thips.datasheet RUN "RUN NAME" records/noise_figure.txt "NOISE NAME" doc/datasheet_figures.rst
+
+RUN is a sign-off run folder of signoff/thips.toml (build/signoff/thips after make check). The
+rows' limits come from signoff/thips.limits.toml and signoff/thips.toml; the figures from the
+run's spec/values.csv and the testmode bench's logs, and the noise figures from the record of
+make noise-figure. The output is an rst fragment that doc/datasheet.rst includes.
+"""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from thips.curves import CORNERS
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# (row, parameter, unit, source, digits): the summary table, in the datasheet's order;
+# "extracted" benches simulate the whole circuit with vga_core's extraction
+SUMMARY = [
+    ("phase_rms", "RMS phase error, 32 states, 19.5 GHz", "deg", "extracted", 2),
+    ("gain_rms", "RMS gain error, 32 states, 19.5 GHz", "dB", "extracted", 3),
+    ("gain_mean_stretch", "Mean gain (Sdd21), 32 states, 19.5 GHz", "dB", "extracted", 2),
+    ("s11", "Worst differential S11, 18 to 21 GHz, 32 states", "dB", "extracted", 2),
+    ("p1db", "Input P1dB, 19.5 GHz, states 0 and 4", "dBm", "extracted", 2),
+    ("power", "Supply power, normal mode, tt", "mW", "extracted", 2),
+    ("noise", "Noise figure at 19.5 GHz, worst of 32 states", "dB", "extracted, estimate from .noise", 2),
+    ("mismatch", "Share of 40 mismatch samples at ss_cold with RMS phase error of 9 deg or less", "", "extracted", 2),
+    ("gain_spread", "Sigma of the mean gain, 40 mismatch samples at ss_cold", "dB", "extracted", 2),
+    ("testmode", "Test-mode phase at -20 dBm, 8 states, RMS error against the AC phase", "deg", "extracted", 2),
+    ("testmode_noise", "Smallest test-mode reading above dark over the detector output noise (1 Hz to 10 kHz)", "",
+     "extracted, noise from .noise", 1),
+    ("startup", "Bias within 1% of its final current after a supply ramp of 100 ns or 10 us", "ns", "extracted", 0),
+    ("output_dc", "Output DC level, idle", "V", "extracted", 3),
+    ("vga_headroom", "Smallest saturation margin with the signal present, steering arrays", "mV", "extracted", 1),
+    ("qaf_quadrature", "QAF quadrature error, 19.5 GHz", "deg", "schematic", 2),
+    ("qaf_balance", "QAF I/Q balance, 19.5 GHz", "dB", "schematic", 2),
+    ("detector_floor", "Detector reading above dark for 1.15 mV peak differential", "mV", "schematic", 2),
+    ("detector_law", "Detector departure from square law at 9.6 mV peak differential", "%", "schematic", 1),
+    ("detector_settle", "Detector settling to 0.1% after a step of RF amplitude", "ns", "schematic", 2),
+    ("detector_current", "Detector supply current", "mA", "schematic", 2),
+    ("model_agreement", "Model against transistors, difference of RMS phase error, tt", "deg", "model and extracted", 4),
+]
+
+# (row or testmode log key, parameter, digits, scale): the table by corner
+BY_CORNER = [
+    ("phase_rms", "RMS phase error, 32 states (deg)", 2),
+    ("gain_rms", "RMS gain error, 32 states (dB)", 3),
+    ("gain_mean_stretch", "Mean gain (dB)", 2),
+    ("s11", "Worst S11, 18 to 21 GHz (dB)", 2),
+    ("p1db", "Input P1dB, worse of states 0 and 4 (dBm)", 2),
+    ("noise code 0", "Noise figure at 19.5 GHz, state 0 (dB)", 2),
+    ("noise worst", "Noise figure at 19.5 GHz, worst state (dB)", 2),
+    ("detector_floor", "Detector reading above dark for 1.15 mV (mV)", 2),
+    ("detector_law", "Detector departure from square law at 9.6 mV (%)", 1),
+    ("detector_settle", "Detector settling (ns)", 2),
+    ("detector_current", "Detector supply current (mA)", 2),
+    ("smallest_above_dark_mv", "Test mode: smallest reading above dark (mV)", 2),
+    ("output_noise_uv", "Test mode: detector output noise, 1 Hz to 10 kHz (uV rms)", 1),
+    ("testmode", "Test mode: recovered phase error (deg RMS)", 2),
+    ("clock_to_gate_ns", "Test mode: clock edge to gate word (ns)", 2),
+]
+
+
+def limits():
+    """Each spec row's min, max and stretch flag, from the locked limits and the project's rows."""
+    rows = {}
+    for name in ("thips.limits.toml", "thips.toml"):
+        for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    text = (f"{low:g} to {high:g}" if low is not None and high is not None
+            else f"at least {low:g}" if low is not None else f"at most {high:g}")
+    return f"stretch: {text}" if row.get("stretch") else text
+
+
+def met(row, value):
+    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
+
+
+def run_values(run):
+    """Values of each row by where, from the run's spec/values.csv."""
+    table = {}
+    path = Path(run) / "spec" / "values.csv"
+    with path.open() as handle:
+        for entry in csv.DictReader(handle):
+            table.setdefault(entry["row"], {})[entry["where"]] = float(entry["value"])
+    if not table:
+        raise SystemExit(f"datasheet: no values in {path}")
+    return table
+
+
+def testmode_values(run):
+    """The testmode bench's printed figures at each corner."""
+    values = {}
+    for corner in CORNERS:
+        log = Path(run) / "spec" / "testmode" / corner / "command.log"
+        text = log.read_text()
+        for key in ("smallest_above_dark_mv", "output_noise_uv", "clock_to_gate_ns"):
+            found = re.search(rf"^{key} = (\S+)", text, re.M)
+            if not found:
+                raise SystemExit(f"datasheet: {log} prints no {key}")
+            values.setdefault(key, {})[corner] = float(found[1])
+    return values
+
+
+def noise_values(path):
+    """State 0's and the worst state's noise figure at each corner, from the noise record."""
+    values = {"noise code 0": {}, "noise worst": {}}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in CORNERS:
+            values["noise code 0"][fields[0]] = float(fields[1])
+            values["noise worst"][fields[0]] = float(fields[5])
+    if set(values["noise worst"]) != set(CORNERS):
+        raise SystemExit(f"datasheet: {path} lacks a corner")
+    return values
+
+
+def list_table(widths, header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" if cell != "" else "     -" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def number(value, digits):
+    return f"{value:.{digits}f}"
+
+
+def summary_rows(values, rows, run_name, noise_name):
+    table = []
+    for name, parameter, unit, source, digits in SUMMARY:
+        if name == "noise":
+            found = values["noise worst"]
+            row = {"max": None}
+            limit, run = "none", noise_name
+            where = max(found, key=found.get)
+        else:
+            found, row = values[name], rows[name]
+            limit, run = limit_text(row), run_name
+            # the worst value is the one furthest outside or nearest the limit
+            if row.get("max") is not None and row.get("min") is not None:
+                where = max(found, key=lambda w: max(found[w] - row["max"], row["min"] - found[w]))
+            elif row.get("max") is not None:
+                where = max(found, key=found.get)
+            else:
+                where = min(found, key=found.get)
+            if not all(met(row, value) for value in found.values()):
+                limit += ", missed"
+        table.append([parameter, number(min(found.values()), digits), number(max(found.values()), digits),
+                      where, limit, unit, source, run])
+    return table
+
+
+def corner_rows(values):
+    table = []
+    for key, parameter, digits in BY_CORNER:
+        found = values[key]
+        table.append([parameter, *(number(found[corner], digits) if corner in found else "" for corner in CORNERS)])
+    return table
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 5:
+        raise SystemExit(__doc__)
+    run, run_name, noise, noise_name, out = argv
+    values = run_values(run)
+    values.update(testmode_values(run))
+    values.update(noise_values(noise))
+    rows = limits()
+    text = [f".. generated by python3 -m thips.datasheet from {run_name} and {noise_name}; do not edit", "",
+            list_table([30, 8, 8, 12, 12, 8, 12, 10],
+                       ["Parameter, conditions", "Least", "Greatest", "Worst at", "Limit", "Unit", "Source", "Run"],
+                       summary_rows(values, rows, run_name, noise_name)),
+            "",
+            f"The figures of each corner follow ({run_name}; the noise figures: {noise_name}). "
+            "The mean gain of a corner is the mean of the 32 states' Sdd21.",
+            "",
+            list_table([36, 10, 10, 10, 12, 10], ["Parameter", *CORNERS], corner_rows(values)), ""]
+    Path(out).write_text("\n".join(text))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
