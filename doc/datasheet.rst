@@ -118,285 +118,16 @@ The RF input is a 19.5 GHz tone from a 100 ohm differential source, and the outp
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, the figures come from the CI run of commit b0171f3 (``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows. The noise figure comes from ``make noise-figure`` at commit 8a6c8a5, whose circuit is that of commit b0171f3.
+Unless a row says otherwise, the figures come from the CI run of commit b1747a9 (``.ci/run`` in a fresh clone, ``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows; "missed" marks a row that stands in signoff/pending (see Open items). The noise figure comes from ``make noise-figure`` at commit 8a6c8a5, whose circuit is that of the CI run. ``make datasheet-tables`` writes these tables (thips/datasheet.py) from the run's folder and the noise record.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 8 8 12 12 8 12 10
+.. include:: datasheet_figures.rst
 
-   * - Parameter, conditions
-     - Least
-     - Greatest
-     - Worst at
-     - Limit
-     - Unit
-     - Source
-     - Run
-   * - RMS phase error, 32 states, 19.5 GHz
-     - 0.60
-     - 1.67
-     - ff_cold
-     - at most 8
-     - deg
-     - extracted
-     - CI b0171f3
-   * - RMS gain error, 32 states, 19.5 GHz
-     - 0.243
-     - 0.342
-     - ff_cold
-     - at most 1.2
-     - dB
-     - extracted
-     - CI b0171f3
-   * - Mean gain (Sdd21), 32 states, 19.5 GHz
-     - -20.07
-     - -16.73
-     - ss_cold
-     - stretch: at least -8, missed
-     - dB
-     - extracted
-     - CI b0171f3
-   * - Worst differential S11, 18 to 21 GHz, 32 states
-     - -20.22
-     - -13.38
-     - ff_cold
-     - at most -8
-     - dB
-     - extracted
-     - CI b0171f3
-   * - Input P1dB, 19.5 GHz, states 0 and 4
-     - +1.49
-     - +9.89
-     - ss_hot_fastrc
-     - at least -12
-     - dBm
-     - extracted
-     - CI b0171f3
-   * - Supply power, normal mode, tt
-     - 14.74
-     - 14.74
-     - tt
-     - at most 24
-     - mW
-     - extracted
-     - CI b0171f3
-   * - Noise figure at 19.5 GHz, worst of 32 states
-     - 18.84
-     - 21.42
-     - ss_hot
-     - none
-     - dB
-     - extracted, estimate from .noise
-     - make noise-figure, 8a6c8a5
-   * - Samples of 40 at ss_cold with RMS phase error of 9 deg or less
-     - 40
-     - 40
-     - ss_cold
-     - at least 38
-     -
-     - extracted
-     - CI b0171f3
-   * - Sigma of the mean gain, 40 mismatch samples at ss_cold
-     - 0.44
-     - 0.44
-     - ss_cold
-     - at most 0.5
-     - dB
-     - extracted
-     - CI b0171f3
-   * - Test-mode phase at -20 dBm, 8 states, RMS error against the AC phase
-     - 0.18
-     - 1.79
-     - ff_cold
-     - at most 4
-     - deg
-     - extracted
-     - CI b0171f3
-   * - Smallest test-mode reading above dark over the detector output noise (1 Hz to 10 kHz)
-     - 34.9
-     - 222
-     - ss_hot
-     - at least 30
-     -
-     - extracted, noise from .noise
-     - CI b0171f3
-   * - Bias within 1% of its final current after a supply ramp of 100 ns or 10 us
-     - 0
-     - 188
-     - ss_hot, 100 ns ramp
-     - at most 1000
-     - ns
-     - extracted
-     - CI b0171f3
-   * - Output DC level, idle
-     - 0.856
-     - 1.050
-     - ff_cold
-     - 0.7 to 1.1
-     - V
-     - extracted
-     - CI b0171f3
-   * - Smallest saturation margin with the signal present, steering arrays
-     - 60.1
-     - 244.7
-     - ss_hot_fastrc
-     - at least 50
-     - mV
-     - extracted
-     - CI b0171f3
-   * - QAF quadrature error, 19.5 GHz
-     - -2.86
-     - +2.06
-     - ff_cold
-     - -7 to 7
-     - deg
-     - schematic
-     - CI b0171f3
-   * - QAF I/Q balance, 19.5 GHz
-     - -0.15
-     - +0.30
-     - ff_cold
-     - -0.5 to 0.5
-     - dB
-     - schematic
-     - CI b0171f3
-   * - Detector reading above dark for 1.15 mV peak differential
-     - 0.74
-     - 2.92
-     - ss_hot
-     - at least 0.5
-     - mV
-     - schematic
-     - CI b0171f3
-   * - Detector departure from square law at 9.6 mV peak differential
-     - -13.0
-     - -3.2
-     - ff_cold
-     - -5 to 5, missed
-     - %
-     - schematic
-     - CI b0171f3
-   * - Detector settling to 0.1% after a step of RF amplitude
-     - 0.95
-     - 1.79
-     - ff_cold
-     - at most 1.5, missed
-     - ns
-     - schematic
-     - CI b0171f3
-   * - Detector supply current
-     - 2.74
-     - 5.87
-     - ss_hot_fastrc
-     - at most 6
-     - mA
-     - schematic
-     - CI b0171f3
-
-The figures of each corner follow. The mean gain of each corner is the mean of the 32 states' Sdd21.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 10 10 10 12 10 12
-
-   * - Parameter
-     - tt
-     - ss_cold
-     - ss_hot
-     - ss_hot_fastrc
-     - ff_cold
-     - Run
-   * - RMS phase error, 32 states (deg)
-     - 0.60
-     - 0.65
-     - 1.53
-     - 0.61
-     - 1.67
-     - CI b0171f3
-   * - RMS gain error, 32 states (dB)
-     - 0.243
-     - 0.247
-     - 0.330
-     - 0.245
-     - 0.342
-     - CI b0171f3
-   * - Mean gain (dB)
-     - -17.41
-     - -20.07
-     - -18.15
-     - -16.73
-     - -17.03
-     - CI b0171f3
-   * - Noise figure at 19.5 GHz, state 0 (dB)
-     - 19.19
-     - 20.27
-     - 20.44
-     - 19.44
-     - 18.10
-     - noise-figure 8a6c8a5
-   * - Noise figure at 19.5 GHz, worst state (dB)
-     - 19.89
-     - 20.86
-     - 21.42
-     - 20.14
-     - 18.84
-     - noise-figure 8a6c8a5
-   * - Detector reading above dark for 1.15 mV (mV)
-     - 1.65
-     - 0.96
-     - 0.74
-     - 1.33
-     - 2.92
-     - CI b0171f3
-   * - Detector departure from square law at 9.6 mV (%)
-     - -6.5
-     - -5.6
-     - -3.2
-     - -9.5
-     - -13.0
-     - CI b0171f3
-   * - Detector settling (ns)
-     - 1.43
-     - 1.68
-     - 0.95
-     - 1.28
-     - 1.79
-     - CI b0171f3
-   * - Detector supply current (mA)
-     - 4.80
-     - 2.74
-     - 4.67
-     - 5.87
-     - 4.73
-     - CI b0171f3
-   * - Test mode: smallest reading above dark (mV)
-     - 3.17
-     - 1.01
-     - 1.18
-     - 3.03
-     - 5.92
-     - CI b0171f3
-   * - Test mode: detector output noise, 1 Hz to 10 kHz (uV rms)
-     - 30.4
-     - 25.5
-     - 33.9
-     - 34.7
-     - 26.7
-     - CI b0171f3
-   * - Test mode: recovered phase error (deg RMS)
-     - 0.50
-     - 0.18
-     - 0.29
-     - 1.13
-     - 1.79
-     - CI b0171f3
-
-In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.49 to 1.26 degrees and the mean gain from -20.94 to -19.15 dB (CI run of commit b0171f3).
+In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.49 to 1.26 degrees, the RMS gain error from 0.23 to 0.28 dB, and the mean gain from -20.94 to -19.15 dB (CI run of commit b1747a9).
 
 Typical curves
 --------------
 
-The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector-law runs outside CI (``make noise-figure`` and ``make detector-law``). Each figure's title names its runs. The ac, p1db and testmode curves are extracted, the detector law is schematic, and the noise figure is an extracted estimate from .noise.
+The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector-law runs outside CI (``make noise-figure`` and ``make detector-law``). Each figure's title names its runs. The ac, p1db and testmode curves are extracted, the detector law is schematic, and the noise figure is an extracted estimate from .noise. The phase and gain error against frequency, from 17 to 22 GHz, come from the model (see Verilog-A model, Records from the model).
 
 .. figure:: ac_states.png
 
@@ -471,7 +202,7 @@ A pass therefore holds 2 + 5 x 32/s readings: 42 readings for stride 2 (8 states
 Timing
 ~~~~~~
 
-The clock period must be 2 ns or longer. The gate word changes 0.14 ns after the rising edge at tt and 0.12 ns at ff_cold (clock_to_gate_ns of the testmode bench, ``signoff sim`` at commits 417d529 for tt and 00dd52b for ff_cold, whose circuit is that of commit b0171f3), and the detector then settles to 0.1% of an amplitude step in 0.95 to 1.79 ns (detector bench, CI run of commit b0171f3). The 1.5 ns allowed for settling is exceeded at ss_cold and ff_cold, and the item is open. The testmode bench runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
+The clock period must be 2 ns or longer. The gate word changes 0.12 to 0.17 ns after the rising edge over the corners (clock_to_gate_ns of the testmode bench), and the detector then settles to 0.1% of an amplitude step in 0.95 to 1.79 ns (detector bench), both in the CI run of commit b1747a9. The 1.5 ns allowed for settling is exceeded at ss_cold and ff_cold, and the item is open. The testmode bench runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
 
 Recovery
 ~~~~~~~~
@@ -494,9 +225,9 @@ Q_SENSE is +1, the sense in which Q leads I, and the code table of thips/codetab
 Reading bandwidth and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, since the devices are silent in the transient pass. It is 25.5 to 34.7 uV rms over the corners, against a smallest reading above dark of 1.01 to 5.92 mV, a ratio of at least 34.9 (row testmode_noise, at least 30, CI run of commit b0171f3). The band stands for a tester's meter that integrates each reading for 50 us or longer and compares it with the dark reading of the same pass. Such a tester would hold clk between edges for as long as its meter needs, which has not been simulated. The recovered phase errors in the tables above come from noiseless transients, so they hold no noise.
+The detector output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, since the devices are silent in the transient pass. It is 25.5 to 34.7 uV rms over the corners, against a smallest reading above dark of 1.01 to 5.92 mV, a ratio of at least 34.9 (row testmode_noise, at least 30, CI run of commit b1747a9). The band stands for a tester's meter that integrates each reading for 50 us or longer and compares it with the dark reading of the same pass. Such a tester would hold clk between edges for as long as its meter needs, which has not been simulated. The recovered phase errors in the tables above come from noiseless transients, so they hold no noise.
 
-Under mismatch the dark reading stays between -20 and -1 mV (detector bench, 10 samples at each of ss_cold, tt and ff_cold), and the pass subtracts it. The testmode bench on five mismatch samples at tt gave recovered phase errors of 0.53 to 1.67 degrees RMS (``make testmode-mismatch`` at commit eff56cd, schematic).
+Under mismatch the dark reading stays between -20.0 and -1.2 mV (detector bench, 10 samples at each of ss_cold, tt and ff_cold, CI run of commit b1747a9), and the pass subtracts it. The testmode bench on five mismatch samples at tt gave recovered phase errors of 0.53 to 1.67 degrees RMS (``make testmode-mismatch`` at commit eff56cd, schematic).
 
 Limits of the test mode
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -506,7 +237,223 @@ A Q path inverted on the chip, for example with dqp and dqn exchanged, can't be 
 Verilog-A model
 ---------------
 
-The Verilog-A model and its figures (P1dB and OIP3 of all 32 states, phase error from 17 to 22 GHz, a test-mode pass on the model) are not built yet.
+model/thips.va models THIPS at one frequency, with the ports of the top level: rfin_p, rfin_n, rfout_p, rfout_n, the 40 gate lines g0 to g39 that ctrl drives, det_out, det_ref, vdd and vss. ``make model`` compiles it with OpenVAF into an OSDI library that ngspice loads. It uses continuous-time constructs only. Its parameters are not fitted by hand: the model bench (thips/model.py) runs block simulations at the corner where the model is used, through the same netlists as the transistor benches, so that the drawn vga_core enters as its extraction, and writes them as a parameter card.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Part
+     - Equation
+     - Parameters, from the block runs
+   * - input
+     - i_in = y_in v_in
+     - the input admittance of the whole path, driven from 100 ohm and loaded by 100 ohm
+   * - QAF
+     - v_gi = h_i v_in, v_gq = h_q v_in
+     - the buffer gate voltages against the input, with the buffers as load
+   * - buffers
+     - i_d = L tanh(gm v_g / L), L = abs(gm) v_1dB / 0.7127
+     - gm from the drain probes; v_1dB from a run of state 4 stepped in power
+   * - steering arrays
+     - i_out = y_dark v_in + sum over the 20 half groups of w(group, state) i_d
+     - 61 words: the word with every unit cancelled, then each half group moved alone to each of its other three states
+   * - load and ports
+     - i_out into y_out; y_couple from each core output to its port; y_pad across the ports
+     - the dark word driven from the output
+   * - detector
+     - reading = dark + k p / (1 + (p / knee^2)^n), p the squared peak differential amplitude at the core outputs through two poles of tau
+     - the detector block alone at the output's DC level, stepped in amplitude and in time
+
+A complex admittance a + jb at f0 is written a v + (b / w0) ddt(v), exact at f0 only, so the model holds at the frequency of its card; the records from 17 to 22 GHz use a card made at each frequency. Each signal along the path travels with its quarter-period copy, so that only the input is differentiated. A gate line counts as high above vdd/2 through a smooth step 20 mV wide, so the word on g0 to g39 selects each half group's state as ctrl's drivers do, and a test-mode pass runs on the model as it runs on the transistors.
+
+The compression is one tanh in each buffer, set at the 1 dB point of the whole path in state 4. The model therefore gives an input IP3 9 dB above its P1dB by construction, and a P1dB that hardly moves with the state, where the transistors give 7.84 dBm for state 0 and 7.54 dBm for state 4 at tt (p1db bench). Every state of the model is rotated by about 0.5 degrees against the transistors, because the arrays' output admittance moves slightly between the dark word and the code words. The rotation is common to the 32 states and drops out of every RMS figure.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench simulates the model over the 32 states and then the whole transistor circuit (vga_core extracted) at the same corner and frequency. At tt, in the CI run of commit b1747a9 (model bench, signoff/thips.toml):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Figure
+     - Model
+     - Transistors
+     - Row
+   * - RMS phase error, 32 states (deg)
+     - 0.5809
+     - 0.6001
+     - model_phase: the model at most 2
+   * - Difference of RMS phase error (deg)
+     - 0.0192
+     -
+     - model_agreement: at most 1.5
+   * - RMS gain error, 32 states (dB)
+     - 0.2417
+     - 0.2431
+     -
+   * - Mean gain (dB)
+     - -17.404
+     - -17.411
+     -
+   * - Largest departure of a half group's weight from the code table (% of full scale)
+     - 0.0923
+     -
+     - model_weights: at most 1
+
+The block runs at tt give a QAF quadrature error of 1.20 degrees and a balance of -0.15 dB with the buffers as load, buffer transconductances of 12.55 and 12.50 mS, a path input P1dB of 7.55 dBm in state 4, an input impedance of 89.5 - j6.8 ohm, an output DC level of 0.967 V, and a detector law with a gain of 1300 per volt, a knee of 16.0 mV and an order of 2.53. The model bench took 2.3 minutes of wall time in that run.
+
+The specification asks for agreement within 1.5 degrees at typical (row model_agreement). The model's own RMS phase error is held at 2 degrees or less at typical (row model_phase), the share of the phase budget that the architecture gives the code-dependent steering, and the largest departure of a half group's weight from its units in the code table at 1% of full scale or less (row model_weights).
+
+At the five corners, from ``make model-records`` at commit eed1cea (whose circuit is that of commit b0171f3), model against transistors at 19.5 GHz:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ss_hot_fastrc
+     - ff_cold
+   * - RMS phase error, model (deg)
+     - 0.581
+     - 0.636
+     - 1.537
+     - 0.592
+     - 1.678
+   * - RMS phase error, transistors (deg)
+     - 0.600
+     - 0.652
+     - 1.526
+     - 0.615
+     - 1.669
+   * - Difference (deg)
+     - 0.019
+     - 0.016
+     - 0.011
+     - 0.022
+     - 0.009
+   * - Mean gain, model (dB)
+     - -17.40
+     - -20.06
+     - -18.14
+     - -16.72
+     - -17.03
+   * - Mean gain, transistors (dB)
+     - -17.41
+     - -20.07
+     - -18.15
+     - -16.73
+     - -17.03
+   * - Largest weight departure (% of full scale)
+     - 0.09
+     - 0.10
+     - 0.11
+     - 0.11
+     - 0.07
+
+The planted fault i_bit_half_width (tests/faults/i_bit_half_width.patch) halves the width of the I array's bit-2 units, in the schematic and in the drawing alike. The block runs then see the narrower units, and at tt the model's RMS phase error rises from 0.58 to 2.46 degrees (the transistors read 2.45), and the largest weight departure from 0.09% to 5.9% (signoff sim of the model bench at tt on a patched copy, commit c1803fe). Row model_phase catches it in every sign-off run.
+
+Records from the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+These records are too long for CI. ``make model-records`` made them once, at commit eed1cea (whose circuit is that of commit b0171f3), in about 27 minutes on 2 cores, with the card of each corner made from that corner's block runs. Every figure in this section comes from the model.
+
+Input P1dB comes from steps of 1 dB, 12 RF periods each, and the output IP3 from two tones 390 MHz apart at -15 dBm each (records/model_linearity.csv). The 1 dB point was reached in every state at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Over the 32 states
+     - tt
+     - ss_cold
+     - ss_hot
+     - ss_hot_fastrc
+     - ff_cold
+   * - Input P1dB, least to greatest (dBm)
+     - 7.52 to 7.54
+     - 9.88 to 9.90
+     - 4.43 to 4.46
+     - 1.46 to 1.48
+     - 9.00 to 9.01
+   * - Output IP3, least to greatest (dBm)
+     - -1.33 to -0.60
+     - -1.67 to -0.87
+     - -5.44 to -4.14
+     - -6.77 to -5.97
+     - +0.15 to +1.54
+   * - Input IP3, least to greatest (dBm)
+     - 16.51 to 16.54
+     - 18.86 to 18.88
+     - 13.44 to 13.47
+     - 10.49 to 10.51
+     - 17.97 to 17.99
+
+The lowest input P1dB is 1.46 dBm, state 27 at ss_hot_fastrc, against the specification's -12 dBm.
+
+.. figure:: model_linearity.png
+
+   Input P1dB and output IP3 of the 32 states at the five corners, from the model (make model-records at commit eed1cea).
+
+RMS phase and gain error of the 32 states against frequency, with a card at each frequency (records/model_frequency.csv):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - RMS phase error (deg)
+     - 17 GHz
+     - 18 GHz
+     - 19.5 GHz
+     - 21 GHz
+     - 22 GHz
+   * - tt
+     - 5.40
+     - 3.15
+     - 0.58
+     - 2.24
+     - 3.58
+   * - ss_cold
+     - 5.06
+     - 3.03
+     - 0.64
+     - 1.96
+     - 3.21
+   * - ss_hot
+     - 6.62
+     - 3.32
+     - 1.54
+     - 4.60
+     - 6.43
+   * - ss_hot_fastrc
+     - 5.55
+     - 3.28
+     - 0.59
+     - 2.02
+     - 3.33
+   * - ff_cold
+     - 3.06
+     - 1.68
+     - 1.68
+     - 2.82
+     - 3.53
+
+The RMS gain error stays at or below 1.02 dB from 17 to 22 GHz (ss_hot at both ends of the range) and at or below 0.75 dB from 18 to 21 GHz. The code table is set for 19.5 GHz, and the QAF's quadrature and the buffers' phases move away from it on both sides.
+
+.. figure:: model_frequency.png
+
+   RMS phase and gain error of the 32 states from 17 to 22 GHz at the five corners, from the model (make model-records at commit eed1cea).
+
+One test-mode pass at stride 0 (all 32 states, 162 readings) at -20 dBm and tt, with the model's detector law, recovered each state's phase with 0.58 degrees RMS of error against the model's own AC phases and 0.57 against the transistors' (records/model_testmode.csv). The pass found the references 89.99 degrees apart.
+
+.. figure:: model_testmode.png
+
+   A test-mode pass at stride 0 on the model at tt, -20 dBm: each state's recovered phase error against the AC phases of the model and of the transistors (make model-records at commit eed1cea).
 
 Layout
 ------
@@ -514,7 +461,7 @@ Layout
 vga_core
 ~~~~~~~~
 
-vga_core, the two steering arrays, is drawn from the kit's sg13_lv_nmos PCells by layout/vga_core.py. It measures 113.6 by 60.5 um. It is clean in KLayout DRC, matches its schematic in netgen LVS, and every whole-circuit testbench simulates its extracted netlist (signoff/vga_core.toml, SIGNOFF PASS in the CI run of commit b0171f3).
+vga_core, the two steering arrays, is drawn from the kit's sg13_lv_nmos PCells by layout/vga_core.py. It measures 113.6 by 60.5 um. It is clean in KLayout DRC, matches its schematic in netgen LVS, and every whole-circuit testbench simulates its extracted netlist (signoff/vga_core.toml, SIGNOFF PASS in the CI run of commit b1747a9).
 
 .. figure:: vga_core_layout.png
 
@@ -525,12 +472,46 @@ The 20 I and 20 Q unit columns stand in one row, with two dummy columns at each 
 ctrl
 ~~~~
 
-ctrl has not been through the OpenROAD flow yet. Its routed layout, its route violations and its setup and hold slack at the slow and fast corners with a 5% derate will be given here.
+ctrl goes through the kit's stock OpenROAD flow on ihp-sg13g2 by one script, flow/run.sh (``make flow``, and the flow bench of signoff/thips.toml), read from rtl/ctrl.sv by the flow's slang front end. The clock is 2 ns. The SDC applies a timing derate of 5%, early and late, to cells and nets, and counts the port delays from the registers' mean clock arrival: 0.4 ns on the inputs and on state, reading and done, and 0.2 ns on the gate lines, each loaded by the input capacitance of its own driver (14 to 70 fF). The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the standard cells together. The flow bench then times each corner alone, in its own OpenROAD session with that corner's Liberty, the committed SDC and the flow's parasitics. The derate figure is measured on each corner's worst setup and hold paths, as the ratio of their data delay with the derate to that without it, and the route figure is the detailed router's violation count plus the nets with antenna violations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Row, from the flow bench of the CI run of commit b1747a9
+     - Figure
+     - Limit
+   * - flow_routed: detailed-route violations and antenna nets
+     - 0
+     - at most 0
+   * - flow_derate: derate measured at both corners
+     - 5%
+     - at least 5%
+   * - flow_setup_slow: setup slack, slow corner
+     - 0.0758 ns
+     - at least 0
+   * - flow_hold_slow: hold slack, slow corner
+     - 0.5231 ns
+     - at least 0
+   * - flow_setup_fast: setup slack, fast corner
+     - 0.7847 ns
+     - at least 0
+   * - flow_hold_fast: hold slack, fast corner
+     - 0.1888 ns
+     - at least 0
+
+The flow took 282 s on one core in that run.
+
+The routed block is 121 by 121 um with 305 cells. The GDS is not committed; ``make flow-png`` draws the picture below from the flow's result.
+
+.. figure:: ctrl_layout.png
+
+   ctrl after the stock OpenROAD flow on ihp-sg13g2: placed cells and routing.
 
 Open items
 ----------
 
-The items below stand in signoff/pending, and the sign-off of the whole circuit ends in SIGNOFF OPEN until they are closed.
+The items below stand in signoff/pending, and the sign-off of the whole circuit ends in SIGNOFF OPEN while they do. Each row of the project's own that is missed names its best figure and three recorded attempts (doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -538,15 +519,9 @@ The items below stand in signoff/pending, and the sign-off of the whole circuit 
 
    * - Item
      - Reason
-   * - model_agreement, fault_i_bit_half_width
-     - The Verilog-A model and its bench are not built yet, so the model's agreement with the transistors and the planted fault that must move the model's phase figure have no figure.
-   * - flow_routed, flow_derate, flow slack rows
-     - The OpenROAD flow script for ctrl is not built yet.
    * - detector_law, detector_mismatch_law, detector_offset
-     - The largest test-mode reading departs from the square law by up to -13.0% at ff_cold, against 5%, and by more than 5% in 25 of 30 mismatch samples. The RF gain spreads by about 4 dB over the corners, with its highest value at ff_cold, where the pair compresses. The recovered phase still meets its row at every corner (1.79 degrees RMS at ff_cold).
+     - The largest test-mode reading departs from the square law by up to -13.0% at ff_cold, against 5%, and by more than 5% in 25 of the 30 mismatch samples (-18.9% at the worst). The RF gain spreads by about 4 dB over the corners, with its highest value at ff_cold, where the pair compresses. The floor holds in every sample and the recovered phase meets its row at every corner (1.79 degrees RMS at ff_cold). Attempts: no RF gain, tuned MOS stages with an 80 um pair, npn stages on a PTAT bias (this design).
    * - detector_settle
-     - The detector settles in 1.79 ns at ff_cold and 1.68 ns at ss_cold, against 1.5 ns. The test-mode readings still meet the testmode row at every corner.
+     - The detector settles in 1.79 ns at ff_cold and 1.68 ns at ss_cold, against 1.5 ns. The test-mode readings still meet the testmode row at every corner. Attempts: four DC stages, tuned stages with an 80 um pair, npn stages at a loaded Q of 2 to 3 (this design).
    * - detector_startup
-     - ngspice's VBIC model with the kit's npn13G2 self-heating hands operating points to gmin stepping at ss_hot and ss_hot_fastrc and in some mismatch samples at ss_cold. A lone npn13G2 held by sources does the same above about 65 C. No testbench reaches the transient fallback, and the detector needs no nodeset.
-   * - datasheet
-     - This datasheet is a first draft. The model's figures, ctrl's layout and the curves of the final sign-off run are still to come.
+     - A limit of the simulator, not of the circuit: ngspice's VBIC model with the kit's npn13G2 self-heating hands operating points to gmin stepping at ss_hot and ss_hot_fastrc and in 30 of the 40 mismatch samples at ss_cold. A lone npn13G2 held by sources does the same above about 65 C. No testbench reaches the transient fallback, and the detector needs no nodeset.

@@ -56,7 +56,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - Faults rerun their rows at every corner, so faults on testmode or on the mismatch row would take CI past an hour.
      - serious
      - The mismatch row runs the lighter mc bench (19.5 GHz only). Circuit faults go where ac and the model catch them.
-     - CI time recorded in the README.
+     - CI time in the README: 1741 s in the CI run of commit b1747a9, where the three faults took 131 s after the benches; the model fault reruns only the model bench at tt, and q_gate_line only the vga bench.
    * - 10
      - The gain chain left out the 50 ohm port and the steering-node pole, 1 to 2 dB.
      - minor
@@ -116,7 +116,7 @@ The plan of THIPS was reviewed before design work by reviewers who had only the 
      - The CI levers are thinner than planned: the pass has at least 42 readings of 2 ns, and CI time was to close before the extracted array, the analog configuration, the model and the flow are added.
      - minor
      - The shorter pass is dropped as a lever. Each bench's wall time is printed in the CI log, and CI time counts as closed only after the last step.
-     - CI time and each bench's wall time in the README.
+     - CI time and each bench's wall time in the README: 1741 s with the extracted array, the analog configuration, the model and the flow (CI run of commit b1747a9), one minute inside the 30 minutes. The 20 minutes aimed at were not reached: the testmode transient, 16.2 minutes a run with all 8 cores busy, starts after the ac, p1db, power and mc runs and sets the end of the run.
    * - 22
      - Interleaved I and Q drain buses couple, and mirror-imaging p against n does not cancel it: 10 fF between an I and a Q bus at the steering node's 50 ohm is about 2.4 degrees and 0.4 dB RMS.
      - minor

@@ -16,9 +16,11 @@ The steering arrays keep the same number of switches on at each buffer drain and
              +------+                        +-----------+           +------+--> state[4:0], reading[2:0], done
 ```
 
+The datasheet (doc/datasheet.rst) gives the pins, the electrical characteristics at the five corners, the main curves, the Verilog-A model, the test mode as an application note, the layouts and the open items. The design review's faults and their covers are in doc/design_review.rst, and the design failures in doc/failures.rst.
+
 ## Results
 
-Every figure in this section comes from the CI run of commit b0171f3 (`.ci/run` in a fresh clone, `signoff run` on signoff/thips.toml and signoff/vga_core.toml). vga_core is drawn (see Layout of vga_core), and every whole-circuit bench simulates its extracted netlist: Magic's capacitance extraction, with the two fingers of each switch joined into one device. The other blocks are transistors and kit passives with estimated wire loads, which is why signoff calls each status "on the schematic"; the rows named for the extracted VGA arrays say "vga_core extracted". ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc) and run through d_cosim in the transient ones (p1db, power, testmode). The column Where names the corner of the worst value.
+Every figure in this section comes from the CI run of commit b1747a9 (`.ci/run` in a fresh clone, `signoff run` on signoff/thips.toml and signoff/vga_core.toml). vga_core is drawn (see Layout of vga_core), and every whole-circuit bench simulates its extracted netlist: Magic's capacitance extraction, with the two fingers of each switch joined into one device. The other blocks are transistors and kit passives with estimated wire loads, which is why signoff calls each status "on the schematic"; the rows named for the extracted VGA arrays say "vga_core extracted". ctrl's words are in every run, applied at the drivers' inputs for the operating-point benches (ac, mc) and run through d_cosim in the transient ones (p1db, power, testmode). The column Where names the corner of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,25 +33,27 @@ Every figure in this section comes from the CI run of commit b0171f3 (`.ci/run` 
 | share of 40 fixed-seed mismatch runs at ss, 1.14 V, -40 C with RMS phase error of 9 deg or less | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
 | test-mode phase from detector readings at -20 dBm, 8 states, RMS error against the AC phase | at most 4 | 1.7897 | deg | ff_cold | 0.1766 | 1.7897 | met on the schematic |
 | bias within 1% of its final current after the supply ramp ends, fast and slow ramps | at most 1000 | 187.93 | ns | ss_hot ramp=100n | 0 | 187.93 | met on the schematic |
-| model against transistors, RMS phase error difference | at most 1.5 |  | deg |  |  |  | not measured |
+| model against transistors, RMS phase error difference | at most 1.5 | 0.0192 | deg | tt | 0.0192 | 0.0192 | met on the schematic |
 | self-checking logic bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
-| timing derate applied at both corners | at least 5 |  | % |  |  |  | not measured |
-| setup slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| detailed-route violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| timing derate applied at both corners | at least 5 | 5 | % | tt | 5 | 5 | met |
+| setup slack, slow corner | at least 0 | 0.0758 | ns | tt | 0.0758 | 0.0758 | met |
+| hold slack, slow corner | at least 0 | 0.5231 | ns | tt | 0.5231 | 0.5231 | met |
+| setup slack, fast corner | at least 0 | 0.7847 | ns | tt | 0.7847 | 0.7847 | met |
+| hold slack, fast corner | at least 0 | 0.1888 | ns | tt | 0.1888 | 0.1888 | met |
 | stretch: RMS phase error at 19.5 GHz | at most 5.6 | 1.6687 | deg | ff_cold | 0.6001 | 1.6687 | met, vga_core extracted (stretch) |
 | stretch: mean gain at 19.5 GHz | at least -8 | -20.073 | dB | ss_cold | -20.073 | -16.725 | missed, vga_core extracted (stretch) |
 | largest spread over the 32 codes of the switches on at any buffer drain or output | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | largest spread over the 32 codes of the DC current into outp or outn | at most 1 | 0 | uA | tt | 0 | 0 | met on the schematic |
-| largest spread over the 32 codes of the DC current into outp or outn, steering arrays with their drivers | at most 1 | 4.2436e-05 | uA | ff_cold | 9.2741e-06 | 4.2436e-05 | met on the schematic |
+| largest spread over the 32 codes of the DC current into outp or outn, steering arrays with their drivers | at most 1 | 4.2436e-05 | uA | ff_cold | 8.9156e-06 | 4.2436e-05 | met on the schematic |
 | gate lines that disagree with ctrl's word at the operating point, over the 32 codes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | sigma of the mean gain over 40 fixed-seed mismatch runs at ss, 1.14 V, -40 C | at most 0.5 | 0.4438 | dB | ss_cold, sigma of 40 samples | 0.4438 | 0.4438 | met on the schematic |
 | bias reference current of the idle circuit, so that a dead or runaway bias fails | at least 20, at most 250 | 55.918 | uA | ss_cold | 55.918 | 112.74 | met on the schematic |
 | output DC level of the idle circuit | at least 0.7, at most 1.1 | 1.0503 | V | ff_cold | 0.85587 | 1.0503 | met on the schematic |
 | bias reference current at the end of the start-up run, so that a bias left at zero current fails | at least 20 | 55.918 | uA | ss_cold ramp=100n | 55.918 | 112.74 | met on the schematic |
+| RMS phase error at 19.5 GHz over the 32 states, from the model | at most 2 | 0.5809 | deg | tt | 0.5809 | 0.5809 | met on the schematic |
+| largest departure of a half group's weight from its units in the code table, in % of full scale, from the model | at most 1 | 0.0923 | % | tt | 0.0923 | 0.0923 | met on the schematic |
 | QAF quadrature error at 19.5 GHz, with the buffers as its load | at least -7, at most 7 | -2.8552 | deg | ff_cold | -2.8552 | 2.057 | met on the schematic |
 | QAF I/Q balance at 19.5 GHz, with the buffers as its load | at least -0.5, at most 0.5 | 0.30453 | dB | ff_cold | -0.15321 | 0.30453 | met on the schematic |
 | smallest saturation margin with the signal present, steering arrays with stand-in buffers | at least 50 | 60.073 | mV | ss_hot_fastrc | 60.073 | 244.7 | met on the schematic |
@@ -62,7 +66,7 @@ Every figure in this section comes from the CI run of commit b0171f3 (`.ci/run` 
 | smallest test-mode reading above dark against the detector output noise from .noise, 1 Hz to 10 kHz | at least 30 | 34.92 |  | ss_hot | 34.92 | 221.99 | met on the schematic |
 | detector reference current at the end of the start-up run, so that a detector left at zero current fails | at least 4 | 8.3614 | uA | ss_cold ramp=100n | 8.3614 | 15.832 | met on the schematic |
 
-The rows that are not measured (the model and the flow of ctrl) are not built yet. They stand in `signoff/pending` with the detector's square law, settling and square law under mismatch, and with the other open items, so the run of signoff/thips.toml ends in SIGNOFF OPEN. The run of signoff/vga_core.toml ends in SIGNOFF PASS (see Layout of vga_core).
+Every row is measured. The detector's square law, its settling and its square law under mismatch are missed and stand in `signoff/pending` with their best figures and three recorded attempts each, with the other open items, so the run of signoff/thips.toml ends in SIGNOFF OPEN. Its three planted faults are caught (i_bit_half_width by the model's own phase row, q_gate_line by row array_steering_current, stride_not_latched by the logic bench). The run of signoff/vga_core.toml ends in SIGNOFF PASS (see Layout of vga_core). Every figure of this run that the CI run of commit b0171f3 also measured is the same as there, whose circuit is the same, but for numerical noise of 4e-7 uA in the least current spread of the arrays with their drivers; the sections below that name that run give its figures.
 
 ![Phase error, gain and worst S11 of the 32 states at the five corners](doc/ac_states.png)
 
@@ -129,7 +133,16 @@ The largest coupling between an I and a Q drain bus is 1.26 fF (dip to dqp, and 
 
 ctrl goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, flow/run.sh, into build/flow), read from rtl/ctrl.sv by the flow's slang front end, at a 2 ns clock with a timing derate of 5% early and late on cells and nets in the SDC. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the standard cells together, and the flow bench then times each corner alone, in its own OpenROAD session with that corner's Liberty, the committed SDC and the flow's parasitics. The derate figure is measured on each corner's worst setup and hold paths, as the ratio of their data delay with the derate to that without it. The route figure is the detailed router's violation count plus the nets with antenna violations.
 
-FLOWTABLE
+From the flow bench of the CI run of commit b1747a9 (the flow took 282 s on one core there):
+
+| Row | Figure | Limit |
+|---|---|---|
+| flow_routed: detailed-route violations and antenna nets | 0 | at most 0 |
+| flow_derate: derate measured at both corners | 5% | at least 5% |
+| flow_setup_slow: setup slack, slow corner | 0.0758 ns | at least 0 |
+| flow_hold_slow: hold slack, slow corner | 0.5231 ns | at least 0 |
+| flow_setup_fast: setup slack, fast corner | 0.7847 ns | at least 0 |
+| flow_hold_fast: hold slack, fast corner | 0.1888 ns | at least 0 |
 
 The port delays count from the registers' mean clock arrival: 0.4 ns on the inputs and on state, reading and done, and 0.2 ns on the gate lines, which meet no register but only the drivers' stage. Each gate line is loaded with the input capacitance of its own driver (14 to 70 fF). The routed block is 121 by 121 um with 305 cells. `make flow-png` redraws its picture.
 
@@ -188,7 +201,17 @@ model/thips.va models THIPS at one frequency, with the top level's ports (rfin, 
 
 A complex admittance a + jb at f0 is written a v + (b / w0) ddt(v), exact at f0 only. Each signal along the path travels with its quarter-period copy, so that only the input is differentiated. A gate line counts as high above vdd/2 through a smooth step, so a word selects each half group's state as ctrl's drivers do.
 
-The model bench (command bench `model`, 3.6 CPU minutes at tt) makes the block runs, writes the card, simulates the model over the 32 states, and simulates the whole transistor circuit at 19.5 GHz. Its figures at tt, from the CI run of commit CIRUN: MODELTABLE
+The model bench (command bench `model`) makes the block runs, writes the card, simulates the model over the 32 states, and simulates the whole transistor circuit at 19.5 GHz. Its figures at tt, from the CI run of commit b1747a9 (2.3 minutes of wall time there):
+
+| Figure | Model | Transistors | Row |
+|---|---|---|---|
+| RMS phase error, 32 states (deg) | 0.5809 | 0.6001 | model_phase: model at most 2 |
+| difference of RMS phase error (deg) | 0.0192 | | model_agreement: at most 1.5 |
+| RMS gain error (dB) | 0.2417 | 0.2431 | |
+| mean gain (dB) | -17.404 | -17.411 | |
+| largest departure of a half group's weight from the code table (% of full scale) | 0.0923 | | model_weights: at most 1 |
+
+The block runs at tt give a QAF quadrature error of 1.20 degrees and a balance of -0.15 dB, buffer transconductances of 12.55 and 12.50 mS, a path input P1dB of 7.55 dBm (state 4), an input impedance of 89.5 - j6.8 ohm and an output DC level of 0.967 V. The detector's law fits with a gain of 1300 per volt, a knee of 16.0 mV and an order of 2.53.
 
 The planted fault i_bit_half_width halves the width of the I array's bit-2 units in the schematic and in the drawing alike, so that LVS still matches. Its block runs then see the narrower units, and the model's RMS phase error at tt rises from 0.58 to 2.46 degrees (the transistors read 2.45), and the largest departure of a half group's weight from the code table from 0.09% to 5.9% of full scale (signoff sim of the model bench at tt, with the patch applied to a copy at commit c1803fe). The fault is held by the model's own phase row, which keeps typical within the steering arrays' share of the phase budget, 2 degrees.
 
@@ -208,7 +231,7 @@ The model's compression is one tanh a buffer, so its IIP3 is its P1dB plus 9 dB 
 
 ## Runs outside CI
 
-Make targets run what is too long for CI. `make crossings` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and `make testmode-mismatch` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml). `make model-records` makes the model's records (see Verilog-A model). `make noise-figure` runs the noise bench at the five corners and writes records/noise_figure.txt, and `make detector-law` runs the detector's law sweep (ten levels from 0.5 to 12 mV) at the five corners. `make datasheet-plots RUN=... RUN_NAME=...` draws the datasheet's curves in doc/ from the folders of a run and of those two.
+Make targets run what is too long for CI. `make crossings` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and `make testmode-mismatch` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml). `make model-records` makes the model's records (see Verilog-A model). `make noise-figure` runs the noise bench at the five corners and writes records/noise_figure.txt, and `make detector-law` runs the detector's law sweep (ten levels from 0.5 to 12 mV) at the five corners. `make datasheet-plots RUN=... RUN_NAME=...` draws the datasheet's curves in doc/ from the folders of a run and of those two. `make datasheet-tables RUN=... RUN_NAME=...` writes the datasheet's tables of electrical characteristics (doc/datasheet_figures.rst) from a run's folder and records/noise_figure.txt.
 
 The crossings, from `make crossings` at commit eff56cd (schematic): ff at 85 C and 1.14 V with slow passives, ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
 
@@ -266,22 +289,27 @@ Earlier runs outside CI:
 
 ## CI time
 
-CI took 1285 s (21 minutes) for the run of commit 30bf215 on this machine's 8 cores, with both configurations run side by side, within the 30 minutes that it aims at; the run of commit b0171f3, whose figures the sections above give and whose circuit and benches are the same, took 1618 s. The CI log prints each bench's wall time from its run folders (thips/walltime.py); for the run of commit 30bf215:
+CI took 1741 s (29.0 minutes) for the run of commit b1747a9 on this machine's 8 cores, with both configurations run side by side, the model bench and the flow among the benches, and the planted faults judged after them: within the 30 minutes that it aims at, by one minute. The CI log prints each bench's wall time from its run folders (thips/walltime.py). For that run, with each bench's share of the summed run time:
 
-| Configuration and bench | Runs | Sum of run times (min) | Longest run (min) |
-|---|---|---|---|
-| thips: testmode | 5 | 51.8 | 10.6 |
-| thips: mc | 40 | 33.3 | 1.2 |
-| thips: p1db | 5 | 21.8 | 4.7 |
-| thips: ac | 5 | 17.3 | 5.1 |
-| thips: detector | 35 | 14.1 | 0.5 |
-| thips: power | 5 | 4.7 | 1.0 |
-| thips: vga, and vga under the fault q_gate_line | 10 | 2.2 | 0.3 |
-| thips: startup, qaf, logic, faults | 19 | 1.1 | 0.5 |
-| vga_core: vga | 4 | 5.9 | 1.6 |
-| vga_core: DRC, LVS, extraction, wiring, fault layout_swap | | 0.8 | 0.5 |
+| Configuration and bench | Runs | Sum of run times (min) | Share | Longest run (min) |
+|---|---|---|---|---|
+| thips: testmode | 5 | 79.4 | 39% | 16.2 |
+| thips: p1db | 5 | 29.9 | 15% | 6.9 |
+| thips: mc | 40 | 23.2 | 11% | 0.6 |
+| thips: ac | 5 | 21.4 | 11% | 6.7 |
+| thips: detector | 35 | 19.6 | 10% | 0.6 |
+| thips: power | 5 | 6.1 | 3% | 1.3 |
+| thips: flow | 1 | 4.7 | 2% | 4.7 |
+| thips: the three faults, each with its build and runs (i_bit_half_width's model bench 2.0) | 3 | 3.2 | 2% | 2.1 |
+| thips: model | 1 | 2.3 | 1% | 2.3 |
+| thips: vga | 5 | 1.9 | 1% | 0.5 |
+| thips: startup, qaf, logic | 16 | 0.9 | 0.4% | 0.2 |
+| vga_core: vga | 4 | 6.2 | 3% | 1.7 |
+| vga_core: DRC, LVS, extraction, wiring, fault layout_swap | | 0.6 | 0.3% | 0.3 |
 
-The testmode transient is the longest run, and its rows come after those of ac, p1db, power and the 40 mc samples in the specification's order, so it starts about 11 minutes into the run. The first CI run with the drawn array took about 40 minutes (commit 6df7682, SIGNOFF FAIL), and a second one, with the fingers joined and five runs more than cores, 2237 s (commit 73ba1f5). Two changes brought it to 27 minutes: the benches simulate the extracted netlist with each switch's fingers joined (doc/failures.rst, "Fingers simulated one by one"), and the p1db and testmode transients take trapezoidal steps of at most 2 ps, which the convergence run of Transient accuracy puts 0.11 dB from the AC, with KLU as their solver. The mc samples at ss_cold cost about three times as long as they would with direct operating points, because of the npn self-heating (see Detector).
+The build and the tests take the first 80 s. The testmode transient is the longest run, and its rows come after those of ac, p1db, power and the 40 mc samples in the specification's order, so it starts about 10.5 minutes into the run and ends about 27 minutes in; the faults follow (131 s). A run is slower when all 8 cores are busy: the testmode runs took 10.6 minutes each in the run of commit 30bf215 (1285 s in all, before the model and the flow) and 16.2 here, so the same tree has taken from 1618 s (commit b0171f3) to 1741 s. Two changes of this run kept the model fault within the 30 minutes: the mc deck goes straight to gmin stepping (the mc samples from 42.7 to 23.2 minutes in sum), and the model bench runs its compression transient and the transistor circuit beside its other block runs (3.5 to 2.3 minutes). The run before them took 1703 s and did not judge the model fault (doc/failures.rst, "Two drawings of vga_core at once" and "CI over 30 minutes with the model fault"). The margin of one minute is thin; the lever that is left is the testmode transient, which sets the end of the run.
+
+The first CI run with the drawn array took about 40 minutes (commit 6df7682, SIGNOFF FAIL), and a second one, with the fingers joined and five runs more than cores, 2237 s (commit 73ba1f5). Two changes brought it to 27 minutes: the benches simulate the extracted netlist with each switch's fingers joined (doc/failures.rst, "Fingers simulated one by one"), and the p1db and testmode transients take trapezoidal steps of at most 2 ps, which the convergence run of Transient accuracy puts 0.11 dB from the AC, with KLU as their solver.
 
 ## Ports
 
