@@ -127,7 +127,7 @@ In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.49 to 1.26 
 Typical curves
 --------------
 
-The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector-law runs outside CI (``make noise-figure`` and ``make detector-law``). Each figure's title names its runs. The ac, p1db and testmode curves are extracted, the detector law is schematic, and the noise figure is an extracted estimate from .noise. The phase and gain error against frequency, from 17 to 22 GHz, come from the model (see Verilog-A model, Records from the model).
+The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector_law benches, which run outside CI (``make noise-figure`` and ``make detector-law`` run them at the five corners). Each figure's title names its runs: the CI run of commit b1747a9, and ``signoff sim`` of the noise and detector_law benches at the five corners at commit 3d3dfa1, whose noise figures are those of records/noise_figure.txt to the last digit. The ac, p1db and testmode curves are extracted, the detector law is schematic, and the noise figure is an extracted estimate from .noise. The phase and gain error against frequency, from 17 to 22 GHz, come from the model (see Verilog-A model, Records from the model).
 
 .. figure:: ac_states.png
 

@@ -289,7 +289,7 @@ Earlier runs outside CI:
 
 ## CI time
 
-CI took 1741 s (29.0 minutes) for the run of commit b1747a9 on this machine's 8 cores, with both configurations run side by side, the model bench and the flow among the benches, and the planted faults judged after them: within the 30 minutes that it aims at, by one minute. The CI log prints each bench's wall time from its run folders (thips/walltime.py). For that run, with each bench's share of the summed run time:
+CI took 1741 s (29.0 minutes) for the run of commit b1747a9, and 1598 s for that of commit e0e42e7 (the same circuit and benches, with the datasheet), on this machine's 8 cores, with both configurations run side by side, the model bench and the flow among the benches, and the planted faults judged after them: within the 30 minutes that it aims at, by one minute. The CI log prints each bench's wall time from its run folders (thips/walltime.py). For that run, with each bench's share of the summed run time:
 
 | Configuration and bench | Runs | Sum of run times (min) | Share | Longest run (min) |
 |---|---|---|---|---|
