@@ -73,7 +73,7 @@ build/model/thips.osdi: model/thips.va
 
 # the README's picture of the drawn block (generated, committed)
 layout-png: layout
-	$(PYTHON_EXE) layout/png.py doc/vga_core_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/vga_core.gds doc/vga_core_layout.png 1400 700
 
 # ctrl through the stock OpenROAD flow into build/flow (never committed), then
 # each corner timed alone; the flow bench runs the same script
@@ -87,7 +87,7 @@ $(FLOW_GDS): $(CTRL) flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard f
 
 # the README's picture of the routed ctrl (generated, committed)
 flow-png: $(FLOW_GDS)
-	$(PYTHON_EXE) flow/png.py doc/ctrl_layout.png
+	$(PYTHON_EXE) layout/png.py $(FLOW_GDS) doc/ctrl_layout.png 600 600
 
 build/ctrl/ctrl_tb.vvp: $(CTRL) rtl/tb/ctrl_tb.sv
 	@mkdir -p $(@D)

@@ -139,32 +139,20 @@ COMPRESSION_PERIODS = 4
 
 
 def compression_deck(vdd):
-    points, time = [(0.0, p1db.open_circuit_amplitude(COMPRESSION_POWERS_DBM[0]))], COMPRESSION_SETTLE_S
-    for power in COMPRESSION_POWERS_DBM:
-        level = p1db.open_circuit_amplitude(power)
-        points += [(time + 1e-12, level), (time + COMPRESSION_STEP_S, level)]
-        time += COMPRESSION_STEP_S
-    pwl = "\n".join(f"+ {t:.6e} {v:.6e}" for t, v in points)
+    sweep = (COMPRESSION_STEP_S, COMPRESSION_POWERS_DBM, COMPRESSION_SETTLE_S)
+    _, time = p1db.schedule(*sweep)
     return f"""THIPS model: the path's compression at 19.5 GHz in state {COMPRESSION_CODE}
 {includes()}
 .include {ROOT / 'benches' / 'gate_sources.sp'}
 {PATH}
-* differential 19.5 GHz source, 50 ohm each side, stepped amplitude
-venv env 0 pwl(
-{pwl})
-bsrc_p srcp 0 v=0.5*v(env)*sin(2*pi*{F0:g}*time)
-bsrc_n srcn 0 v=-0.5*v(env)*sin(2*pi*{F0:g}*time)
-rsrcp srcp rfin_p 50
-rsrcn srcn rfin_n 50
-rlp rfout_p 0 50
-rln rfout_n 0 50
+{p1db.stepped_source(p1db.envelope(*sweep))}
 * the p1db bench's integration settings
 .option {p1db.METHOD}
 .control
 {levels(codetable.code_word(COMPRESSION_CODE), vdd)}
-save v(srcp) v(srcn) v(rfout_p) v(rfout_n)
+save v(src_p) v(src_n) v(rfout_p) v(rfout_n)
 tran 2p {time * 1e9 + 0.05:.4f}n 0 {p1db.MAX_STEP_S * 1e12:g}p
-wrdata compression.txt v(srcp,srcn) v(rfout_p,rfout_n)
+wrdata compression.txt v(src_p,src_n) v(rfout_p,rfout_n)
 .endc
 .end
 """
@@ -233,29 +221,10 @@ wrdata detector.txt v(inp) v(inn) v(out) v(ref)
 
 def sp_control(frequency=F0):
     """The 32 states by .sp at one frequency, with the built words at the gate sources."""
-    sparams = " ".join(f"S_{a}_{b}" for a in range(1, 5) for b in range(1, 5))
     return f""".control
-{(ROOT / 'build' / 'ctrl' / 'words.spice').read_text()}op
-set opplot = $curplot
-setplot const
-let vddv = {{$opplot}}.v(vdd)
-foreach code {" ".join(str(code) for code in range(codetable.STATES))}
-  let w = word$code
-  foreach k {" ".join(str(k) for k in range(codetable.LINES))}
-    let level = w[$k]*vddv
-    alter vg$k dc = $&level
-  end
-  sp lin 1 {frequency:g} {frequency:g}
-  wrdata sp_$code {sparams}
-end
+{spice.word_sweep(range(codetable.STATES), frequency)}
 .endc
 """
-
-
-PORTS = """vp1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
-vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
-vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50"""
 
 
 def sp_deck(title, dut, extra=""):
@@ -266,7 +235,7 @@ def sp_deck(title, dut, extra=""):
 .include {ROOT / 'benches' / 'gate_sources.sp'}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-{PORTS}
+{spice.PORTS}
 rdo det_out 0 1meg
 rdr det_ref 0 1meg
 {dut}
@@ -324,12 +293,8 @@ def compression_parameters(folder, parameters, index):
     table = np.loadtxt(folder / "compression.txt")
     if table.ndim != 2 or table.shape[1] != 4:
         raise ValueError(f"{folder / 'compression.txt'}: expected 4 columns")
-    gains = []
-    for step in range(len(COMPRESSION_POWERS_DBM)):
-        end = COMPRESSION_SETTLE_S + (step + 1) * COMPRESSION_STEP_S
-        start = end - COMPRESSION_PERIODS / F0
-        emf = p1db.tone(table[:, 0], table[:, 1], F0, start, COMPRESSION_PERIODS)
-        gains.append(20 * np.log10(p1db.tone(table[:, 0], table[:, 3], F0, start, COMPRESSION_PERIODS) / emf))
+    gains = list(p1db.gains_db(table[:, 0], table[:, 1], table[:, 3], F0, COMPRESSION_STEP_S,
+                               len(COMPRESSION_POWERS_DBM), COMPRESSION_PERIODS, settle=COMPRESSION_SETTLE_S))
     power, reached = p1db.compression_point(COMPRESSION_POWERS_DBM, gains)
     if not reached:
         raise ValueError(f"the path is not 1 dB compressed at {power:g} dBm")

@@ -29,11 +29,11 @@ def tone(times, values, frequency, start, periods):
     return 2 * abs(np.mean(resampled * np.exp(-2j * np.pi * frequency * grid)))
 
 
-def gains_db(times, inputs, outputs, frequency, step_time, steps, periods):
-    """Gain of each step, measured over its last whole periods."""
+def gains_db(times, inputs, outputs, frequency, step_time, steps, periods, settle=0.0):
+    """Gain of each step, measured over its last whole periods; the steps follow settle."""
     gains = []
     for step in range(steps):
-        start = (step + 1) * step_time - periods / frequency
+        start = settle + (step + 1) * step_time - periods / frequency
         amplitude_in = tone(times, inputs, frequency, start, periods)
         amplitude_out = tone(times, outputs, frequency, start, periods)
         if amplitude_in <= 0:
@@ -86,33 +86,47 @@ def open_circuit_amplitude(power_dbm, resistance=100.0):
     return math.sqrt(8 * resistance * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def schedule(step=STEP_S):
+def schedule(step=STEP_S, powers=POWERS_DBM, settle=SETTLE_S):
     """Segments (start, stop, power, index of the step) of one state's run, and the run's end.
 
     Each state gets a run of its own from the operating point: the bias and the gate feeds
     take tens of nanoseconds to give back the last tenth of a dB after the top of a sweep,
     so a second state in the same run would start its sweep with too much gain.
     """
-    segments, time = [(0.0, SETTLE_S, POWERS_DBM[0], None)], SETTLE_S
-    for index, power in enumerate(POWERS_DBM):
+    segments, time = [(0.0, settle, powers[0], None)], settle
+    for index, power in enumerate(powers):
         segments.append((time, time + step, power, index))
         time += step
     return segments, time
 
 
-def envelope(step=STEP_S):
+def envelope(step=STEP_S, powers=POWERS_DBM, settle=SETTLE_S):
     """PWL points of the open-circuit differential amplitude."""
-    segments, _ = schedule(step)
-    points = [(0.0, open_circuit_amplitude(POWERS_DBM[0]))]
+    segments, _ = schedule(step, powers, settle)
+    points = [(0.0, open_circuit_amplitude(powers[0]))]
     for start, stop, power, _ in segments:
         level = open_circuit_amplitude(power)
         points += [(start + 1e-12, level), (stop, level)]
     return points[:1] + points[2:]
 
 
+def stepped_source(points):
+    """The 19.5 GHz source stepped in amplitude along the PWL points, 50 ohm each side, and
+    the 50 ohm loads; the tone is v(src_p,src_n) and the output v(rfout_p,rfout_n)."""
+    pwl = "\n".join(f"+ {time:.6e} {value:.6e}" for time, value in points)
+    return f"""* differential 19.5 GHz source, 50 ohm each side, stepped amplitude
+venv env 0 pwl(
+{pwl})
+bsrc_p src_p 0 v=0.5*v(env)*sin(2*pi*{F0:g}*time)
+bsrc_n src_n 0 v=-0.5*v(env)*sin(2*pi*{F0:g}*time)
+rsrc_p src_p rfin_p 50
+rsrc_n src_n rfin_n 50
+rout_p rfout_p 0 50
+rout_n rfout_n 0 50"""
+
+
 def deck(code, step=STEP_S):
     _, end = schedule(step)
-    pwl = "\n".join(f"+ {time:.6e} {value:.6e}" for time, value in envelope(step))
     phase_sources = "\n".join(f"vphase{bit} phase{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(5))
     cosim = (ROOT / "benches" / "ctrl_cosim.sp").read_text().replace("$ROOT", str(ROOT))
     return f"""THIPS p1db: input power stepped at 19.5 GHz in state {code}, ctrl in the run
@@ -123,15 +137,7 @@ def deck(code, step=STEP_S):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 
-* differential 19.5 GHz source, 50 ohm each side, stepped amplitude
-venv env 0 pwl(
-{pwl})
-bsrc_p src_p 0 v=0.5*v(env)*sin(2*pi*{F0:g}*time)
-bsrc_n src_n 0 v=-0.5*v(env)*sin(2*pi*{F0:g}*time)
-rsrc_p src_p rfin_p 50
-rsrc_n src_n rfin_n 50
-rout_p rfout_p 0 50
-rout_n rfout_n 0 50
+{stepped_source(envelope(step))}
 rdo det_out 0 1meg
 rdr det_ref 0 1meg
 

@@ -48,31 +48,14 @@ def header(folder):
 
 
 def ac_deck(folder):
-    ks = " ".join(str(k) for k in range(40))
-    sparams = " ".join(f"S_{a}_{b}" for a in range(1, 5) for b in range(1, 5))
     return f"""THIPS testmode, AC phases of the eight states
 {header(folder)}
 .include {ROOT / 'benches' / 'gate_sources.sp'}
-vp1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
-vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
-vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
+{spice.PORTS}
 {DUT}
 
 .control
-{(ROOT / 'build' / 'ctrl' / 'words.spice').read_text()}op
-set opplot = $curplot
-setplot const
-let vddv = {{$opplot}}.v(vdd)
-foreach code {" ".join(map(str, CODES))}
-  let w = word$code
-  foreach k {ks}
-    let level = w[$k]*vddv
-    alter vg$k dc = $&level
-  end
-  sp lin 1 {F0:g} {F0:g}
-  wrdata sp_$code {sparams}
-end
+{spice.word_sweep(CODES, F0)}
 noise v(det_out,det_ref) vp1 dec 20 1 10k
 print onoise_total
 .endc
