@@ -25,8 +25,9 @@ foreach {first load} {0 0.014 4 0.021 8 0.039 12 0.070 16 0.039} {
 set_load 0.01 [get_ports {state* reading* done}]
 
 # Before the tree this is -clock clk; once it is built, the delays count from
-# the register whose clock arrival is nearest the mean.
-source /opt/signoff/sdc.tcl
+# the register whose clock arrival is nearest the mean (signoff's procedures,
+# found by flow/run.sh).
+source $::env(SIGNOFF_SDC_TCL)
 set outside [at_mean_arrival clk]
 
 # Inputs are budgeted as if a register on clk sent them (0.4 ns, about its

@@ -14,6 +14,12 @@ flow_path=$(tr : '\n' <<< "$PATH" | grep -vx "$root/.venv/bin" | paste -sd: -)
 flow_python=$(PATH=$flow_path command -v python3) || { echo "flow: no python3 on PATH" >&2; exit 1; }
 "$flow_python" -c 'import yaml' || { echo "flow: $flow_python has no yaml module" >&2; exit 1; }
 
+# signoff's SDC procedures (at_mean_arrival), which lie beside the installed command;
+# the SDC sources them through SIGNOFF_SDC_TCL
+signoff_bin=$(command -v signoff) || { echo "flow: signoff is not installed" >&2; exit 1; }
+export SIGNOFF_SDC_TCL="$(dirname "$(dirname "$(readlink -f "$signoff_bin")")")/sdc.tcl"
+[ -f "$SIGNOFF_SDC_TCL" ] || { echo "flow: no $SIGNOFF_SDC_TCL beside signoff" >&2; exit 1; }
+
 # the stock flow
 rm -rf "$work"
 mkdir -p "$work"
