@@ -61,7 +61,7 @@ With the square-law pair AC-coupled from the core outputs (cap_cmim and rppd to 
 Detector settling past 1.5 ns with wire loads
 ---------------------------------------------
 
-Three cascoded DC gain stages settled in 1.5 to 1.6 ns once the estimated wire loads were added. Four stages with rebalanced sizes settle in 1.16 to 1.41 ns over the corners.
+Three cascoded DC gain stages settled in 1.5 to 1.6 ns once the estimated wire loads were added. Four stages with rebalanced sizes settled in 1.16 to 1.41 ns over the corners. The matched RC gate feeds that cleared the test-mode readings (see "Detector gates fed through coupling capacitors") then slowed them to 1.58 ns at ss_hot and 1.57 ns at ss_cold, and the square law of that first cut departed by -5.7 to -6.4% at its own level of 25 mV (CI run of commit 6f9c3c1).
 
 Bias reference current low
 --------------------------
@@ -73,6 +73,15 @@ RF gain stage of the detector
 
 The detector was planned with an RF gain stage ahead of the square-law pair. A pseudo-differential stage of 0.76 mA gave 1.3 times at its drains and 1.18 times into the pair, a tailed pair of 0.3 mA lost 1 dB, and one of 0.6 mA gained 2.3 dB. Into the pair's 20 fF gates the gain would fall below unity, so the stage was left out and its current went into DC gain after the pair.
 
+Detector square law and settling
+--------------------------------
+
+Three designs of the detector have missed its square-law row (5%) and its settling row (1.5 ns):
+
+1. Four DC gain stages after the pair, with no RF gain: -5.7 to -6.4% of square law at its own level of 25 mV and 1.58 ns of settling (CI run of commit 6f9c3c1). Its output noise buried the readings (see "RF gain stage of the detector" and "Detector offset under mismatch").
+2. Tuned MOS gain stages ahead of an 80 um square-law pair, tried during the redesign that followed: -18 to +24% of square law over the corners and 2.6 to 3.9 ns of settling. These figures were taken from detector bench runs outside CI, which were not kept, and the open-items list of commit 036cc5a records them.
+3. Three npn13G2 stages at a loaded Q of 2 to 3 on a weak-inversion bias ahead of a 40 um pair (commit 01fd560 and after): -13.0% at ff_cold, -9.5% at ss_hot_fastrc, -6.5% at tt and -5.6% at ss_cold against 5%, -18.9% in the worst of 30 mismatch samples, and 1.79 ns of settling at ff_cold (CI run of commit b1747a9). The RF gain to the pair's gates spreads by about 4 dB over the corners and is highest at ff_cold, where the swing passes the pair's overdrive and the pair clips at the crest. The first stage's base bias (97 fF and 1.7 kohm, 0.17 ns) and the tail-bias nodes, which the rectified signal moves, set the settling.
+
 Detector offset under mismatch
 ------------------------------
 
@@ -81,10 +90,12 @@ The detector's DC gain follows the rectifying pair without any offset correction
 Operating point diverging in the detector
 -----------------------------------------
 
-Every operating point of the whole circuit fell back to gmin stepping, about 2.5 s an op at tt and far more at ss_cold with mismatch, where source stepping and the transient fallback were also needed. Removing one block at a time showed that the circuit without the detector solves directly, also at ss_cold with mismatch. From an all-zero start, the common-source nodes of the detector's pairs (the shared tail ``s`` and ``t1`` to ``t4``) leave the supply range during Newton's first iterations, and the OSDI models have no voltage limiting to pull them back. The benches built on an operating point set a .nodeset on those five nodes at their typical values until the detector was redesigned. The present detector has no such tails and no nodeset, and its operating point solves directly at tt, ss_cold and ff_cold (see "npn self-heating in the first Newton steps
+Every operating point of the whole circuit fell back to gmin stepping, about 2.5 s an op at tt and far more at ss_cold with mismatch, where source stepping and the transient fallback were also needed. Removing one block at a time showed that the circuit without the detector solves directly, also at ss_cold with mismatch. From an all-zero start, the common-source nodes of the detector's pairs (the shared tail ``s`` and ``t1`` to ``t4``) leave the supply range during Newton's first iterations, and the OSDI models have no voltage limiting to pull them back. The benches built on an operating point set a .nodeset on those five nodes at their typical values until the detector was redesigned. The present detector has no such tails and no nodeset, and its operating point solves directly at tt, ss_cold and ff_cold (see "npn self-heating in the first Newton steps").
+
+npn self-heating in the first Newton steps
 ------------------------------------------
 
-At ss_hot and ss_hot_fastrc the operating point of the detector alone, and of the whole circuit, needs ngspice's gmin stepping, though no bench reaches the transient fallback. Removing one block at a time showed that a single npn stage is enough, and that the same stage with self-heating switched off (selft=0) solves directly. A lone npn13G2 with its base and collector held by sources (tests/cases/npn_hot_op.sp) does the same: above about 65 C ngspice prints "The temperature limiting function received NaN" and hands the operating point to gmin stepping, with any number of Newton iterations (itl1 up to 2000 was run); at 27 C, or with selft=0, it solves directly. ngspice's first Newton step puts every junction at its critical voltage, where each transistor carries about 18 mA whatever its size, and the thermal node of the VBIC model (about 11 kK/W at Nx=1) takes that as hundreds of kelvin; Nx of 2, 4 and 8 did not help. The case stays in the tests, which fail if a later ngspice solves it directly. A thermal node that starts at the ambient temperature is not something a netlist can give without a nodeset, so the item stays open.
+At ss_hot and ss_hot_fastrc the operating point of the detector alone, and of the whole circuit, needs ngspice's gmin stepping, though no bench reaches the transient fallback. Removing one block at a time showed that a single npn stage is enough, and that the same stage with self-heating switched off (selft=0) solves directly. A lone npn13G2 with its base and collector held by sources (tests/cases/npn_hot_op.sp) does the same: above about 65 C ngspice prints "The temperature limiting function received NaN" and hands the operating point to gmin stepping, with any number of Newton iterations (itl1 up to 2000 was run); at 27 C, or with selft=0, it solves directly. ngspice's first Newton step puts every junction at its critical voltage, where each transistor carries about 18 mA whatever its size, and the thermal node of the VBIC model (about 11 kK/W at Nx=1) takes that as hundreds of kelvin; Nx of 2, 4 and 8 did not help. The case stays in the tests, which fail if a later ngspice solves it directly. Gmin stepping ends on the true operating point: at 85 C the lone transistor settles at 0.576 mA with its self-heating, against 0.510 mA with selft=0 (ngspice on tests/cases/npn_hot_op.sp at commit 34d6a5a). It is a limit of the simulator that the design lives with, not a fault of the circuit or of the sign-off: the benches accept gmin stepping at the hot corners, no bench reaches the transient fallback, and the case stays in the tests.
 
 At ff_cold the same self-heating made 13 of the 32 codes of the ac bench need gmin stepping, without the NaN: Newton converged there, but in 100 to 300 iterations. The configuration's ngspice options now allow 300 (itl1), and every operating point of the ac bench at ff_cold solves directly. The mc bench at ss_cold with mismatch still needs gmin stepping in two of three samples tried, with the NaN at -40 C; selft=0 solves the same deck directly.
 

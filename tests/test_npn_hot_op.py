@@ -1,7 +1,8 @@
-"""The kit's npn13G2 with self-heating needs gmin stepping at the hot corners, whatever the circuit.
+"""A lone npn13G2 at a fixed bias: ngspice reaches its operating point by gmin stepping at 85 C
+with the kit's self-heating on (selft=1), and directly at 85 C with selft=0 and at 27 C with selft=1.
 
-This holds the cause of the open detector_startup item: if a later ngspice solves the
-lone transistor directly, this test fails and the item is to be looked at again.
+doc/failures.rst ("npn self-heating in the first Newton steps") traces the gmin stepping of the hot
+corners' operating points to this. If a later ngspice solves the first case directly, this test fails.
 """
 
 import os

@@ -1,11 +1,13 @@
 """The datasheet's tables of electrical characteristics, from a sign-off run and the noise record.
 
 python3 -m thips.datasheet RUN "RUN NAME" records/noise_figure.txt "NOISE NAME" doc/datasheet_figures.rst
+python3 -m thips.datasheet --netlist FOLDER
 
 RUN is a sign-off run folder of signoff/thips.toml (build/signoff/thips after make check). The
 rows' limits come from signoff/thips.limits.toml and signoff/thips.toml; the figures from the
 run's spec/values.csv and the testmode bench's logs, and the noise figures from the record of
-make noise-figure. The output is an rst fragment that doc/datasheet.rst includes.
+make noise-figure. The output is an rst fragment that doc/datasheet.rst includes. The source of
+each row is what its bench simulated in that run. --netlist prints that for a bench's run folder.
 """
 
 import csv
@@ -18,31 +20,30 @@ from thips.curves import CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# (row, parameter, unit, source, digits): the summary table, in the datasheet's order;
-# "extracted" benches simulate the whole circuit with vga_core's extraction
+# (row, parameter, unit, digits): the summary table, in the datasheet's order; each row's
+# source is read from the run folder of the bench behind its figure
 SUMMARY = [
-    ("phase_rms", "RMS phase error, 32 states, 19.5 GHz", "deg", "extracted", 2),
-    ("gain_rms", "RMS gain error, 32 states, 19.5 GHz", "dB", "extracted", 3),
-    ("gain_mean_stretch", "Mean gain (Sdd21), 32 states, 19.5 GHz", "dB", "extracted", 2),
-    ("s11", "Worst differential S11, 18 to 21 GHz, 32 states", "dB", "extracted", 2),
-    ("p1db", "Input P1dB, 19.5 GHz, states 0 and 4", "dBm", "extracted", 2),
-    ("power", "Supply power, normal mode, tt", "mW", "extracted", 2),
-    ("noise", "Noise figure at 19.5 GHz, worst of 32 states", "dB", "extracted, estimate from .noise", 2),
-    ("mismatch", "Share of 40 mismatch samples at ss_cold with RMS phase error of 9 deg or less", "", "extracted", 2),
-    ("gain_spread", "Sigma of the mean gain, 40 mismatch samples at ss_cold", "dB", "extracted", 2),
-    ("testmode", "Test-mode phase at -20 dBm, 8 states, RMS error against the AC phase", "deg", "extracted", 2),
-    ("testmode_noise", "Smallest test-mode reading above dark over the detector output noise (1 Hz to 10 kHz)", "",
-     "extracted, noise from .noise", 1),
-    ("startup", "Bias within 1% of its final current after a supply ramp of 100 ns or 10 us", "ns", "extracted", 0),
-    ("output_dc", "Output DC level, idle", "V", "extracted", 3),
-    ("vga_headroom", "Smallest saturation margin with the signal present, steering arrays", "mV", "extracted", 1),
-    ("qaf_quadrature", "QAF quadrature error, 19.5 GHz", "deg", "schematic", 2),
-    ("qaf_balance", "QAF I/Q balance, 19.5 GHz", "dB", "schematic", 2),
-    ("detector_floor", "Detector reading above dark for 1.15 mV peak differential", "mV", "schematic", 2),
-    ("detector_law", "Detector departure from square law at 9.6 mV peak differential", "%", "schematic", 1),
-    ("detector_settle", "Detector settling to 0.1% after a step of RF amplitude", "ns", "schematic", 2),
-    ("detector_current", "Detector supply current", "mA", "schematic", 2),
-    ("model_agreement", "Model against transistors, difference of RMS phase error, tt", "deg", "model and extracted", 4),
+    ("phase_rms", "RMS phase error, 32 states, 19.5 GHz", "deg", 2),
+    ("gain_rms", "RMS gain error, 32 states, 19.5 GHz", "dB", 3),
+    ("gain_mean_stretch", "Mean gain (Sdd21), 32 states, 19.5 GHz", "dB", 2),
+    ("s11", "Worst differential S11, 18 to 21 GHz, 32 states", "dB", 2),
+    ("p1db", "Input P1dB, 19.5 GHz, states 0 and 4", "dBm", 2),
+    ("power", "Supply power, normal mode, tt", "mW", 2),
+    ("noise", "Noise figure at 19.5 GHz, worst of 32 states", "dB", 2),
+    ("mismatch", "Share of 40 mismatch samples at ss_cold with RMS phase error of 9 deg or less", "", 2),
+    ("gain_spread", "Sigma of the mean gain, 40 mismatch samples at ss_cold", "dB", 2),
+    ("testmode", "Test-mode phase at -20 dBm, 8 states, RMS error against the AC phase", "deg", 2),
+    ("testmode_noise", "Smallest test-mode reading above dark over the detector output noise (1 Hz to 10 kHz)", "", 1),
+    ("startup", "Bias within 1% of its final current after a supply ramp of 100 ns or 10 us", "ns", 0),
+    ("output_dc", "Output DC level, idle", "V", 3),
+    ("vga_headroom", "Smallest saturation margin with the signal present, steering arrays", "mV", 1),
+    ("qaf_quadrature", "QAF quadrature error, 19.5 GHz", "deg", 2),
+    ("qaf_balance", "QAF I/Q balance, 19.5 GHz", "dB", 2),
+    ("detector_floor", "Detector reading above dark for 1.15 mV peak differential", "mV", 2),
+    ("detector_law", "Detector departure from square law at 9.6 mV peak differential", "%", 1),
+    ("detector_settle", "Detector settling to 0.1% after a step of RF amplitude", "ns", 2),
+    ("detector_current", "Detector supply current", "mA", 2),
+    ("model_agreement", "Model against transistors, difference of RMS phase error, tt", "deg", 4),
 ]
 
 # (row or testmode log key, parameter, digits, scale): the table by corner
@@ -111,6 +112,45 @@ def testmode_values(run):
     return values
 
 
+def netlist(folder):
+    """What a bench simulated, from the cells.spice files that signoff writes into its run folders.
+
+    signoff heads each block of that netlist with a comment line of the block's name, and an
+    extracted block with one more line "* NAME, extracted by the project".
+    """
+    files = sorted(Path(folder).rglob("cells.spice"))
+    if not files:
+        raise SystemExit(f"datasheet: no cells.spice under {folder}")
+    blocks, extracted = set(), set()
+    for path in files:
+        text = path.read_text()
+        extracted |= set(re.findall(r"^\* (\w+), extracted by the project$", text, re.M))
+        blocks |= {name for name in re.findall(r"^\* (\w+)$", text, re.M)
+                   if re.search(rf"^\.subckt {name}\b", text, re.M)}
+    if not blocks:
+        raise SystemExit(f"datasheet: {folder} names no block in its cells.spice")
+    schematic = sorted(blocks - extracted)
+    parts = [f"{', '.join(sorted(extracted))} extracted"] if extracted else []
+    if schematic:
+        parts.append(f"{', '.join(schematic)} schematic")
+    return "; ".join(parts)
+
+
+def source(run, row):
+    """The source column of a row: the blocks that its bench simulated, and the model where it took part."""
+    bench = row["figure"].split(".")[0]
+    text = netlist(Path(run) / "spec" / bench)
+    return f"model, and {text}" if bench == "model" else text
+
+
+def noise_source(path):
+    """The netlist line that make noise-figure writes into the noise record."""
+    found = re.search(r"^# netlist: (.+)$", Path(path).read_text(), re.M)
+    if not found:
+        raise SystemExit(f"datasheet: {path} names no netlist")
+    return f"{found[1]}; estimate from .noise"
+
+
 def noise_values(path):
     """State 0's and the worst state's noise figure at each corner, from the noise record."""
     values = {"noise code 0": {}, "noise worst": {}}
@@ -136,17 +176,16 @@ def number(value, digits):
     return f"{value:.{digits}f}"
 
 
-def summary_rows(values, rows, run_name, noise_name):
+def summary_rows(values, rows, run, run_name, noise, noise_name):
     table = []
-    for name, parameter, unit, source, digits in SUMMARY:
+    for name, parameter, unit, digits in SUMMARY:
         if name == "noise":
             found = values["noise worst"]
-            row = {"max": None}
-            limit, run = "none", noise_name
+            limit, named, simulated = "none", noise_name, noise_source(noise)
             where = max(found, key=found.get)
         else:
             found, row = values[name], rows[name]
-            limit, run = limit_text(row), run_name
+            limit, named, simulated = limit_text(row), run_name, source(run, row)
             # the worst value is the one furthest outside or nearest the limit
             if row.get("max") is not None and row.get("min") is not None:
                 where = max(found, key=lambda w: max(found[w] - row["max"], row["min"] - found[w]))
@@ -157,7 +196,7 @@ def summary_rows(values, rows, run_name, noise_name):
             if not all(met(row, value) for value in found.values()):
                 limit += ", missed"
         table.append([parameter, number(min(found.values()), digits), number(max(found.values()), digits),
-                      where, limit, unit, source, run])
+                      where, limit, unit, simulated, named])
     return table
 
 
@@ -171,6 +210,9 @@ def corner_rows(values):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 2 and argv[0] == "--netlist":
+        print(netlist(argv[1]))
+        return 0
     if len(argv) != 5:
         raise SystemExit(__doc__)
     run, run_name, noise, noise_name, out = argv
@@ -181,7 +223,7 @@ def main(argv=None):
     text = [f".. generated by python3 -m thips.datasheet from {run_name} and {noise_name}; do not edit", "",
             list_table([30, 8, 8, 12, 12, 8, 12, 10],
                        ["Parameter, conditions", "Least", "Greatest", "Worst at", "Limit", "Unit", "Source", "Run"],
-                       summary_rows(values, rows, run_name, noise_name)),
+                       summary_rows(values, rows, run, run_name, noise, noise_name)),
             "",
             f"The figures of each corner follow ({run_name}; the noise figures: {noise_name}). "
             "The mean gain of a corner is the mean of the 32 states' Sdd21.",

@@ -1,8 +1,7 @@
-lone npn13G2 at a fixed bias: the operating point that the detector's hot corners need
-* A single transistor with its base and collector held by sources. With the
-* kit's self-heating on (selft=1) ngspice's VBIC hands this operating point to
-* gmin stepping above about 65 C; with selft=0, or at 27 C, Newton solves it
-* directly. tests/test_npn_hot_op.py fills in the kit path, SELFT and TEMP.
+lone npn13G2 at a fixed bias, its self-heating set by SELFT
+* A single transistor with its base and collector held by sources.
+* tests/test_npn_hot_op.py fills in the kit path, SELFT and TEMP, and reads
+* whether ngspice solves the operating point directly or by gmin stepping.
 .lib PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .temp TEMP
 vc c 0 1.14
