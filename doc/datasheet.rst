@@ -469,6 +469,94 @@ vga_core, the two steering arrays, is drawn from the kit's sg13_lv_nmos PCells b
 
 The 20 I and 20 Q unit columns stand in one row, with two dummy columns at each end, in an order symmetric about the row's centre, so that every bit group and each array has its centroid there. The outp and outn buses, and the dp and dn buses, are mirror images about the row's axis. The largest extracted coupling between an I and a Q drain bus is 1.26 fF, against 2 fF (row iq_coupling).
 
+Each unit is a column of its four switches. The top half of each column holds the switches on dp and the bottom half their mirror images on dn. Each out bus runs in Metal2 over its own switches. The I drain bus runs between the two switches of each half and the Q drain bus outside them, each between grounded Metal2 shields, so that no drain bus runs beside an out bus and only the Q units' inner drain strips cross the I bus. The gates of the a and an switches rise in Metal3 to 40 gate tracks above the array, those of b and bn to 40 tracks below. A substrate tap runs along the axis and at both ends.
+
+signoff/vga_core.toml (kind analog) judges the block alone: KLayout DRC, LVS by Magic and netgen, Magic's extraction (capacitance only), the vga bench's RMS phase over the 32 states on the extracted block at its four corners (row array_phase_rms), and the wiring bench (thips/wiring.py), which reads the extracted capacitors and holds the largest coupling between an I and a Q drain bus at 2 fF (row iq_coupling). Its fault layout_swap exchanges the drain buses of an I unit and a Q unit in the drawing, and LVS refuses it. Magic extracts every finger as a transistor of its own, and a finger simulated alone carries more gate capacitance than it has in its device, so the benches simulate Magic's netlist with the two fingers of each switch joined into one device (thips/fingers.py), with every capacitor kept.
+
+The wiring capacitance of the extracted block, printed by the wiring bench of signoff/vga_core.toml in the CI run of commit b0171f3 (the drawing has not changed since):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 24 36
+
+   * - Net
+     - Wiring capacitance (fF)
+     - Pair imbalance (fF)
+     - Coupling to outp less coupling to outn (fF)
+   * - outp
+     - 67.65
+     - 0.04 (outp to outn)
+     -
+   * - outn
+     - 67.61
+     -
+     -
+   * - dip
+     - 39.09
+     - 0.001 (dip to din)
+     - 0.10
+   * - din
+     - 39.09
+     -
+     - 0.10
+   * - dqp
+     - 42.62
+     - 0.000 (dqp to dqn)
+     - 0.20
+   * - dqn
+     - 42.62
+     -
+     - 0.20
+
+The extracted array against its schematic without wire loads, on the ac bench with the first-cut resistive load: the extracted figures come from the CI run of commit b0171f3, the schematic ones from ``signoff sim signoff/thips.toml ac --schematic`` at the same commit. The wiring cost 0.9 to 1.2 dB of gain and added up to 0.18 degrees RMS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - RMS phase error, extracted (deg)
+     - RMS phase error, schematic (deg)
+     - RMS gain error, extracted (dB)
+     - RMS gain error, schematic (dB)
+     - Mean gain, extracted (dB)
+     - Mean gain, schematic (dB)
+   * - tt
+     - 0.60
+     - 0.42
+     - 0.243
+     - 0.233
+     - -17.41
+     - -16.39
+   * - ss_cold
+     - 0.65
+     - 0.55
+     - 0.247
+     - 0.242
+     - -20.07
+     - -18.89
+   * - ss_hot
+     - 1.53
+     - 1.49
+     - 0.330
+     - 0.330
+     - -18.15
+     - -17.12
+   * - ss_hot_fastrc
+     - 0.61
+     - 0.50
+     - 0.245
+     - 0.241
+     - -16.73
+     - -15.88
+   * - ff_cold
+     - 1.67
+     - 1.60
+     - 0.342
+     - 0.328
+     - -17.03
+     - -16.01
+
 ctrl
 ~~~~
 
@@ -507,6 +595,242 @@ The routed block is 121 by 121 um with 305 cells. The GDS is not committed; ``ma
 .. figure:: ctrl_layout.png
 
    ctrl after the stock OpenROAD flow on ihp-sg13g2: placed cells and routing.
+
+Transient accuracy
+------------------
+
+A transient at 19.5 GHz must keep the Q 17 gate tanks and the detector's tuned stages undamped. A convergence run of the p1db transient at tt, code 0, with a steady -30 dBm tone compared its gain (output over source EMF plus 6.02 dB) with the ac bench's Sdd21 of -18.68 dB. It ran outside CI on the first-cut circuit (schematic, before the bias block's redesign), and it was not run again on the extracted array:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Method
+     - Largest step
+     - reltol
+     - Gain (dB)
+     - Against the AC (dB)
+   * - gear
+     - 3 ps
+     - 1e-3
+     - -19.985
+     - -1.31
+   * - gear
+     - 1 ps
+     - 1e-3
+     - -18.804
+     - -0.12
+   * - gear
+     - 0.5 ps
+     - 1e-3
+     - -18.707
+     - -0.03
+   * - trap
+     - 3 ps
+     - 1e-3
+     - -18.935
+     - -0.26
+   * - trap
+     - 2 ps
+     - 1e-3
+     - -18.791
+     - -0.11
+   * - trap
+     - 1.5 ps
+     - 1e-3
+     - -18.741
+     - -0.06
+   * - trap
+     - 1 ps
+     - 1e-3
+     - -18.705
+     - -0.03
+   * - trap
+     - 0.5 ps
+     - 1e-3
+     - -18.684
+     - 0.00
+
+The p1db and testmode transients use trap at 2 ps with reltol 1e-3 (1.5 ps in the CI runs before commit b0171f3). The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. After a step the gain settles within 0.003 dB in 0.8 ns. Steps of 3.08 ns gave 6.77 dBm at tt against 6.71 dBm with the bench's 1.03 ns steps. The detector bench uses trap at 0.5 ps. At tt its RF gain in the transient (28.78 dB) agrees with the AC analysis (28.79 dB) and with a run at 0.25 ps within 0.01 dB, while gear at 3 ps lost 3 dB of it at ss_cold.
+
+
+
+Runs outside CI
+---------------
+
+Make targets run what is too long for CI, and their results are recorded here, failures too. ``make crossings`` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and ``make testmode-mismatch`` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml). ``make model-records`` makes the model's records (see Verilog-A model). ``make noise-figure`` runs the noise bench at the five corners and writes records/noise_figure.txt, and ``make detector-law`` runs the detector's law sweep (ten levels from 0.5 to 12 mV) at the five corners. ``make datasheet-plots RUN=... RUN_NAME=...`` draws the datasheet's curves in doc/ from the folders of a run and of those two. ``make datasheet-tables RUN=... RUN_NAME=...`` writes the datasheet's tables of electrical characteristics (doc/datasheet_figures.rst) from a run's folder and records/noise_figure.txt.
+
+The crossings, from ``make crossings`` at commit eff56cd (schematic): ff at 85 C and 1.14 V with slow passives, ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16 16
+
+   * - Bench and figure
+     - ff hot, slow RC
+     - ss cold, fast RC
+     - ff cold, slow RC
+     - sf
+     - fs
+   * - vga: RMS phase error (deg)
+     - 0.35
+     - 0.39
+     - 0.33
+     - 0.35
+     - 0.38
+   * - vga: RMS gain error (dB)
+     - 0.23
+     - 0.23
+     - 0.23
+     - 0.23
+     - 0.23
+   * - vga: smallest saturation margin with signal (mV)
+     - 102
+     - 114
+     - 182
+     - 193
+     - 195
+   * - qaf: quadrature error (deg)
+     - -4.14
+     - -2.20
+     - -0.92
+     - 1.77
+     - 0.96
+   * - qaf: I/Q balance (dB)
+     - -0.06
+     - 0.16
+     - 0.11
+     - -0.10
+     - -0.04
+   * - qaf: worst S11 (dB)
+     - -17.6
+     - -13.3
+     - -14.6
+     - -18.2
+     - -18.3
+   * - power: supply (mW)
+     - 16.3
+     - 10.9
+     - 14.0
+     - 15.0
+     - 15.4
+   * - power: bias reference (uA)
+     - 89.7
+     - 68.8
+     - 69.1
+     - 82.6
+     - 80.5
+   * - power: output DC (V)
+     - 0.84
+     - 0.97
+     - 1.02
+     - 0.96
+     - 0.95
+   * - detector: reading above dark for 1.15 mV (mV)
+     - 0.59
+     - 1.54
+     - 1.54
+     - 1.66
+     - 1.60
+   * - detector: square law at 9.6 mV (%)
+     - -11.9
+     - -16.3
+     - +3.7
+     - -6.6
+     - -7.0
+   * - detector: settling (ns)
+     - 1.88
+     - 1.90
+     - 2.00
+     - 1.03
+     - 1.82
+   * - detector: reading over output noise
+     - 20.4
+     - 63.4
+     - 53.4
+     - 53.7
+     - 53.3
+   * - detector: supply (mA)
+     - 5.53
+     - 3.31
+     - 4.01
+     - 4.69
+     - 4.89
+   * - startup: settling after a 100 ns ramp (ns)
+     - 180
+     - 79
+     - 19
+     - 141
+     - 145
+   * - startup: detector reference current (uA)
+     - 14.9
+     - 10.2
+     - 10.5
+     - 13.2
+     - 13.3
+
+Every block works at every crossing: the arrays keep their on-count and current spread at zero, the bias and the detector start, and the vga, qaf, floor and current rows hold. The detector's square law and settling miss their rows at the crossings as they do at the corners, and its reading at ff hot with slow passives is 20 times its noise at the 1.15 mV level of ss_cold. The vga bench's lowest margin is at ff hot at low supply, not at ss_cold.
+
+The testmode bench on five fixed-seed mismatch samples at tt, from ``make testmode-mismatch`` at commit eff56cd (schematic), met the testmode row in every sample:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Sample
+     - Dark reading (mV)
+     - Smallest reading above dark (mV)
+     - Reading over output noise
+     - Recovered phase error (deg RMS)
+   * - 1
+     - -11.05
+     - 3.04
+     - 103
+     - 0.53
+   * - 2
+     - -12.77
+     - 3.45
+     - 114
+     - 1.53
+   * - 3
+     - -8.52
+     - 3.50
+     - 116
+     - 1.67
+   * - 4
+     - -8.36
+     - 3.13
+     - 101
+     - 1.14
+   * - 5
+     - -13.63
+     - 3.05
+     - 100
+     - 1.11
+
+Earlier runs outside CI:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Result
+   * - qaf bench at ff, 85 C, 1.14 V with slow passives; ss, -40 C with fast passives; ff, -40 C with slow passives (first cut)
+     - quadrature -4.14, -2.20 and -0.92 degrees, balance -0.06, +0.16 and +0.11 dB, S11 -17.6, -13.3 and -14.6 dB
+   * - qaf bench, 10 mismatch samples at ss_cold (first cut)
+     - sigma of 0.50 degrees of quadrature and 0.037 dB of balance
+   * - first-cut detector (four DC stages, no RF gain) at the test-mode levels, all five corners
+     - output noise 2.7 to 7.0 mV rms, reading of 0.04 to 0.13 mV for a reference alone, a ratio of 0.013 to 0.024
+   * - p1db at tt with steps of 3.08 ns
+     - 6.77 dBm, against 6.71 dBm with the bench's 1.03 ns steps
+
+
+
+CI time
+-------
+
+CITIME
 
 Open items
 ----------
