@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of THIPS was reviewed before design work by reviewers who had only the specification and the plan. Each fault they showed is a row below, with the case that fails, its severity, the fix, and the test or run that covers it. A second reading of the plan added the start-up case, and the first design work found two faults of the detector; these three rows follow row 14. A review of the revised plan after the first cut added rows 18 to 22. Row 22 is covered by the drawn vga_core.
+The design of THIPS was read for faults at three points, each time by hand calculation against the specification, and each fault that could be shown with a failing case is a row below, with its severity, the fix, and the test or run that covers it. The first reading took only the specification and the plan of the design, with the kit's model files and ngspice's source, before any circuit existed (rows 1 to 14). Rows 15 to 17 were found by the first design work. The second reading took the revised plan with the first-cut cells and figures, and one .noise run of the first-cut detector at tt (rows 18 to 22). The third reading took the landed circuit of commit 34d6a5a (cells, benches, ctrl, layout script, model and documents) with operating-point and AC runs of the bias block and the detector alone at tt, ff_cold and ss_hot, and a reading of the revised plan that followed it (rows 23 to 34). A row whose cover is not built yet says so, and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

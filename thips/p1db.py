@@ -125,8 +125,8 @@ rout_p rfout_p 0 50
 rout_n rfout_n 0 50"""
 
 
-def deck(code, step=STEP_S):
-    _, end = schedule(step)
+def deck(code, step=STEP_S, method=METHOD, max_step=MAX_STEP_S, powers=POWERS_DBM):
+    _, end = schedule(step, powers)
     phase_sources = "\n".join(f"vphase{bit} phase{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(5))
     cosim = (ROOT / "benches" / "ctrl_cosim.sp").read_text().replace("$ROOT", str(ROOT))
     return f"""THIPS p1db: input power stepped at 19.5 GHz in state {code}, ctrl in the run
@@ -137,7 +137,7 @@ def deck(code, step=STEP_S):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 
-{stepped_source(envelope(step))}
+{stepped_source(envelope(step, powers))}
 rdo det_out 0 1meg
 rdr det_ref 0 1meg
 
@@ -155,9 +155,9 @@ xdut rfin_p rfin_n rfout_p rfout_n
 
 * reltol 1e-3 and trtol 7 for the transient: with d_cosim in the run ngspice
 * otherwise takes trtol 1, and the run would take four times as long
-.option {METHOD}
+.option {method}
 .save v(src_p) v(src_n) v(rfout_p) v(rfout_n)
-.tran 2p {end * 1e9 + 0.1:.4f}n 0 {MAX_STEP_S * 1e12:g}p
+.tran 2p {end * 1e9 + 0.1:.4f}n 0 {max_step * 1e12:g}p
 .control
 run
 option
