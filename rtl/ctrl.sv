@@ -57,7 +57,6 @@ module ctrl (
                    magnitude[1] ? on : cancelled, magnitude[0] ? on : cancelled};
   endfunction
 
-  logic test_seen;
   logic running;
   logic [1:0] stride_held;
   logic [4:0] state_count;
@@ -66,38 +65,42 @@ module ctrl (
 
   assign next_state = {1'b0, state_count} + (6'd1 << stride_held);
 
+  // reset of the sequencer: asserted while test or rst_n is low, released on the
+  // second edge after both are high
+  logic clear_n;
+  logic [1:0] release_sync;
+  logic sequencer_rst_n;
+
+  assign clear_n = rst_n & test;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign sequencer_rst_n = release_sync[1];
+
   // sequencer
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      test_seen <= 1'b0;
+  always_ff @(posedge clk or negedge sequencer_rst_n) begin
+    if (!sequencer_rst_n) begin
       running <= 1'b0;
       done <= 1'b0;
       stride_held <= 2'd0;
       state_count <= 5'd0;
       reading_count <= DARK;
-    end else begin
-      test_seen <= test;
-      if (!test) begin
+    end else if (!running && !done) begin
+      running <= 1'b1;
+      stride_held <= stride;
+    end else if (running) begin
+      if (reading_count != SHIFTER_PLUS_REF_Q) begin
+        reading_count <= reading_count + 3'd1;
+      end else if (next_state[5]) begin
         running <= 1'b0;
-        done <= 1'b0;
-        state_count <= 5'd0;
+        done <= 1'b1;
         reading_count <= DARK;
-      end else if (!running && !done) begin
-        running <= 1'b1;
-        stride_held <= stride;
-        state_count <= 5'd0;
-        reading_count <= DARK;
-      end else if (running) begin
-        if (reading_count != SHIFTER_PLUS_REF_Q) begin
-          reading_count <= reading_count + 3'd1;
-        end else if (next_state[5]) begin
-          running <= 1'b0;
-          done <= 1'b1;
-          reading_count <= DARK;
-        end else begin
-          state_count <= next_state[4:0];
-          reading_count <= SHIFTER;
-        end
+      end else begin
+        state_count <= next_state[4:0];
+        reading_count <= SHIFTER;
       end
     end
   end
@@ -114,7 +117,9 @@ module ctrl (
   assign ref_q_on = running && (reading_count == REFERENCES || reading_count == REF_Q_ONLY || reading_count == SHIFTER_PLUS_REF_Q);
   assign normal_word = {array_lines(normal_weights[4], normal_weights[3:0], 1'b0), array_lines(normal_weights[9], normal_weights[8:5], 1'b0)};
   assign test_word = {array_lines(test_weights[4], test_weights[3:0], ref_q_on), array_lines(test_weights[9], test_weights[8:5], ref_i_on)};
-  assign g = test_seen ? test_word : normal_word;
+  // test gates the multiplexer itself, so the word leaves the test word as soon
+  // as test falls, without waiting for the reset to reach the sequencer's flops
+  assign g = test && (running || done) ? test_word : normal_word;
 
   assign state = state_count;
   assign reading = reading_count;

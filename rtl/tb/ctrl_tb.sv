@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module ctrl_tb;
-  logic clk = 1'b0, rst_n = 1'b1, test = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, test = 1'b1;
   logic [1:0] stride = 2'd0;
   logic [4:0] phase = 5'd0;
   logic [39:0] g;
@@ -15,7 +15,11 @@ module ctrl_tb;
 
   ctrl dut (.*);
 
-  always #1 clk = ~clk;
+  // the clock stops low
+  logic clock_on = 1'b1;
+  integer edges = 0;
+  always #1 clk = clock_on ? ~clk : 1'b0;
+  always @(posedge clk) edges++;
 
   task automatic fail(input string what);
     failures++;
@@ -43,8 +47,20 @@ module ctrl_tb;
       fail($sformatf("state %0d reading %0d: word %010x, expected %010x", code, step, g, expected(code, shifter, ref_i, ref_q)));
   endtask
 
-  // one whole pass; the caller has raised test before an edge
+  // outside a pass: the phase decode, and the sequencer cleared
+  task automatic check_idle(input string where);
+    if (g !== table_words[phase]) fail($sformatf("%s: word %010x, expected the phase decode %010x", where, g, table_words[phase]));
+    if (state !== 5'd0 || reading !== 3'd0 || done !== 1'b0)
+      fail($sformatf("%s: state %0d reading %0d done %0d, expected all zero", where, state, reading, done));
+  endtask
+
+  // the two edges of the synchroniser, then one whole pass; the caller has raised test
+  // before the first of them
   task automatic check_pass(input logic [1:0] held_stride, input logic change_stride);
+    repeat (2) begin
+      @(posedge clk) #0.1;
+      check_idle("test synchronised");
+    end
     @(posedge clk) #0.1;
     check_reading(5'd0, 3'd0);
     @(posedge clk) #0.1;
@@ -64,12 +80,41 @@ module ctrl_tb;
     if (done !== 1'b1) fail("done fell while test stayed high");
   endtask
 
+  // test falls with the clock stopped: back to the phase decode within 1 ns, with no edge
+  task automatic check_stopped_exit(input string where);
+    integer seen;
+    @(negedge clk) clock_on = 1'b0;
+    #3.3;
+    seen = edges;
+    test = 1'b0;
+    #0.9;
+    check_idle($sformatf("%s, 0.9 ns after test fell", where));
+    phase = phase + 5'd7;
+    #0.05;
+    check_idle($sformatf("%s, phase changed", where));
+    #20;
+    check_idle($sformatf("%s, 20 ns later", where));
+    if (edges != seen) fail($sformatf("%s: the clock ran", where));
+  endtask
+
+  // re-entry: test rises with the clock stopped, and the pass starts on the third edge
+  task automatic check_reentry(input logic [1:0] held_stride);
+    stride = held_stride;
+    #1.1 test = 1'b1;
+    #5;
+    check_idle("test raised with the clock stopped");
+    clock_on = 1'b1;
+    check_pass(held_stride, 1'b0);
+  endtask
+
   initial begin
     $readmemh("build/ctrl/table_words.hex", table_words);
     if ($isunknown(table_words[31])) $fatal(1, "ctrl_tb: no code table in build/ctrl/table_words.hex");
 
-    // reset: every output known
+    // reset: every output known. test starts high so that the reset falls after time
+    // zero, since Icarus can miss the edge of a net that is low from the start.
     #0.3 rst_n = 1'b0;
+    test = 1'b0;
     #0.5;
     foreach (g[index]) if ($isunknown(g[index])) unknown_outputs++;
     if ($isunknown(state)) unknown_outputs++;
@@ -84,15 +129,16 @@ module ctrl_tb;
       if (g !== table_words[code]) fail($sformatf("phase %0d gives %010x, expected %010x", code, g, table_words[code]));
     end
 
-    // a pass at each stride, test raised 0.2 ns before an edge
+    // a pass at each stride, test raised 0.2 ns before an edge; test falls with the
+    // clock running and the word returns before the next edge
     for (int held = 0; held < 4; held++) begin
       @(negedge clk);
       stride = held[1:0];
       #0.8 test = 1'b1;
       check_pass(held[1:0], 1'b0);
       @(negedge clk) test = 1'b0;
-      @(posedge clk) #0.1;
-      if (done !== 1'b0 || g !== table_words[phase]) fail("test low did not return to the code");
+      #0.05;
+      check_idle("test fell with the clock running");
     end
 
     // stride changed in mid-pass: the latched stride holds
@@ -103,12 +149,44 @@ module ctrl_tb;
     @(negedge clk) test = 1'b0;
     @(posedge clk);
 
-    // test pulse shorter than a period between edges is never seen
+    // exit with the clock stopped after a finished pass, then a pass at a new stride
+    phase = 5'd13;
+    @(negedge clk);
+    stride = 2'd1;
+    test = 1'b1;
+    check_pass(2'd1, 1'b0);
+    check_stopped_exit("exit after a finished pass");
+    check_reentry(2'd3);
+
+    // exit with the clock stopped in mid-pass (state 2, shifter plus ref_i), then a new stride
+    check_stopped_exit("exit after a finished pass at the new stride");
+    clock_on = 1'b1;
+    @(negedge clk);
+    stride = 2'd0;
+    #0.8 test = 1'b1;
+    repeat (2 + 2 + 2 * 5 + 3) @(posedge clk);
+    #0.1;
+    check_reading(5'd2, 3'd4);
+    check_stopped_exit("exit in mid-pass");
+    check_reentry(2'd2);
+    @(negedge clk) test = 1'b0;
+    #0.05;
+    check_idle("test fell after the last pass");
+
+    // test pulses shorter than the synchroniser never start a pass: one between
+    // edges, one across a single edge
     @(negedge clk);
     #0.3 test = 1'b1;
     #0.3 test = 1'b0;
-    @(posedge clk) #0.1;
-    if (reading !== 3'd0 || g !== table_words[phase]) fail("a test pulse between edges started a pass");
+    repeat (3) @(posedge clk);
+    #0.1;
+    check_idle("a test pulse between edges");
+    @(negedge clk);
+    #0.5 test = 1'b1;
+    #1.0 test = 1'b0;
+    repeat (3) @(posedge clk);
+    #0.1;
+    check_idle("a test pulse across one edge");
 
     $display("failures = %0d", failures);
     $display("reset_unknown_outputs = %0d", unknown_outputs);
