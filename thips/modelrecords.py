@@ -184,13 +184,13 @@ wrdata pass.txt v(det_out) v(det_ref)
 def testmode_pass(folder, card, vdd):
     """Phases recovered from one pass of all 32 states, with the readings."""
     readings_count = 2 + 5 * codetable.STATES
-    stop = testbench.FIRST_EDGE_S + testbench.PERIOD_S * (readings_count + 2)
+    stop = testbench.pass_stop(readings_count)
     spice.simulate(folder, "pass", pass_deck(card, vdd, stop), "model records")
     table = np.loadtxt(folder / "pass.txt")
     times, reading = table[:, 0], table[:, 1] - table[:, 3]
     sequence = []
     for index in range(readings_count):
-        end = testbench.FIRST_EDGE_S + testbench.PERIOD_S * (index + 2) - testbench.BEFORE_EDGE_S
+        end = testbench.window_end(index)
         sequence.append(testbench.window_mean(times, reading, end - testbench.AVERAGED_PERIODS / F0, end))
     dark, references, states = testmode.split_pass(sequence)
     recovered, beta = testmode.recover(dark, references, states)

@@ -20,13 +20,17 @@ INPUT_DBM = -20.0
 STRIDE = 2
 CODES = tuple(range(0, codetable.STATES, 1 << STRIDE))
 PERIOD_S = 2e-9
-FIRST_EDGE_S = 3e-9
-TEST_RISE_S = FIRST_EDGE_S + PERIOD_S - 0.25e-9
+RESET_RELEASE_S = 0.5e-9
+FIRST_EDGE_S = 1e-9
+# test is high from the operating point, so rst_n releases ctrl's reset synchroniser,
+# and the pass starts on the third clock edge after it
+SYNCHRONISER_EDGES = 2
+PASS_EDGE_S = FIRST_EDGE_S + SYNCHRONISER_EDGES * PERIOD_S
 READINGS = 2 + 5 * len(CODES)
 AVERAGED_PERIODS = 9
 BEFORE_EDGE_S = 0.05e-9
-# the pass starts on the clock edge after FIRST_EDGE_S, and ref_i's b line (g17) rises
-# on the next one, which starts the reading of both references
+# ref_i's b line (g17) rises on the edge after PASS_EDGE_S, which starts the reading
+# of both references
 LATENCY_LINE = "xdut.gi34"
 
 DUT = """xdut rfin_p rfin_n rfout_p rfout_n
@@ -83,9 +87,19 @@ vphase1 phase1 0 0
 vphase0 phase0 0 0
 vstride1 stride1 0 {{vdd*{stride >> 1 & 1}}}
 vstride0 stride0 0 {{vdd*{stride & 1}}}
-vtest test 0 pwl(0 0 {TEST_RISE_S:.4e} 0 {TEST_RISE_S + 50e-12:.4e} {{vdd}})
-vrst rst_n 0 pwl(0 0 1n 0 1.05n {{vdd}})
+vtest test 0 {{vdd}}
+vrst rst_n 0 pwl(0 0 {RESET_RELEASE_S:.4e} 0 {RESET_RELEASE_S + 50e-12:.4e} {{vdd}})
 vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE_S - 25e-12:.4e} 50p 50p {PERIOD_S / 2 - 50e-12:.4e} {PERIOD_S:.4e})"""
+
+
+def window_end(index):
+    """End of the averaging window of reading index, just before the edge that ends it."""
+    return PASS_EDGE_S + PERIOD_S * (index + 1) - BEFORE_EDGE_S
+
+
+def pass_stop(readings):
+    """End of a transient that holds every reading and one period of done after them."""
+    return PASS_EDGE_S + PERIOD_S * (readings + 1)
 
 
 def transient_deck(folder, stop):
@@ -143,14 +157,14 @@ def main():
     noise = output_noise(folder / "ac.log")
     ac_phases = [math.degrees(np.angle(rf.sdd21(rf.read_sweep(folder / f"sp_{code}"), F0))) for code in CODES]
 
-    stop = FIRST_EDGE_S + PERIOD_S * (READINGS + 2)
+    stop = pass_stop(READINGS)
     simulate(folder, "pass", transient_deck(folder, stop))
     table = np.loadtxt(folder / "pass.txt")
     times, reading, clock, line, done = table[:, 0], table[:, 1] - table[:, 3], table[:, 5], table[:, 7], table[:, 9]
 
     sequence, rows = [], []
     for index in range(READINGS):
-        end = FIRST_EDGE_S + PERIOD_S * (index + 2) - BEFORE_EDGE_S
+        end = window_end(index)
         sequence.append(window_mean(times, reading, end - AVERAGED_PERIODS / F0, end))
         kind = index if index < 2 else 2 + (index - 2) % 5
         state = 0 if index < 2 else CODES[(index - 2) // 5]
@@ -172,10 +186,10 @@ def main():
     print(f"noise_ratio = {smallest / noise:.2f}")
     print(f"ref_i_above_dark_mv = {1000 * (float(np.min(states[:, 1])) - dark):.4f}")
 
-    edge = FIRST_EDGE_S + 2 * PERIOD_S
+    edge = PASS_EDGE_S + PERIOD_S
     latency = crossing(times, line, vdd / 2, edge) - crossing(times, clock, vdd / 2, edge - 0.2e-9)
     print(f"clock_to_gate_ns = {latency * 1e9:.4f}")
-    end_of_pass = FIRST_EDGE_S + PERIOD_S * (READINGS + 1) + 0.3e-9
+    end_of_pass = PASS_EDGE_S + PERIOD_S * READINGS + 0.3e-9
     print(f"done_at_end = {int(window_mean(times, done, end_of_pass, end_of_pass + 0.4e-9) > vdd / 2)}")
 
     recovered, beta = testmode.recover(dark, references, states)
