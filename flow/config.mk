@@ -13,6 +13,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
+# Outputs leave from the gates that make them, without a port buffer, which would add
+# a stage to the phase decode and to the exit from test mode.
+export BUFFER_PORTS_ARGS = -inputs
+
 # floorplan
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6

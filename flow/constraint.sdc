@@ -36,3 +36,8 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside [expr {0.2 * $clk_period}] $inputs
 set_output_delay {*}$outside [expr {0.1 * $clk_period}] [get_ports g*]
 set_output_delay {*}$outside [expr {0.2 * $clk_period}] [get_ports {state* reading* done}]
+
+# test clears the reset synchroniser asynchronously, and its release reaches the
+# sequencer only through the synchroniser's two flops, so the path from test to
+# their reset pins is false. rst_n into the same pins keeps its input delay.
+set_false_path -from [get_ports test] -to [all_registers -async_pins]

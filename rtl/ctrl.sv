@@ -119,9 +119,26 @@ module ctrl (
   assign test_word = {array_lines(test_weights[4], test_weights[3:0], ref_q_on), array_lines(test_weights[9], test_weights[8:5], ref_i_on)};
   // test gates the multiplexer itself, so the word leaves the test word as soon
   // as test falls, without waiting for the reset to reach the sequencer's flops
-  assign g = test && (running || done) ? test_word : normal_word;
+  word_select output_select (
+      .select(test && (running || done)),
+      .test_word(test_word),
+      .normal_word(normal_word),
+      .g(g)
+  );
 
   assign state = state_count;
   assign reading = reading_count;
 
+endmodule
+
+// Kept whole in synthesis, so that the select reaches each gate line through one
+// gate instead of being merged into the decode.
+(* keep_hierarchy *)
+module word_select (
+    input  logic select,
+    input  logic [39:0] test_word,
+    input  logic [39:0] normal_word,
+    output logic [39:0] g
+);
+  assign g = select ? test_word : normal_word;
 endmodule

@@ -16,6 +16,9 @@ NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 TIMING_LINES = {
     "setup": re.compile(rf"^worst slack max ({NUMBER})$"),
     "hold": re.compile(rf"^worst slack min ({NUMBER})$"),
+    "recovery": re.compile(rf"^worst slack recovery ({NUMBER}) at \S+$"),
+    "removal": re.compile(rf"^worst slack removal ({NUMBER}) at \S+$"),
+    "exit": re.compile(rf"^exit delay ({NUMBER}) to \S+$"),
     "late": re.compile(rf"^derate late ({NUMBER}) of {NUMBER} ns$"),
     "early": re.compile(rf"^derate early ({NUMBER}) of {NUMBER} ns$"),
 }
@@ -26,7 +29,8 @@ class FlowError(Exception):
 
 
 def parse_timing(text):
-    """{setup, hold: worst slack in ns; late, early: derate factor} from one corner's report of flow/slack.tcl."""
+    """{setup, hold, recovery, removal: worst slack in ns; exit: delay from test falling to the gate lines
+    in ns; late, early: derate factor} from one corner's report of flow/slack.tcl."""
     found = {}
     for line in text.splitlines():
         for name, pattern in TIMING_LINES.items():
@@ -77,6 +81,9 @@ def figures(folder):
     for corner in CORNERS:
         values[f"setup_slack_{corner}_ns"] = parsed[corner]["setup"]
         values[f"hold_slack_{corner}_ns"] = parsed[corner]["hold"]
+        values[f"recovery_slack_{corner}_ns"] = parsed[corner]["recovery"]
+        values[f"removal_slack_{corner}_ns"] = parsed[corner]["removal"]
+        values[f"exit_delay_{corner}_ns"] = parsed[corner]["exit"]
     return values
 
 
