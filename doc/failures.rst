@@ -227,3 +227,23 @@ CI over 30 minutes with the model fault
 ---------------------------------------
 
 The same run took 1703 s, and the model fault, judged after the benches, would have added the model bench's 3.5 minutes on its own. In 30 of the 40 mc samples at ss_cold every word's operating point failed Newton's 300 iterations before gmin stepping solved it, and raising the limit to 1000 or 3000 iterations did not help. The mc deck now goes straight to gmin stepping (sample 2: 31 s against 94 s, the same S-parameters within 2e-10), and the model bench runs its compression transient and the transistor circuit beside its other block runs (2.0 minutes at tt against 3.5, with the same figures).
+
+Gate word held by a stopped clock
+---------------------------------
+
+ctrl's gate word followed test_seen, a flop of test on clk. A logic bench case that ends a pass, stops the clock and lowers test left the word on the dark reading (9999999999 against the phase word 9ff999f999), so the element passed no signal and ignored phase until an edge or a reset. Clearing only the multiplexer was not enough, because running and done stayed set, and the next pass either never started or resumed with its old stride and no dark reading. While test is low the sequencer is now held in reset, asserted asynchronously and released through two flops on clk, and test itself gates the multiplexer. The dark reading therefore starts on the third rising edge after test rises. The planted fault registered_exit restores the flop on the multiplexer's select, and the logic bench fails it with 32 failed checks.
+
+Reset missed at time zero in Icarus
+-----------------------------------
+
+With the synchroniser cleared by rst_n and test together, the logic bench counted three outputs unknown in reset: test was low from time zero, so the clear was low before the flops waited on its edge, and rst_n falling later made no edge. The hardware reset is a level and has no such hazard. The testbench now starts with test high and lowers it together with rst_n. Verilator, which the transient benches run, starts its flops at zero.
+
+Setup slack lost to the merged multiplexer
+------------------------------------------
+
+The first flow run with the synchroniser missed setup at the slow corner by 0.0196 ns on the phase decode, and the exit from test mode took 1.25 ns from test to a gate line. Synthesis had merged the select into the decode, and each gate line left through a port buffer. Without the output port buffers the setup slack was still -0.002 ns, with test now on the worst path through an or4. The multiplexer is now a module that synthesis keeps whole, so the select reaches each line through one mux2. The setup slack at the slow corner is 0.1162 ns, and the exit takes 1.009 ns at the slow corner and 0.436 ns at the fast one.
+
+Derate measured on a path without delay
+---------------------------------------
+
+flow/slack.tcl measured the derate on each corner's worst hold path, which became the synchroniser's hop from one flop to the next. That path has no cell or wire delay after the clock-to-output, and the ratio of its derated to its plain delay stopped the script with a domain error. Each side now takes its worst path with more than 10 ps of data delay.
