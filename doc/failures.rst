@@ -247,3 +247,18 @@ Derate measured on a path without delay
 ---------------------------------------
 
 flow/slack.tcl measured the derate on each corner's worst hold path, which became the synchroniser's hop from one flop to the next. That path has no cell or wire delay after the clock-to-output, and the ratio of its derated to its plain delay stopped the script with a domain error. Each side now takes its worst path with more than 10 ps of data delay.
+
+Exit from test mode over 1 ns with paired gate lines
+----------------------------------------------------
+
+The exit from test mode, from test falling to a gate line, took 1.009 ns at the slow corner against its budget of 1 ns (flow/run.sh at commit 5d6be47), through the input buffer, the select gate, a chain of three buffers for the select's fanout of 40 and a mux2. Within each group of four gate lines the outer two carry the same function and so do the inner two, so the multiplexer was cut to 20 lines that each drove two ports. Synthesis kept the 20 multiplexers, but its pass-through step put a buffer between the two ports of each pair, the placer buffered the multiplexers of the heavy lines, and the select still went through two buffers: the exit took 1.027 ns at the slow corner and 0.439 ns at the fast one (flow/run.sh on commit 5d6be47 with the lines paired, not committed). The pairing was dropped; test now selects alone.
+
+Exit from test mode with a select gate per group of lines
+---------------------------------------------------------
+
+Five copies of the select gate, each in a module kept whole in synthesis and driving the multiplexers of eight lines, took the buffer chain off the path, but the flow left each gate an and2_1 with a buf_8 behind it, and the input buffer of test, a buf_1, drove six gates. The exit took 0.978 ns at the slow corner and 0.414 ns at the fast one (flow/run.sh on commit 5d6be47 with the copies, not committed), 22 ps inside the budget. The exit path has 0.3 ns of slack against the clock, so the flow does not size it. test now selects alone.
+
+Exit budget in the SDC
+----------------------
+
+A late input delay of 0.8 ns on test, which would have left the path from test to the gate lines 0.9 ns of the period, made the flow miss setup at the slow corner by 0.1892 ns (flow/run.sh on commit 5d6be47 with that delay, not committed). The worst path was test rising, through the select gate and two buffers, to a mux2_2 whose falling output drove the 70 fF of a bit-3 line in 0.461 ns, and the flow has no larger mux2 to size it to. The SDC keeps the inputs' 0.4 ns; test now selects alone, and the test word is the dark one from test rising until the pass starts.

@@ -117,10 +117,11 @@ module ctrl (
   assign ref_q_on = running && (reading_count == REFERENCES || reading_count == REF_Q_ONLY || reading_count == SHIFTER_PLUS_REF_Q);
   assign normal_word = {array_lines(normal_weights[4], normal_weights[3:0], 1'b0), array_lines(normal_weights[9], normal_weights[8:5], 1'b0)};
   assign test_word = {array_lines(test_weights[4], test_weights[3:0], ref_q_on), array_lines(test_weights[9], test_weights[8:5], ref_i_on)};
-  // test gates the multiplexer itself, so the word leaves the test word as soon
-  // as test falls, without waiting for the reset to reach the sequencer's flops
+  // test alone selects, so the word leaves the test word as soon as test falls,
+  // through no gate and without waiting for the reset to reach the sequencer's
+  // flops. Until the pass starts the test word is the dark one.
   word_select output_select (
-      .select(test && (running || done)),
+      .select(test),
       .test_word(test_word),
       .normal_word(normal_word),
       .g(g)

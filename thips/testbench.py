@@ -22,8 +22,8 @@ CODES = tuple(range(0, codetable.STATES, 1 << STRIDE))
 PERIOD_S = 2e-9
 RESET_RELEASE_S = 0.5e-9
 FIRST_EDGE_S = 1e-9
-# test is high from the operating point, so rst_n releases ctrl's reset synchroniser,
-# and the pass starts on the third clock edge after it
+# test is high from the operating point, so the gate word is dark from there, rst_n
+# releases ctrl's reset synchroniser, and the pass starts on the third clock edge after it
 SYNCHRONISER_EDGES = 2
 PASS_EDGE_S = FIRST_EDGE_S + SYNCHRONISER_EDGES * PERIOD_S
 READINGS = 2 + 5 * len(CODES)

@@ -47,11 +47,21 @@ module ctrl_tb;
       fail($sformatf("state %0d reading %0d: word %010x, expected %010x", code, step, g, expected(code, shifter, ref_i, ref_q)));
   endtask
 
+  task automatic check_cleared(input string where);
+    if (state !== 5'd0 || reading !== 3'd0 || done !== 1'b0)
+      fail($sformatf("%s: state %0d reading %0d done %0d, expected all zero", where, state, reading, done));
+  endtask
+
   // outside a pass: the phase decode, and the sequencer cleared
   task automatic check_idle(input string where);
     if (g !== table_words[phase]) fail($sformatf("%s: word %010x, expected the phase decode %010x", where, g, table_words[phase]));
-    if (state !== 5'd0 || reading !== 3'd0 || done !== 1'b0)
-      fail($sformatf("%s: state %0d reading %0d done %0d, expected all zero", where, state, reading, done));
+    check_cleared(where);
+  endtask
+
+  // test high before the pass starts: the dark word, and the sequencer cleared
+  task automatic check_waiting(input string where);
+    if (g !== expected(5'd0, 1'b0, 1'b0, 1'b0)) fail($sformatf("%s: word %010x, expected the dark word", where, g));
+    check_cleared(where);
   endtask
 
   // the two edges of the synchroniser, then one whole pass; the caller has raised test
@@ -59,7 +69,7 @@ module ctrl_tb;
   task automatic check_pass(input logic [1:0] held_stride, input logic change_stride);
     repeat (2) begin
       @(posedge clk) #0.1;
-      check_idle("test synchronised");
+      check_waiting("test synchronised");
     end
     @(posedge clk) #0.1;
     check_reading(5'd0, 3'd0);
@@ -102,7 +112,7 @@ module ctrl_tb;
     stride = held_stride;
     #1.1 test = 1'b1;
     #5;
-    check_idle("test raised with the clock stopped");
+    check_waiting("test raised with the clock stopped");
     clock_on = 1'b1;
     check_pass(held_stride, 1'b0);
   endtask
