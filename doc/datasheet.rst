@@ -48,13 +48,13 @@ Pins
      - Phase code. State k shifts by k times 11.25 degrees. Decoded combinationally while test mode is off.
    * - test
      - digital in
-     - Test mode. Registered on the rising edge of clk.
+     - Test mode. Selects the sequencer's gate word at once; the sequencer leaves reset on the second rising edge of clk after test rises.
    * - stride[1:0]
      - digital in
      - Step between the states of a test-mode pass, s = 2^stride (1, 2, 4 or 8). Latched when a pass starts.
    * - clk
      - digital in
-     - Test-mode clock, period 2 ns or longer. Normal operation needs no clock, but one rising edge with test low is needed to leave test mode.
+     - Test-mode clock, period 2 ns or longer. Normal operation needs no clock, and test mode is left without one.
    * - rst_n
      - digital in
      - Asynchronous reset of ctrl, active low.
@@ -166,7 +166,7 @@ Test mode
 Sequence
 ~~~~~~~~
 
-With test low, ctrl decodes phase[4:0] combinationally into the gate word. The first rising edge of clk that sees test high latches stride and starts a pass, and every later edge moves to the next reading. A pass has a dark reading, a reading of both references together, and then five readings for each of the states 0, s, 2s and so on up to 32 - s. The states and the kind of the present reading appear on state[4:0] and reading[2:0].
+With test low, ctrl decodes phase[4:0] combinationally into the gate word, and its sequencer is held in reset. When test rises the gate word becomes the dark word, and the reset is released through two flops on clk, so the third rising edge of clk after test rises latches stride and starts a pass. Every later edge moves to the next reading. A pass has a dark reading, a reading of both references together, and then five readings for each of the states 0, s, 2s and so on up to 32 - s. The states and the kind of the present reading appear on state[4:0] and reading[2:0].
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ With test low, ctrl decodes phase[4:0] combinationally into the gate word. The f
      - shifter and ref_q
      - the state and ref_q
 
-A pass therefore holds 2 + 5 x 32/s readings: 42 readings for stride 2 (8 states) and 162 for stride 0 (32 states). done is asserted on the edge after the last reading, and the outputs then carry the dark word until test falls. On the first edge that sees test low, ctrl returns to the word of phase[4:0].
+A pass therefore holds 2 + 5 x 32/s readings: 42 readings for stride 2 (8 states) and 162 for stride 0 (32 states). done is asserted on the edge after the last reading, and the outputs then carry the dark word until test falls. When test falls, ctrl returns to the word of phase[4:0] without a clock edge, within 1 ns, and its sequencer is reset.
 
 Timing
 ~~~~~~

@@ -321,7 +321,7 @@ The first CI run with the drawn array took about 40 minutes (commit 6df7682, SIG
 | det_out, det_ref | out | detector output and its replica; a reading is det_out - det_ref |
 | vdd, vss | supply | 1.2 V (1.14 to 1.26 V) |
 
-ctrl (rtl/ctrl.sv) has the inputs phase[4:0], test, stride[1:0], clk and rst_n, and the outputs g[39:0], state[4:0], reading[2:0] and done. With test low it decodes phase combinationally through the table of thips/codetable.py (I and Q on a circle of radius 15, 0.35 degrees RMS of phase and 0.23 dB RMS of gain of its own). test is registered. The first rising clock edge that sees it high latches stride and starts a pass: a dark reading, one of both references together, then for the states 0, s, 2s and so on (s = 2^stride) the shifter alone, ref_i alone, the shifter with ref_i, ref_q alone and the shifter with ref_q. done rises on the edge after the last reading and stays high while test does. thips/testmode.py recovers each state's phase from the readings with the measured angle between the references. Every reading is a magnitude, so the test mode cannot tell a chip whose Q path is inverted from a good one; the AC measurement does.
+ctrl (rtl/ctrl.sv) has the inputs phase[4:0], test, stride[1:0], clk and rst_n, and the outputs g[39:0], state[4:0], reading[2:0] and done. With test low it decodes phase combinationally through the table of thips/codetable.py (I and Q on a circle of radius 15, 0.35 degrees RMS of phase and 0.23 dB RMS of gain of its own). While test is low the sequencer is held in reset. When test rises the gate word becomes the dark word, the reset is released through two flops on clk, and the third rising clock edge latches stride and starts a pass: a dark reading, one of both references together, then for the states 0, s, 2s and so on (s = 2^stride) the shifter alone, ref_i alone, the shifter with ref_i, ref_q alone and the shifter with ref_q. done rises on the edge after the last reading and stays high while test does. When test falls the word returns to the phase decode without a clock edge. thips/testmode.py recovers each state's phase from the readings with the measured angle between the references. Every reading is a magnitude, so the test mode cannot tell a chip whose Q path is inverted from a good one; the AC measurement does.
 
 ## Running it
 
