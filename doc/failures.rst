@@ -238,3 +238,38 @@ CI over 30 minutes with the model fault
 ---------------------------------------
 
 The same run took 1703 s, and the model fault, judged after the benches, would have added the model bench's 3.5 minutes on its own. In 30 of the 40 mc samples at ss_cold every word's operating point failed Newton's 300 iterations before gmin stepping solved it, and raising the limit to 1000 or 3000 iterations did not help. The mc deck now goes straight to gmin stepping (sample 2: 31 s against 94 s, the same S-parameters within 2e-10), and the model bench runs its compression transient and the transistor circuit beside its other block runs (2.0 minutes at tt against 3.5, with the same figures).
+
+Gate word held by a stopped clock
+---------------------------------
+
+ctrl's gate word followed test_seen, a flop of test on clk. A logic bench case that ends a pass, stops the clock and lowers test left the word on the dark reading (9999999999 against the phase word 9ff999f999), so the element passed no signal and ignored phase until an edge or a reset. Clearing only the multiplexer was not enough, because running and done stayed set, and the next pass either never started or resumed with its old stride and no dark reading. While test is low the sequencer is now held in reset, asserted asynchronously and released through two flops on clk, and test itself gates the multiplexer. The dark reading therefore starts on the third rising edge after test rises. The planted fault registered_exit restores the flop on the multiplexer's select, and the logic bench fails it with 32 failed checks.
+
+Reset missed at time zero in Icarus
+-----------------------------------
+
+With the synchroniser cleared by rst_n and test together, the logic bench counted three outputs unknown in reset: test was low from time zero, so the clear was low before the flops waited on its edge, and rst_n falling later made no edge. The hardware reset is a level and has no such hazard. The testbench now starts with test high and lowers it together with rst_n. Verilator, which the transient benches run, starts its flops at zero.
+
+Setup slack lost to the merged multiplexer
+------------------------------------------
+
+The first flow run with the synchroniser missed setup at the slow corner by 0.0196 ns on the phase decode, and the exit from test mode took 1.25 ns from test to a gate line. Synthesis had merged the select into the decode, and each gate line left through a port buffer. Without the output port buffers the setup slack was still -0.002 ns, with test now on the worst path through an or4. The multiplexer is now a module that synthesis keeps whole, so the select reaches each line through one mux2. The setup slack at the slow corner is 0.1162 ns, and the exit takes 1.009 ns at the slow corner and 0.436 ns at the fast one.
+
+Derate measured on a path without delay
+---------------------------------------
+
+flow/slack.tcl measured the derate on each corner's worst hold path, which became the synchroniser's hop from one flop to the next. That path has no cell or wire delay after the clock-to-output, and the ratio of its derated to its plain delay stopped the script with a domain error. Each side now takes its worst path with more than 10 ps of data delay.
+
+Exit from test mode over 1 ns with paired gate lines
+----------------------------------------------------
+
+The exit from test mode, from test falling to a gate line, took 1.009 ns at the slow corner against its budget of 1 ns (flow/run.sh at commit 5d6be47), through the input buffer, the select gate, a chain of three buffers for the select's fanout of 40 and a mux2. Within each group of four gate lines the outer two carry the same function and so do the inner two, so the multiplexer was cut to 20 lines that each drove two ports. Synthesis kept the 20 multiplexers, but its pass-through step put a buffer between the two ports of each pair, the placer buffered the multiplexers of the heavy lines, and the select still went through two buffers: the exit took 1.027 ns at the slow corner and 0.439 ns at the fast one (flow/run.sh on commit 5d6be47 with the lines paired, not committed). The pairing was dropped; test now selects alone.
+
+Exit from test mode with a select gate per group of lines
+---------------------------------------------------------
+
+Five copies of the select gate, each in a module kept whole in synthesis and driving the multiplexers of eight lines, took the buffer chain off the path, but the flow left each gate an and2_1 with a buf_8 behind it, and the input buffer of test, a buf_1, drove six gates. The exit took 0.978 ns at the slow corner and 0.414 ns at the fast one (flow/run.sh on commit 5d6be47 with the copies, not committed), 22 ps inside the budget. The exit path has 0.3 ns of slack against the clock, so the flow does not size it. test now selects alone.
+
+Exit budget in the SDC
+----------------------
+
+A late input delay of 0.8 ns on test, which would have left the path from test to the gate lines 0.9 ns of the period, made the flow miss setup at the slow corner by 0.1892 ns (flow/run.sh on commit 5d6be47 with that delay, not committed). The worst path was test rising, through the select gate and two buffers, to a mux2_2 whose falling output drove the 70 fF of a bit-3 line in 0.461 ns, and the flow has no larger mux2 to size it to. The SDC keeps the inputs' 0.4 ns; test now selects alone, and the test word is the dark one from test rising until the pass starts.
