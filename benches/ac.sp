@@ -38,8 +38,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
   op
   let supply_ma = -1000*i(vdd)
-  let outp_ua = 1e6*abs(@n.xdut.xload.xrp.nr1[ibody])
-  let outn_ua = 1e6*abs(@n.xdut.xload.xrn.nr1[ibody])
+* dc into each output through the load: its inductor from vdd, and the resistor between the outputs
+  let across = @n.xdut.xload.xrd.nr1[ibody]
+  let outp_ua = -1e6*(@r.xdut.xload.xlp.r1[i] + across)
+  let outn_ua = -1e6*(@r.xdut.xload.xln.r1[i] - across)
   let margin_mv = 1e6
   foreach device xbuffer_i.xmp xbuffer_i.xmn xbuffer_q.xmp xbuffer_q.xmn
     let margin = 1e3*(@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])

@@ -81,7 +81,6 @@ foreach name code0 full
   let gm_in = @n.xdut.xbuffer_i.xmn.nsg13_lv_nmos[gm]
   let gm_qp = @n.xdut.xbuffer_q.xmp.nsg13_lv_nmos[gm]
   let gm_qn = @n.xdut.xbuffer_q.xmn.nsg13_lv_nmos[gm]
-  let load_ohm = (vddv - {$opplot}.v(xdut.outp))/(-{$opplot}.i(v.xdut.vloadp))
   let output_dc_v = {$opplot}.v(xdut.outp)
 
 * signal from the input ports, 1 V differential EMF
@@ -151,11 +150,22 @@ foreach name code0 full
 * admittances on outp and outn
 * The current into the output couplings is taken from the drop on the 55 mohm
 * series resistor of the kit's cap_cmim, since the load block has no probe inside.
+* The rest of the load's current is its tank: the inductors and the resistor
+* between the outputs.
   let y_detector = ({$forward}.i(v.xdut.vdetp) - {$forward}.i(v.xdut.vdetn))/node
   let icoupling = ({$forward}.v(xdut.outp) - {$forward}.v(xdut.xload.xcp.1) - {$forward}.v(xdut.outn) + {$forward}.v(xdut.xload.xcn.1))/55m
-  let y_resistor = ({$forward}.i(v.xdut.vloadp) - {$forward}.i(v.xdut.vloadn) - icoupling)/node
-  let y_chip = y_array + y_detector + y_resistor
+  let y_port = icoupling/node
+  let y_tank = ({$forward}.i(v.xdut.vloadp) - {$forward}.i(v.xdut.vloadn))/node - y_port
+  let y_tuned = y_array + y_detector + y_port
+  let y_out = y_tuned + y_tank
   let vout = {$forward}.v(rfout_p) - {$forward}.v(rfout_n)
+
+* load at 19.5 GHz: the real part of everything on the outputs, the port through
+* its coupling included; the tank's detuning from it is the output stage
+  let load_ohm = 1/real(y_out[2])
+
+* centre of the tank, with the inductors' susceptance going as 1/f and the rest as f
+  let centre = 19.5*sqrt(-imag(y_tank[2])/imag(y_tuned[2]))
 
 * stages in dB at 19.5 GHz (index 2) and at 1 GHz (index 0)
   let {$name}_match_db = 10*log10(match[2])
@@ -167,28 +177,35 @@ foreach name code0 full
   let {$name}_buffer_gm_i_ms = 1e3*(gm_ip + gm_in)/2
   let {$name}_buffer_gm_q_ms = 1e3*(gm_qp + gm_qn)/2
   let {$name}_load_ohm = load_ohm
+  let {$name}_load_z_ohm = 1/abs(y_out[2])
   let {$name}_output_dc_v = output_dc_v
   let {$name}_buffer_db = db(gm*load_ohm)
   let {$name}_buffer_drain_db = db(idrain[2]/igen[2])
   let {$name}_steering_db = db(isc[2]/igen[2])
   let {$name}_steering_1ghz_db = db(isc[0]/igen[0])
-  let {$name}_output_c_ff = 1e15*imag(y_chip[2])/omega
+  let {$name}_output_c_ff = 1e15*imag(y_tuned[2])/omega
   let {$name}_output_c_array_ff = 1e15*imag(y_array[2])/omega
   let {$name}_output_c_detector_ff = 1e15*imag(y_detector[2])/omega
-  let {$name}_output_c_load_ff = 1e15*imag(y_resistor[2])/omega
-  let {$name}_output_r_ohm = 1/real(y_chip[2])
-  let {$name}_output_pole_db = db(1/(load_ohm*y_chip[2]))
-  let {$name}_port_db = db(vout[2]*y_chip[2]/isc[2])
-  let {$name}_budget_sum_db = {$name}_match_db + {$name}_input_level_db + {$name}_qaf_db + {$name}_buffer_db + {$name}_steering_db + {$name}_output_pole_db + {$name}_port_db
+  let {$name}_output_c_port_ff = 1e15*imag(y_port[2])/omega
+  let {$name}_tank_l_nh = -1e9/(omega*imag(y_tank[2]))
+  let {$name}_tank_centre_ghz = centre
+  let {$name}_r_array_ohm = 1/real(y_array[2])
+  let {$name}_r_detector_ohm = 1/real(y_detector[2])
+  let {$name}_r_tank_ohm = 1/real(y_tank[2])
+  let {$name}_r_port_ohm = 1/real(y_port[2])
+  let {$name}_output_db = db(1/(load_ohm*y_out[2]))
+  let {$name}_port_db = db(vout[2]*y_out[2]/isc[2])
+  let {$name}_budget_sum_db = {$name}_match_db + {$name}_input_level_db + {$name}_qaf_db + {$name}_buffer_db + {$name}_steering_db + {$name}_output_db + {$name}_port_db
   let sdd21 = ({$spplot}.S_3_1 - {$spplot}.S_3_2 - {$spplot}.S_4_1 + {$spplot}.S_4_2)/2
   let {$name}_sdd21_db = db(sdd21)
   let {$name}_budget_error_db = {$name}_budget_sum_db - {$name}_sdd21_db
 
   print {$name}_match_db {$name}_input_level_db {$name}_qaf_i_db {$name}_qaf_q_db {$name}_qaf_db
-  print {$name}_buffer_gm_i_ms {$name}_buffer_gm_q_ms {$name}_buffer_gm_ms {$name}_load_ohm {$name}_output_dc_v {$name}_buffer_db
+  print {$name}_buffer_gm_i_ms {$name}_buffer_gm_q_ms {$name}_buffer_gm_ms {$name}_load_ohm {$name}_load_z_ohm {$name}_output_dc_v {$name}_buffer_db
   print {$name}_buffer_drain_db {$name}_steering_1ghz_db {$name}_steering_db
-  print {$name}_output_c_ff {$name}_output_c_array_ff {$name}_output_c_detector_ff {$name}_output_c_load_ff {$name}_output_r_ohm
-  print {$name}_output_pole_db {$name}_port_db
+  print {$name}_output_c_ff {$name}_output_c_array_ff {$name}_output_c_detector_ff {$name}_output_c_port_ff {$name}_tank_l_nh {$name}_tank_centre_ghz
+  print {$name}_r_array_ohm {$name}_r_detector_ohm {$name}_r_tank_ohm {$name}_r_port_ohm
+  print {$name}_output_db {$name}_port_db
   print {$name}_budget_sum_db {$name}_sdd21_db {$name}_budget_error_db
   destroy $opplot $forward $backward $spplot
   let index = index + 1

@@ -29,17 +29,18 @@ xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
 + det_out det_ref vdd vss thips
 
-.save v(vdd) v(xdut.outp) v(xdut.outn) i(vdd) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+.save v(vdd) i(vdd) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @r.xdut.xload.xlp.r1[i] @r.xdut.xload.xln.r1[i]
 .tran 10p 40n
 .control
 run
 meas tran supply_current avg i(vdd) from=30n to=40n
 meas tran supply_level avg v(vdd) from=30n to=40n
 meas tran bias_current avg @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] from=30n to=40n
-meas tran output_dc_p_v avg v(xdut.outp) from=30n to=40n
-meas tran output_dc_n_v avg v(xdut.outn) from=30n to=40n
+* the path's current, which the arrays draw from vdd through the load's inductors
+meas tran path_p avg @r.xdut.xload.xlp.r1[i] from=30n to=40n
+meas tran path_n avg @r.xdut.xload.xln.r1[i] from=30n to=40n
 let supply_mw = -1000*supply_current*supply_level
 let bias_current_ua = 1e6*abs(bias_current)
-let output_dc_v = output_dc_p_v + (output_dc_n_v - output_dc_p_v)*(output_dc_n_v lt output_dc_p_v)
-print supply_mw bias_current_ua output_dc_v
+let path_current_ma = -1000*(path_p + path_n)
+print supply_mw bias_current_ua path_current_ma
 .endc

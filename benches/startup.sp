@@ -25,7 +25,7 @@ rp cm inp 30
 rn cm inn 30
 xdet inp inn vdet out ref vload 0 detector
 
-.save @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xdet.xn1.nsg13_lv_nmos[ids] i(vdd)
+.save @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xbias.xn1.nsg13_lv_nmos[ids] @n.xdet.xn1.nsg13_lv_nmos[ids] i(vdd)
 
 .control
 * conducting operating point at full supply, start-up in place
@@ -53,6 +53,10 @@ let ref_current_ua = iref[final] * 1e6
 let detector_core = @n.xdet.xn1.nsg13_lv_nmos[ids]
 let detector_core_ua = detector_core[final] * 1e6
 
+* the reference also takes current through xrb, so a dead core shows only in its own current
+let core = @n.xbias.xn1.nsg13_lv_nmos[ids]
+let core_current_ua = core[final] * 1e6
+
 * a dead bias also settles, so it is judged against the operating point
 let crossing = -1
 meas tran crossing when error=0.01 cross=last
@@ -65,6 +69,6 @@ if error[final] < 0.01
     end
   end
 end
-print op_current_ua ref_current_ua bias_supply_ua settle_ns detector_core_ua
+print op_current_ua ref_current_ua bias_supply_ua settle_ns detector_core_ua core_current_ua
 .endc
 .end

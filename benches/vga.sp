@@ -151,6 +151,10 @@ let on_outn = vector(32)*0
 let margin_dc = vector(32)*0
 let margin_signal = vector(32)*0
 let margin_switch = vector(32)*0
+let margin_p1db = vector(32)*0
+let margin_switch_p1db = vector(32)*0
+let level_signal = 0.045
+let level_p1db = 0.112
 let out_re = vector(32)*0
 let out_im = vector(32)*0
 let ideal_re = vector(32)*0
@@ -158,7 +162,7 @@ let ideal_im = vector(32)*0
 let drive = vector(32)*0
 let line_errors = 0
 
-echo "code, current into outp and outn (uA), outp and outn dc (V), switches on at dip din dqp dqn outp outn, smallest saturation margin dc and with signal (mV)"
+echo "code, current into outp and outn (uA), outp and outn dc (V), switches on at dip din dqp dqn outp outn, smallest saturation margin dc, with signal at -20 dBm and at -12 dBm (mV)"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let w = word$code
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
@@ -219,24 +223,36 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     end
   end
 
-* saturation margin of every conducting device, at dc and less the peak swing
-* at -20 dBm (45 mV peak differential at each buffer pair); the swing is taken
-* on both terminals that move, which bounds the change of VDS - VDSsat
-  let scale = 0.045/drive[$code]
+* saturation margin of every conducting device, at dc and less the peak swing;
+* the swing is taken on both terminals that move, which bounds the change of
+* VDS - VDSsat
+* Two levels at each buffer pair: 45 mV peak differential at -20 dBm, and
+* 112 mV at the specification's input P1dB limit of -12 dBm. Each is the peak
+* voltage that the available power gives across a matched 100 ohm input
+* (sqrt(2 P 100)), and the QAF passes at most that to the gates, since it loses
+* 0.6 to 1.7 dB from the input to the I gates at every corner (budget bench).
+* The swings scale linearly from the small-signal run, which overstates them
+* where the path compresses.
+  let per_volt = 1/drive[$code]
   let worst_dc = 1
   let worst_signal = 1
+  let worst_p1db = 1
   foreach buffer ip in qp qn
     let margin = @n.xb{$buffer}.nsg13_lv_nmos[vds] - @n.xb{$buffer}.nsg13_lv_nmos[vdss]
-    let swing = scale*(abs({$acplot}.v(d$buffer)) + abs({$acplot}.v(g$buffer)))
+    let swing = per_volt*(abs({$acplot}.v(d$buffer)) + abs({$acplot}.v(g$buffer)))
     let worst_dc = worst_dc + (margin - worst_dc)*(margin lt worst_dc)
-    let worst_signal = worst_signal + (margin - swing - worst_signal)*((margin - swing) lt worst_signal)
+    let candidate = margin - level_signal*swing
+    let worst_signal = worst_signal + (candidate - worst_signal)*(candidate lt worst_signal)
+    let candidate = margin - level_p1db*swing
+    let worst_p1db = worst_p1db + (candidate - worst_p1db)*(candidate lt worst_p1db)
   end
   let worst_switch = 1
+  let worst_switch_p1db = 1
   foreach array i q
-    let swing0 = scale*(abs({$acplot}.v(outp) - {$acplot}.v(d{$array}p)) + abs({$acplot}.v(d{$array}p)))
-    let swing1 = scale*(abs({$acplot}.v(outn) - {$acplot}.v(d{$array}p)) + abs({$acplot}.v(d{$array}p)))
-    let swing2 = scale*(abs({$acplot}.v(outn) - {$acplot}.v(d{$array}n)) + abs({$acplot}.v(d{$array}n)))
-    let swing3 = scale*(abs({$acplot}.v(outp) - {$acplot}.v(d{$array}n)) + abs({$acplot}.v(d{$array}n)))
+    let swing0 = per_volt*(abs({$acplot}.v(outp) - {$acplot}.v(d{$array}p)) + abs({$acplot}.v(d{$array}p)))
+    let swing1 = per_volt*(abs({$acplot}.v(outn) - {$acplot}.v(d{$array}p)) + abs({$acplot}.v(d{$array}p)))
+    let swing2 = per_volt*(abs({$acplot}.v(outn) - {$acplot}.v(d{$array}n)) + abs({$acplot}.v(d{$array}n)))
+    let swing3 = per_volt*(abs({$acplot}.v(outp) - {$acplot}.v(d{$array}n)) + abs({$acplot}.v(d{$array}n)))
     foreach kind 0 1 2 3
       let on = 0
       foreach h 0 1 2 3 4 5 6 7 8 9
@@ -247,13 +263,17 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
       let margin = @n.xreplicas.xr{$array}{$kind}.nsg13_lv_nmos[vds] - @n.xreplicas.xr{$array}{$kind}.nsg13_lv_nmos[vdss]
       let candidate = on*margin + 1 - on
       let worst_dc = worst_dc + (candidate - worst_dc)*(candidate lt worst_dc)
-      let candidate = on*(margin - swing$kind) + 1 - on
+      let candidate = on*(margin - level_signal*swing$kind) + 1 - on
       let worst_switch = worst_switch + (candidate - worst_switch)*(candidate lt worst_switch)
+      let candidate = on*(margin - level_p1db*swing$kind) + 1 - on
+      let worst_switch_p1db = worst_switch_p1db + (candidate - worst_switch_p1db)*(candidate lt worst_switch_p1db)
     end
   end
   let margin_dc[$code] = worst_dc
   let margin_switch[$code] = worst_switch
   let margin_signal[$code] = worst_signal + (worst_switch - worst_signal)*(worst_switch lt worst_signal)
+  let margin_switch_p1db[$code] = worst_switch_p1db
+  let margin_p1db[$code] = worst_p1db + (worst_switch_p1db - worst_p1db)*(worst_switch_p1db lt worst_p1db)
 
   let table_ip = current_p[$code]*1e6
   let table_in = current_n[$code]*1e6
@@ -267,7 +287,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let table_outn = on_outn[$code]
   let table_dc = margin_dc[$code]*1e3
   let table_signal = margin_signal[$code]*1e3
-  echo "code $code  $&table_ip $&table_in  $&table_vp $&table_vn  $&table_dip $&table_din $&table_dqp $&table_dqn $&table_outp $&table_outn  $&table_dc $&table_signal"
+  let table_p1db = margin_p1db[$code]*1e3
+  echo "code $code  $&table_ip $&table_in  $&table_vp $&table_vn  $&table_dip $&table_din $&table_dqp $&table_dqn $&table_outp $&table_outn  $&table_dc $&table_signal $&table_p1db"
   destroy $opplot $acplot
 end
 
@@ -290,6 +311,8 @@ let load_drop_max_v = vddv - output_dc_min_v
 let sat_margin_dc_mv = 1e3*vecmin(margin_dc)
 let sat_margin_signal_mv = 1e3*vecmin(margin_signal)
 let switch_margin_signal_mv = 1e3*vecmin(margin_switch)
+let sat_margin_p1db_mv = 1e3*vecmin(margin_p1db)
+let switch_margin_p1db_mv = 1e3*vecmin(margin_switch_p1db)
 let bench_supply_ma = 1e3*mean(supply)
 
 * phase and gain against 11.25 degree steps, circular mean removed
@@ -313,7 +336,7 @@ let array_gain_rms_db = sqrt(mean(deviation*deviation))
 
 print current_spread_ua on_count_spread gate_line_errors
 print current_outp_ua current_outn_ua output_dc_min_v load_drop_max_v bench_supply_ma
-print sat_margin_dc_mv sat_margin_signal_mv switch_margin_signal_mv
+print sat_margin_dc_mv sat_margin_signal_mv switch_margin_signal_mv sat_margin_p1db_mv switch_margin_p1db_mv
 print vga_phase_rms_deg vga_gain_rms_db vga_gain_mean_db array_phase_rms_deg array_gain_rms_db
 .endc
 .end

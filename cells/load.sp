@@ -1,10 +1,14 @@
 .subckt load outp outn rfout_p rfout_n vdd
 
-* output resistors
-* the rppd body goes to vdd because the load has no vss port; both are AC ground
-* 66 ohm keeps the drop at 4 mA under 0.3 V with slow rppd at 85 C (73 ohm)
-xrp outp vdd vdd rppd w=20u l=4.8u
-xrn outn vdd vdd rppd w=20u l=4.8u
+* tank inductors, which also carry the outputs' dc
+* 0.25 nH with its 60 GHz self-resonance looks like 0.28 nH at 19.5 GHz and
+* tunes out about 240 fF a side (arrays, detector, couplings, wires)
+xlp outp vdd inductor l=0.25n q=17
+xln outn vdd inductor l=0.25n q=17
+
+* the port is the real part; this sets it with the port open
+* 4.95 kohm differential at tt, 4.46 kohm with fast rppd at -40 C
+xrd outp outn vdd rppd w=1u l=19u
 
 * output coupling, 2 pF
 * the bottom plate goes to the 50 ohm side, where its substrate load matters least

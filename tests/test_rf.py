@@ -103,3 +103,16 @@ def test_frequency_not_in_sweep_fails():
 def test_zero_transmission_is_refused():
     with pytest.raises(ValueError):
         rf.phase_errors([1.0, 0.0])
+
+
+@pytest.mark.parametrize("order", [(0.6, 0.1), (0.1, 0.6)])
+def test_s22_worst_in_both_orders_apart_from_s11(order):
+    networks = []
+    for reflection in order:
+        sweep = network(0.3, 0.05)
+        sweep.s[:, :, :] = rf.MIXED.T @ np.array([[0.05, 0.3, 0, 0], [0.3, reflection, 0, 0], [0, 0, 0, 0], [0, 0, 0, 0]]) @ rf.MIXED
+        networks.append(sweep)
+    level, code, _ = rf.s22_worst_db(networks)
+    assert level == pytest.approx(20 * np.log10(0.6))
+    assert code == order.index(0.6)
+    assert rf.s11_worst_db(networks)[0] == pytest.approx(20 * np.log10(0.05))

@@ -1,6 +1,6 @@
 """Figures of the ac and mc benches from the files that their decks write.
 
-python3 -m thips.ac [--folder DIR] [--steering] [--table FILE]
+python3 -m thips.ac [--folder DIR] [--s11] [--s22] [--steering]
 """
 
 import argparse
@@ -74,6 +74,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--steering", action="store_true", help="also the steering table and the gate-line check")
     parser.add_argument("--s11", action="store_true", help="also the worst S11 over the band")
+    parser.add_argument("--s22", action="store_true", help="also the worst S22 over the band and at 19.5 GHz")
     args = parser.parse_args(argv)
 
     networks = [rf.read_sweep(args.folder / f"sp_{code}") for code in range(codetable.STATES)]
@@ -92,6 +93,14 @@ def main(argv=None):
         level, code, frequency = rf.s11_worst_db(networks)
         print(f"s11_worst_db = {level:.3f}")
         print(f"s11 worst at code {code}, {frequency / 1e9:.2f} GHz")
+
+    if args.s22:
+        level, code, frequency = rf.s22_worst_db(networks)
+        print(f"s22_worst_db = {level:.3f}")
+        print(f"s22 worst at code {code}, {frequency / 1e9:.2f} GHz")
+        level, code, _ = rf.s22_worst_db(networks, F0, F0)
+        print(f"s22_19g5_db = {level:.3f}")
+        print(f"s22 worst at 19.5 GHz at code {code}")
 
     if args.steering:
         vdd = float((args.folder / "supply.txt").read_text().split()[1])

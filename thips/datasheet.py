@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SUMMARY = [
     ("phase_rms", "RMS phase error, 32 states, 19.5 GHz", "deg", "extracted", 2),
     ("gain_rms", "RMS gain error, 32 states, 19.5 GHz", "dB", "extracted", 3),
-    ("gain_mean_stretch", "Mean gain (Sdd21), 32 states, 19.5 GHz", "dB", "extracted", 2),
+    ("mean_gain", "Mean gain (Sdd21), 32 states, 19.5 GHz", "dB", "extracted", 2),
     ("s11", "Worst differential S11, 18 to 21 GHz, 32 states", "dB", "extracted", 2),
     ("p1db", "Input P1dB, 19.5 GHz, states 0 and 4", "dBm", "extracted", 2),
     ("power", "Supply power, normal mode, tt", "mW", "extracted", 2),
@@ -34,8 +34,9 @@ SUMMARY = [
     ("testmode_noise", "Smallest test-mode reading above dark over the detector output noise (1 Hz to 10 kHz)", "",
      "extracted, noise from .noise", 1),
     ("startup", "Bias within 1% of its final current after a supply ramp of 100 ns or 10 us", "ns", "extracted", 0),
-    ("output_dc", "Output DC level, idle", "V", "extracted", 3),
+    ("path_current", "Path supply current through the load, idle", "mA", "extracted", 2),
     ("vga_headroom", "Smallest saturation margin with the signal present, steering arrays", "mV", "extracted", 1),
+    ("vga_headroom_p1db", "Smallest saturation margin with the signal at -12 dBm, steering arrays", "mV", "extracted", 1),
     ("qaf_quadrature", "QAF quadrature error, 19.5 GHz", "deg", "schematic", 2),
     ("qaf_balance", "QAF I/Q balance, 19.5 GHz", "dB", "schematic", 2),
     ("detector_floor", "Detector reading above dark for 1.15 mV peak differential", "mV", "schematic", 2),
@@ -49,7 +50,7 @@ SUMMARY = [
 BY_CORNER = [
     ("phase_rms", "RMS phase error, 32 states (deg)", 2),
     ("gain_rms", "RMS gain error, 32 states (dB)", 3),
-    ("gain_mean_stretch", "Mean gain (dB)", 2),
+    ("mean_gain", "Mean gain (dB)", 2),
     ("s11", "Worst S11, 18 to 21 GHz (dB)", 2),
     ("p1db", "Input P1dB, worse of states 0 and 4 (dBm)", 2),
     ("noise code 0", "Noise figure at 19.5 GHz, state 0 (dB)", 2),

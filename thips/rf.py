@@ -75,18 +75,27 @@ def rms(values):
     return float(np.sqrt(np.mean(values**2)))
 
 
-def s11_worst_db(networks, low=18e9, high=21e9):
-    """Worst differential S11 over the band and over every state, with the state and frequency."""
+def reflection_worst_db(networks, port, low=18e9, high=21e9):
+    """Worst differential reflection at port 0 (input) or 1 (output) over the band and over
+    every state, with the state and frequency."""
     worst = (-math.inf, None, None)
     for code, network in enumerate(networks):
         band = (network.f >= low - 1e3) & (network.f <= high + 1e3)
         if not band.any():
             raise ValueError(f"{network.name}: no point between {low / 1e9:g} and {high / 1e9:g} GHz")
-        level = 20 * np.log10(np.abs(mixed_mode(network)[band, 0, 0]))
+        level = 20 * np.log10(np.abs(mixed_mode(network)[band, port, port]))
         at = int(np.argmax(level))
         if level[at] > worst[0]:
             worst = (float(level[at]), code, float(network.f[band][at]))
     return worst
+
+
+def s11_worst_db(networks, low=18e9, high=21e9):
+    return reflection_worst_db(networks, 0, low, high)
+
+
+def s22_worst_db(networks, low=18e9, high=21e9):
+    return reflection_worst_db(networks, 1, low, high)
 
 
 def summary(transmissions):
