@@ -16,7 +16,7 @@
 
 // the squared output is carried in mV^2, so that small readings stay well above vntol
 `define SQUARE 1e-6
-// an inductive input's current is carried as volts across 1 kohm
+// an inductive input's or output's current is carried as volts across 1 kohm
 `define COIL_OHM 1e3
 
 // one half group: its four states weighted by how high its two gate lines are
@@ -37,8 +37,9 @@ module thips_model(rfin_p, rfin_n, rfout_p, rfout_n,
     electrical g0, g1, g2, g3, g4, g5, g6, g7, g8, g9, g10, g11, g12, g13, g14, g15, g16, g17, g18, g19,
                g20, g21, g22, g23, g24, g25, g26, g27, g28, g29, g30, g31, g32, g33, g34, g35, g36, g37, g38, g39;
 
-    // core outputs, the input a quarter period ahead, an inductive input's current, detector filter
-    electrical outp, outn, ahead, coil, square, power_1, power_2;
+    // core outputs, the input a quarter period ahead, an inductive input's and output's current,
+    // detector filter
+    electrical outp, outn, ahead, coil, coil_out, square, power_1, power_2;
 
     parameter real f0 = 19.5e9 from (0:inf);
     parameter real gate_width = 0.02 from (0:inf);
@@ -188,8 +189,17 @@ module thips_model(rfin_p, rfin_n, rfout_p, rfout_n,
         I(outp, outn) <+ current / 2;
 
         // output network
+        // The tank at the outputs leaves their shunt inductive below its centre, and that
+        // is an inductor, as at the input.
         v_out = V(outp, outn);
-        I(outp, outn) <+ y_out_re * v_out + y_out_im / w0 * ddt(v_out);
+        I(outp, outn) <+ y_out_re * v_out;
+        if (y_out_im >= 0) begin
+            I(outp, outn) <+ y_out_im / w0 * ddt(v_out);
+            I(coil_out) <+ V(coil_out);
+        end else begin
+            I(outp, outn) <+ V(coil_out) / `COIL_OHM;
+            I(coil_out) <+ -1 / (w0 * y_out_im) / `COIL_OHM * ddt(V(coil_out)) + 1e-6 * V(coil_out) - v_out;
+        end
         I(outp, rfout_p) <+ y_couple_re * V(outp, rfout_p) + y_couple_im / w0 * ddt(V(outp, rfout_p));
         I(outn, rfout_n) <+ y_couple_re * V(outn, rfout_n) + y_couple_im / w0 * ddt(V(outn, rfout_n));
         I(rfout_p, rfout_n) <+ y_pad_re * V(rfout_p, rfout_n) + y_pad_im / w0 * ddt(V(rfout_p, rfout_n));

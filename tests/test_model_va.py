@@ -16,7 +16,7 @@ OSDI = ROOT / "build" / "model" / "thips.osdi"
 F0 = 19.5e9
 
 
-def run(tmp_path, name, body, y_in=None):
+def run(tmp_path, name, body, y_in=None, y_out=None):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
     if not OSDI.exists():
@@ -24,6 +24,8 @@ def run(tmp_path, name, body, y_in=None):
     parameters = card_parameters(synthetic())
     if y_in is not None:
         parameters["y_in"] = np.array([y_in])
+    if y_out is not None:
+        parameters["y_out"] = np.array([y_out])
     deck = f"""model test {name}
 {modelfit.card("card", F0, parameters)}
 vdd vdd 0 1.2
@@ -48,10 +50,13 @@ def gates(word_value):
 
 
 INDUCTIVE = 0.0111 - 0.0006j
+# an output tank a little under its centre
+INDUCTIVE_OUT = 0.0115 - 0.0021j
 
 
-@pytest.mark.parametrize("code, y_in", [(0, None), (5, None), (19, None), (5, INDUCTIVE)])
-def test_states_by_sp(tmp_path, code, y_in):
+@pytest.mark.parametrize("code, y_in, y_out", [(0, None, None), (5, None, None), (19, None, None), (5, INDUCTIVE, None),
+                                               (5, None, INDUCTIVE_OUT)])
+def test_states_by_sp(tmp_path, code, y_in, y_out):
     word = codetable.code_word(code)
     sparams = " ".join(f"S_{a}_{b}" for a in range(1, 5) for b in range(1, 5))
     parameters = run(tmp_path, "sp", f"""{gates(word)}
@@ -64,12 +69,12 @@ pre_osdi {OSDI}
 op
 sp lin 1 {F0:g} {F0:g}
 wrdata sp {sparams}
-.endc""", y_in)
+.endc""", y_in, y_out)
     found = rf.sdd21(rf.read_sweep(tmp_path / "sp"), F0)
     assert found == pytest.approx(modelfit.transmission(parameters, 0, word), rel=1e-4)
 
 
-def tone_run(tmp_path, name, amplitude, periods=80, y_in=None):
+def tone_run(tmp_path, name, amplitude, periods=80, y_in=None, y_out=None):
     """A differential tone of this EMF amplitude from 50 ohm each side, code 0; returns times and vectors."""
     stop = periods / F0
     run(tmp_path, name, f"""{gates(codetable.code_word(0))}
@@ -84,7 +89,7 @@ pre_osdi {OSDI}
 option method=trap
 tran 0.5p {stop:.6e} 0 0.5p
 wrdata {name}.txt v(rfout_p,rfout_n) v(det_out,det_ref) v(det_ref)
-.endc""", y_in)
+.endc""", y_in, y_out)
     table = np.loadtxt(tmp_path / f"{name}.txt")
     return table[:, 0], table[:, 1], table[:, 3], table[:, 5], stop
 
@@ -101,14 +106,14 @@ def test_detector_reading_of_a_tone(tmp_path):
     assert np.mean(reference[window]) == pytest.approx(0.9, rel=1e-3)
 
 
-@pytest.mark.parametrize("y_in", [None, INDUCTIVE])
-def test_one_db_compression_at_the_gate_amplitude_of_the_card(tmp_path, y_in):
+@pytest.mark.parametrize("y_in, y_out", [(None, None), (INDUCTIVE, None), (None, INDUCTIVE_OUT)])
+def test_one_db_compression_at_the_gate_amplitude_of_the_card(tmp_path, y_in, y_out):
     parameters = card_parameters(synthetic())
     y = parameters["y_in"][0] if y_in is None else y_in
     v_in = 1 / (1 + 100 * y)
     emf = parameters["v1db_i"] / abs(parameters["h_i"][0] * v_in)
     gains = []
     for name, amplitude in (("small", emf / 100), ("large", emf)):
-        times, output, _, _, stop = tone_run(tmp_path, name, amplitude, periods=40, y_in=y_in)
+        times, output, _, _, stop = tone_run(tmp_path, name, amplitude, periods=40, y_in=y_in, y_out=y_out)
         gains.append(20 * math.log10(p1db.tone(times, output, F0, stop - 10 / F0, 10) / amplitude))
     assert gains[0] - gains[1] == pytest.approx(1.0, abs=0.03)

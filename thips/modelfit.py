@@ -278,8 +278,9 @@ def card(name, frequency, parameters, index=0):
     for key, value in values.items():
         if not math.isfinite(value):
             raise ValueError(f"{key} is not finite")
-    # the model makes these capacitances, which must not be negative in a transient
-    for key in ("y_out", "y_couple", "y_pad"):
+    # the model makes these capacitances, which must not be negative in a transient;
+    # an inductive y_in or y_out is an inductor
+    for key in ("y_couple", "y_pad"):
         if values[f"{key}_im"] < 0:
             raise ValueError(f"{key} is inductive, which the model can't make")
     lines = [f".model {name} thips_model"] + [f"+ {key}={value:.10g}" for key, value in values.items()]
