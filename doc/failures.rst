@@ -227,3 +227,18 @@ CI over 30 minutes with the model fault
 ---------------------------------------
 
 The same run took 1703 s, and the model fault, judged after the benches, would have added the model bench's 3.5 minutes on its own. In 30 of the 40 mc samples at ss_cold every word's operating point failed Newton's 300 iterations before gmin stepping solved it, and raising the limit to 1000 or 3000 iterations did not help. The mc deck now goes straight to gmin stepping (sample 2: 31 s against 94 s, the same S-parameters within 2e-10), and the model bench runs its compression transient and the transistor circuit beside its other block runs (2.0 minutes at tt against 3.5, with the same figures).
+
+Tank alone short of the mean-gain row at ss_cold
+------------------------------------------------
+
+With 0.25 nH (q 17) from each output to vdd and 2.25 kohm of rppd across the outputs, the ac bench read a mean gain of -11.77 dB at tt and -14.51 dB at ss_cold against -14.5 dB (signoff sim of the ac bench at both corners, on the tree of commit 34d6a5a with that load), +5.6 dB over the 66 ohm load, where the plan's trial of a centre-tapped tank had read 7 dB with the first-cut detector. A scan of the inductor from 0.15 to 0.32 nH in the budget bench put the best at 0.27 to 0.28 nH, only 0.02 dB above 0.25 nH, so the tank was centred. The budget bench showed why: each output sees the 50 ohm port in parallel with 357 ohm of tank (the inductor's own 520 ohm at q 17 and the rppd), 510 ohm of the arrays' output and 1.75 kohm of the detector, 39.7 ohm in all at tt, while the buffer gm at ss_cold is 12.4 mS against 15.0 at tt. The rppd across the outputs was raised to 4.95 kohm (+0.17 dB), and the buffer reference was changed (next entry), which gave -11.36 dB at tt and -13.99 dB at ss_cold (commit 9748fff).
+
+Buffers short of headroom at the input P1dB level
+-------------------------------------------------
+
+The vga bench's margin with the signal at -12 dBm (112 mV peak differential at each buffer pair) read 18.2 mV at ss_hot_fastrc against 50 mV, 73.7 mV at -20 dBm (signoff sim of the vga bench at ss_hot_fastrc, tree of commit 34d6a5a with the tank). The buffers limit it, not the switches (426 mV): the steering node sits one switch VGS (0.776 V) below the 1.14 V gate line, and the buffer's VDSsat is 0.254 V at 2.39 mA a device, while the constant-gm reference gives 1.20 mA at ss_cold, where the gain is least. Cutting the reference by 15% gave 48 mV but cost 1.1 dB at ss_cold (code 0, budget bench), and switches 1.5 times wider gave +60 mV for -0.6 dB on the schematic but need a new drawing. The buffer reference now takes 165 of its 242 uA at tt through a 3.3 kohm rppd from vdd, whose current moves little over the corners, and the rest from the core: the path current runs from 5.03 mA (ss_cold) to 7.46 mA (ss_hot_fastrc) instead of 4.80 to 9.55 mA, and the margin at -12 dBm reads 69.2 mV at ss_hot_fastrc (commit 9748fff). A bias core left at zero current no longer shows in the reference diode's current, so the startup bench prints the core's own current, held by a row.
+
+Inductive output in the model card
+----------------------------------
+
+With the tank the arrays' outputs are inductive at 19.5 GHz at tt (the dark word's y_out is 2.87 mS at -24.6 degrees), and the model bench stopped with "y_out is inductive, which the model can't make" (signoff sim of the model bench at tt, commit 9748fff). The model's output shunt is now an inductor where it is inductive, as its input already was, and the compiled-model tests cover that case by .sp and by a compression run.
