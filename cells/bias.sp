@@ -17,13 +17,14 @@ xp2 nb vdet vdd vdd sg13_lv_pmos w=13u l=1u ng=2 ; copy of xp1, 13 um2: 0.6 mV s
 * Most of the reference comes through xrb rather than from the core. The core's
 * current goes as 1/(mu R^2) and is twice as high at ss_hot_fastrc as at
 * ss_cold, while the path's gain now rests on the 50 ohm port, not on an rppd
-* load. xrb's current moves by under 20% over the corners, which lowers the
-* buffer current where the headroom is least and raises it where the gain is.
-xp3 vbuf vdet vdd vdd sg13_lv_pmos w=50u l=1u ng=8 ; 3.8 xp1: 77 uA at tt
-xrb vdd vbuf vdd rppd w=2u l=25u ; 3.3 kohm: 165 uA at tt; 2 um wide against the kit's width spread
-xm1 vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; about 76 uA at tt (38 A/m), the buffers' finger
-xm1b vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 76 uA
-xm1c vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 76 uA: 228 uA in 6 um, 8.3:1 into each buffer device
+* load. xrb's current follows the supply rather than the corner (120 to 145 uA
+* at 1.14 V, 206 uA at ff_cold), which lowers the buffer current where the
+* headroom is least and raises it where the gain is.
+xp3 vbuf vdet vdd vdd sg13_lv_pmos w=50u l=1u ng=8 ; 3.8 xp1: 79 uA at tt, 57 at ss_cold, 115 at ss_hot_fastrc
+xrb vdd vbuf vdd rppd w=2u l=25u ; 3.3 kohm: 163 uA at tt; 2 um wide against the kit's width spread
+xm1 vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; about 80 uA at tt (40 A/m), the buffers' finger
+xm1b vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 80 uA
+xm1c vbuf vbuf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 80 uA: 242 uA in 6 um, 8.3:1 into each buffer device
 
 * decoupling
 xcp vdd vdet cap_cmim w=15u l=15u

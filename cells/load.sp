@@ -2,7 +2,7 @@
 
 * tank inductors, which also carry the outputs' dc
 * 0.25 nH with its 60 GHz self-resonance looks like 0.28 nH at 19.5 GHz and
-* tunes out about 240 fF a side (arrays, detector, couplings, wires)
+* tunes out about 235 fF a side (arrays, detector, couplings, wires)
 xlp outp vdd inductor l=0.25n q=17
 xln outn vdd inductor l=0.25n q=17
 

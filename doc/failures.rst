@@ -236,7 +236,7 @@ With 0.25 nH (q 17) from each output to vdd and 2.25 kohm of rppd across the out
 Buffers short of headroom at the input P1dB level
 -------------------------------------------------
 
-The vga bench's margin with the signal at -12 dBm (112 mV peak differential at each buffer pair) read 18.2 mV at ss_hot_fastrc against 50 mV, 73.7 mV at -20 dBm (signoff sim of the vga bench at ss_hot_fastrc, tree of commit 34d6a5a with the tank). The buffers limit it, not the switches (426 mV): the steering node sits one switch VGS (0.776 V) below the 1.14 V gate line, and the buffer's VDSsat is 0.254 V at 2.39 mA a device, while the constant-gm reference gives 1.20 mA at ss_cold, where the gain is least. Cutting the reference by 15% gave 48 mV but cost 1.1 dB at ss_cold (code 0, budget bench), and switches 1.5 times wider gave +60 mV for -0.6 dB on the schematic but need a new drawing. The buffer reference now takes 165 of its 242 uA at tt through a 3.3 kohm rppd from vdd, whose current moves little over the corners, and the rest from the core: the path current runs from 5.03 mA (ss_cold) to 7.46 mA (ss_hot_fastrc) instead of 4.80 to 9.55 mA, and the margin at -12 dBm reads 69.2 mV at ss_hot_fastrc (commit 9748fff). A bias core left at zero current no longer shows in the reference diode's current, so the startup bench prints the core's own current, held by a row.
+The vga bench's margin with the signal at -12 dBm (112 mV peak differential at each buffer pair) read 18.2 mV at ss_hot_fastrc against 50 mV, 73.7 mV at -20 dBm (signoff sim of the vga bench at ss_hot_fastrc, tree of commit 34d6a5a with the tank). The buffers limit it, not the switches (426 mV): the steering node sits one switch VGS (0.776 V) below the 1.14 V gate line, and the buffer's VDSsat is 0.254 V at 2.39 mA a device, while the constant-gm reference gives 1.20 mA at ss_cold, where the gain is least. Cutting the reference by 15% gave 48 mV but cost 1.1 dB at ss_cold (code 0, budget bench), and switches 1.5 times wider gave +60 mV for -0.6 dB on the schematic but need a new drawing. The buffer reference now takes 165 of its 242 uA at tt through a 3.3 kohm rppd from vdd, whose current follows the supply rather than the corner (120 to 145 uA at 1.14 V), and the rest from the core: the path current runs from 5.03 mA (ss_cold) to 7.46 mA (ss_hot_fastrc) instead of 4.80 to 9.55 mA, and the margin at -12 dBm reads 69.2 mV at ss_hot_fastrc (commit 9748fff). A bias core left at zero current no longer shows in the reference diode's current, so the startup bench prints the core's own current, held by a row.
 
 Inductive output in the model card
 ----------------------------------
