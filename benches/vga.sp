@@ -230,7 +230,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 * 112 mV at the specification's input P1dB limit of -12 dBm. Each is the peak
 * voltage that the available power gives across a matched 100 ohm input
 * (sqrt(2 P 100)), and the QAF passes at most that to the gates, since it loses
-* 0.6 to 1.7 dB from the input to the I gates at every corner (budget bench).
+* 0.4 to 1.9 dB from the input to the I gates at every corner (budget bench).
 * The swings scale linearly from the small-signal run, which overstates them
 * where the path compresses.
   let per_volt = 1/drive[$code]
