@@ -247,3 +247,8 @@ Stretch mean gain of -8 dB
 --------------------------
 
 One attempt was made on copies of commit 680addf, with the schematic of vga_core (signoff sim of the ac, budget and vga benches with --schematic), where the tree itself reads -11.20 dB of mean gain at tt against -11.36 dB on the extracted arrays. Halving the reference units (two units an array instead of four) gave -10.32 dB at tt. With the buffer reference also raised by 9% it gave -9.88 dB, and with one reference unit an array, drawn as two half units, -9.45 dB at tt and -11.97 dB at ss_cold. On the schematic the tank then centres at 23.1 GHz, and the budget bench puts 0.45 dB of its code 0 in the detuning, so a re-centred tank on the extracted arrays would reach about -9.4 dB at tt. Each step spends the buffers' headroom at the input P1dB level, which reads 69.2 mV at ss_hot_fastrc in the tree: 49.8 mV with two reference units, 36.2 mV with the current raised as well, and 27.9 mV with one unit, against the 50 mV row. Fewer reference units give each remaining switch more of the buffer current, so its VGS rises and the steering node falls. What is left at tt in the last attempt (code 0) is the buffer gm of 15.8 mS into 40.2 ohm (-3.9 dB), the steering node (-3.1 dB, of it -1.5 dB at the buffer drain, where the capacitance is the buffer's own and its wire's, and -1.1 dB already at 1 GHz, half of it the cancelled reference), the QAF (-1.4 dB) and the input (-0.5 dB). Reaching -8 dB needs about 1.5 dB more of buffer gm, about 25% more current, which the headroom at ss_hot_fastrc does not allow without wider switches and a new drawing of vga_core. Nothing of the attempt was landed.
+
+Test mode with the detector sized for the resistive load
+--------------------------------------------------------
+
+With the tank the path gains about 5.6 dB, and the detector, whose RF gain was sized for the resistive load, reads 34.0 mV above dark for ref_i alone at ff_cold. The testmode bench there recovered the phases within 88.1 degrees RMS against 4 degrees, with a reference angle of 83.8 degrees (signoff sim of the testmode bench at ff_cold, commit 54c7a96). The detector bench at tt, whose levels are fixed, reads as before (law -6.5%, floor 1.65 mV, settling 1.43 ns). The detector's RF gain must fall by about the path's rise before the testmode row can hold; this branch leaves the detector as it is.
