@@ -85,3 +85,51 @@ def test_garbled_spectrum_fails(tmp_path, text):
 def test_frequency_outside_the_sweep_fails():
     with pytest.raises(ValueError):
         noise.at(np.array([17e9, 18e9]), np.array([1.0, 2.0]), 19.5e9)
+
+
+def raw_file(path, vectors):
+    lines = ["Title: noise split", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(vectors)]
+    lines += ["Values:", f" 0\t{vectors[0][1]:.15e}"] + [f"\t{value:.15e}" for _, value in vectors[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def contributions(extra=()):
+    # densities in V per root hertz whose powers are 60, 25, 10 and 5 parts of 100
+    devices = [("n.xdut.xcore.x41.nsg13_lv_nmos", math.sqrt(0.6)), ("r.xdut.xload.xlp.r1", math.sqrt(0.25)),
+               ("rsp", math.sqrt(0.05)), ("n.xdut.xdrivers.xt4.xp0.nsg13_lv_pmos", math.sqrt(0.09)),
+               ("rg17", math.sqrt(0.01)), *extra]
+    vectors = [("frequency", 19.5e9), ("inoise_spectrum", 3.0)]
+    for name, density in devices:
+        vectors += [(f"onoise_{name}", density), (f"onoise_{name}_thermal", density)]
+    total = math.sqrt(sum(density**2 for _, density in devices))
+    # a noise source whose name holds spaces, as ngspice names some
+    vectors += [("onoise_n.xdut.xdetector.xe1n.nr3", 0.0), ("onoise_n.xdut.xdetector.xe1n.nr3_end 1 parasitic shot noise", 0.0)]
+    return vectors + [("onoise_spectrum", total)]
+
+
+def test_split_by_block(tmp_path):
+    raw_file(tmp_path / "noise_split.raw", contributions())
+    shares, total, count = noise.read_split(tmp_path)
+    assert total == pytest.approx(1.0)
+    assert count == 6
+    assert shares["steering switches"] == pytest.approx(0.6)
+    assert shares["load"] == pytest.approx(0.25)
+    assert shares["drivers"] == pytest.approx(0.1)
+    assert shares["source resistors"] == pytest.approx(0.05)
+    assert shares["detector"] == shares["QAF"] == 0
+
+
+def test_a_device_in_no_block_fails(tmp_path):
+    raw_file(tmp_path / "noise_split.raw", contributions([("r.xdut.xspare.r1", 0.1)]))
+    with pytest.raises(ValueError, match="xspare.r1: in no block"):
+        noise.read_split(tmp_path)
+    with pytest.raises(ValueError, match="rload: in no block"):
+        noise.block_of("rload")
+
+
+def test_shares_short_of_the_total_fail():
+    with pytest.raises(ValueError, match="95.00%"):
+        noise.split({"n.xdut.xqaf.xm1.nsg13_lv_nmos": math.sqrt(0.95)}, 1.0)
+    assert noise.split({"n.xdut.xqaf.xm1.nsg13_lv_nmos": math.sqrt(0.995)}, 1.0)["QAF"] == pytest.approx(0.995)

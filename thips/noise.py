@@ -2,11 +2,13 @@
 
 python3 -m thips.noise [--folder DIR]           figures of one run
 python3 -m thips.noise --table DIR [DIR ...]    a table of runs, one folder a corner
+python3 -m thips.noise --split [--folder DIR]   each block's share of the output noise (the noise_split bench)
 """
 
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -102,11 +104,121 @@ def table(folders):
     return "\n".join(lines)
 
 
+# the block of each instance of thips (cells/thips.sp)
+BLOCKS = {
+    "xcore": "steering switches",
+    "xload": "load",
+    "xdrivers": "drivers",
+    "xbuffer_i": "I buffer",
+    "xbuffer_q": "Q buffer",
+    "xqaf": "QAF",
+    "xbias": "bias",
+    "xdetector": "detector",
+}
+# the bench's own resistors: the source, the 100 ohm of each gate source into the
+# drivers (benches/gate_sources.sp) and the tester's 1 Mohm on the detector outputs
+BENCH_RESISTORS = (
+    (re.compile(r"rs[pn]"), "source resistors"),
+    (re.compile(r"rg\d+"), "drivers"),
+    (re.compile(r"rd[or]"), "detector"),
+)
+SPLIT_ORDER = (*BLOCKS.values(), "source resistors")
+
+
+def read_raw(path):
+    """(name, value) of every vector of an ascii raw file of one real point, in the file's order."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no raw file")
+    head, found, values = path.read_text().partition("Values:\n")
+    if not found or not re.search(r"^Flags: real$", head, re.M):
+        raise ValueError(f"{path}: not an ascii raw file of real vectors")
+    points = re.search(r"^No\. Points:\s*(\d+)$", head, re.M)
+    if not points or int(points[1]) != 1:
+        raise ValueError(f"{path}: expected one point")
+    names = [line.split("\t")[2] for line in head.partition("Variables:\n")[2].splitlines() if line.strip()]
+    # the point's index, then one value a vector
+    numbers = values.split()
+    if len(numbers) != len(names) + 1:
+        raise ValueError(f"{path}: {len(names)} vectors but {len(numbers) - 1} values")
+    return list(zip(names, map(float, numbers[1:])))
+
+
+def device_densities(vectors):
+    """Output noise density (V per root hertz) of each device, and of the whole output.
+
+    ngspice names a device's density onoise_DEVICE and those of its noise sources
+    onoise_DEVICE_SOURCE; the devices' densities add up in power to onoise_spectrum.
+    """
+    names = {name for name, _ in vectors}
+    values = dict(vectors)
+    if "onoise_spectrum" not in values:
+        raise ValueError("no onoise_spectrum: not the plot of a noise run")
+    devices = {}
+    for name, value in vectors:
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        cuts = [match.start() for match in re.finditer("_", name) if match.start() > len("onoise_")]
+        if any(name[:cut] in names for cut in cuts):
+            continue
+        devices[name[len("onoise_"):]] = value
+    if not devices:
+        raise ValueError("no device's contribution: the noise run needs its points-per-summary argument")
+    return devices, values["onoise_spectrum"]
+
+
+def block_of(device):
+    """The block of a device from its instance path, such as n.xdut.xcore.x41.nsg13_lv_nmos or rsp."""
+    parts = device.split(".")
+    # the first part is ngspice's letter for the kind of device
+    if len(parts) > 2 and parts[1] == "xdut" and parts[2] in BLOCKS:
+        return BLOCKS[parts[2]]
+    if len(parts) == 1:
+        for pattern, block in BENCH_RESISTORS:
+            if pattern.fullmatch(device):
+                return block
+    raise ValueError(f"{device}: in no block")
+
+
+def split(devices, total):
+    """Each block's share of the output noise power, from the densities of its devices and the total's."""
+    shares = dict.fromkeys(SPLIT_ORDER, 0.0)
+    for device, density in devices.items():
+        shares[block_of(device)] += (density / total) ** 2
+    found = sum(shares.values())
+    if abs(found - 1) > 0.01:
+        raise ValueError(f"the devices make {100 * found:.2f}% of the output noise power")
+    return shares
+
+
+def read_split(folder):
+    """The shares, the total density and the count of devices of a noise_split run."""
+    vectors = read_raw(Path(folder) / "noise_split.raw")
+    frequency = dict(vectors).get("frequency")
+    if frequency is None or abs(frequency - F0) > 1e3:
+        raise ValueError(f"{folder}: the run is not at {F0 / 1e9:g} GHz")
+    devices, total = device_densities(vectors)
+    return split(devices, total), total, len(devices)
+
+
+def split_lines(shares, total, count):
+    lines = [f"state 0 at {F0 / 1e9:g} GHz: output noise {1e9 * total:.4f} nV per root hertz from {count} devices",
+             f"output_noise_nv = {1e9 * total:.4f}"]
+    lines += [f"{block.lower().replace(' ', '_')}_pct = {100 * share:.2f}" for block, share in shares.items()]
+    lines.append(f"shares_sum_pct = {100 * sum(shares.values()):.2f}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--table", type=Path, nargs="+", help="run folders, one a corner")
+    parser.add_argument("--split", action="store_true", help="each block's share of the output noise")
     args = parser.parse_args(argv)
+
+    if args.split:
+        print(split_lines(*read_split(args.folder)))
+        return 0
 
     if args.table:
         print(table(args.table))
