@@ -158,7 +158,7 @@ Noise figure
 
 The noise figure is an estimate from ngspice's .noise at the operating point of each of the 32 words (benches/noise.sp). The whole circuit is driven from a differential source of 100 ohm, held at 290 K whatever the corner, and loaded by 50 ohm on each output. The output loads are noiseless in the testbench, because their noise belongs to the next stage. The noise factor is the input-referred noise density, referred to the source EMF, over 4kTR of the source at 290 K. ``make noise-figure`` runs the bench at the five corners and writes records/noise_figure.txt.
 
-At 19.5 GHz the noise figure is 17.4 to 21.4 dB over the corners and states, and state 27 is the worst at every corner but ff_cold. It rises with frequency, from 16.9 dB at 17 GHz to 21.2 dB at 22 GHz for state 0 at tt. The figure is high because the path has about 17 dB of loss at tt. In a run of the same deck at tt for state 0 with ngspice's contribution of each device printed, the steering switches gave 46% of the output noise, the load resistors 35%, the gate drivers 7%, the I buffer 6%, the QAF 2.5%, the detector's input 2% and the source 1.2%.
+At 19.5 GHz the noise figure is 15.6 to 20.7 dB over the corners and states (``make noise-figure`` at commit a62f4e4, the circuit with the tuned output load), against 17.4 to 21.4 dB with the first-cut resistive load. At tt it is 17.6 dB for state 0 and 18.4 dB for the worst state, 27. ``make noise-split`` (records/noise_split.txt, commit cd589b3) gives each block's share of the output noise power of state 0 at tt and 19.5 GHz, from ngspice's contribution of each device: the steering switches 66.1%, the drivers 10.0%, the I buffer 8.4%, the load 7.5% (6.0% of it the inductors' series resistance), the QAF 3.7%, the detector 2.5% and the source resistors 1.7%.
 
 Test mode
 ---------
@@ -599,59 +599,59 @@ The routed block is 121 by 121 um with 305 cells. The GDS is not committed; ``ma
 Transient accuracy
 ------------------
 
-A transient at 19.5 GHz must keep the Q 17 gate tanks and the detector's tuned stages undamped. A convergence run of the p1db transient at tt, code 0, with a steady -30 dBm tone compared its gain (output over source EMF plus 6.02 dB) with the ac bench's Sdd21 of -18.68 dB. It ran outside CI on the first-cut circuit (schematic, before the bias block's redesign), and it was not run again on the extracted array:
+A transient at 19.5 GHz must keep the Q 17 gate tanks, the output tank and the detector's tuned stages undamped. ``make transient-convergence`` (thips/convergence.py, records/transient_convergence.txt) runs the p1db transient of state 0 at tt with a steady -30 dBm tone for each method and largest step, and compares its gain (output over source EMF, plus 6.02 dB) with the S-parameter gain of the same circuit, -11.305 dB. The record was made at commit aaacc85, with vga_core extracted:
 
 .. list-table::
    :header-rows: 1
    :widths: 20 20 20 20 20
 
    * - Method
-     - Largest step
+     - Largest step (ps)
      - reltol
      - Gain (dB)
-     - Against the AC (dB)
+     - Against the S-parameters (dB)
    * - gear
-     - 3 ps
+     - 3
      - 1e-3
-     - -19.985
-     - -1.31
+     - -12.630
+     - -1.325
    * - gear
-     - 1 ps
+     - 1
      - 1e-3
-     - -18.804
-     - -0.12
+     - -11.414
+     - -0.109
    * - gear
-     - 0.5 ps
+     - 0.5
      - 1e-3
-     - -18.707
-     - -0.03
+     - -11.328
+     - -0.023
    * - trap
-     - 3 ps
+     - 3
      - 1e-3
-     - -18.935
-     - -0.26
+     - -11.506
+     - -0.201
    * - trap
-     - 2 ps
+     - 2
      - 1e-3
-     - -18.791
-     - -0.11
+     - -11.392
+     - -0.087
    * - trap
-     - 1.5 ps
+     - 1.5
      - 1e-3
-     - -18.741
-     - -0.06
+     - -11.353
+     - -0.048
    * - trap
-     - 1 ps
+     - 1
      - 1e-3
-     - -18.705
-     - -0.03
+     - -11.326
+     - -0.020
    * - trap
-     - 0.5 ps
+     - 0.5
      - 1e-3
-     - -18.684
-     - 0.00
+     - -11.309
+     - -0.004
 
-The p1db and testmode transients use trap at 2 ps with reltol 1e-3 (1.5 ps in the CI runs before commit b0171f3). The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. After a step the gain settles within 0.003 dB in 0.8 ns. Steps of 3.08 ns gave 6.77 dBm at tt against 6.71 dBm with the bench's 1.03 ns steps. The detector bench uses trap at 0.5 ps. At tt its RF gain in the transient (28.78 dB) agrees with the AC analysis (28.79 dB) and with a run at 0.25 ps within 0.01 dB, while gear at 3 ps lost 3 dB of it at ss_cold.
+The p1db and testmode transients use trap at 2 ps with reltol 1e-3, 0.09 dB from the S-parameter gain. The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. The detector bench uses trap at 0.5 ps.
 
 
 
@@ -808,7 +808,7 @@ The testmode bench on five fixed-seed mismatch samples at tt, from ``make testmo
      - 100
      - 1.11
 
-Earlier runs outside CI:
+Earlier runs outside CI, on the first-cut circuit, whose decks were not kept (the figures as the project's notes recorded them at commit 40c8550):
 
 .. list-table::
    :header-rows: 1
