@@ -30,7 +30,7 @@ xdet inp inn vdet out ref vdd_det 0 detector
 cout out 0 20f
 cref ref 0 20f
 
-.save v(out) v(ref) i(vdetector) onoise_spectrum onoise_total
+.save v(out) v(ref) v(xdet.gp) v(xdet.gn) i(vdetector) onoise_spectrum onoise_total
 
 .control
 * output noise between out and ref at dark, 1 Hz to 10 kHz, flicker included
@@ -49,6 +49,7 @@ option method=trap
 tran 0.5p $&tstop 0 0.5p
 
 let reading = v(out) - v(ref)
+let gates = v(xdet.gp) - v(xdet.gn)
 let period = 1 / freq
 let span = 20 * period
 let guard = 50e-12
@@ -61,9 +62,11 @@ meas tran idle avg i(vdetector) from=$&a to=$&b
 let b = tlarge - guard
 let a = b - span
 meas tran low avg reading from=$&a to=$&b
+meas tran gates_low rms gates from=$&a to=$&b
 let b = tback - guard
 let a = b - span
 meas tran high avg reading from=$&a to=$&b
+meas tran gates_high rms gates from=$&a to=$&b
 let b = tstop - guard
 let a = b - span
 meas tran back avg reading from=$&a to=$&b
@@ -77,6 +80,10 @@ let law_error_pct = ((high - dark) / (k * large^2) - 1) * 100
 let detector_current_ma = -idle * 1e3
 let noise_uv = $noise_uv
 let noise_ratio = floor_mv * 1e3 / noise_uv
+
+* rf gain to the pair's gates at the small level, and the gate swing at the large one
+let rf_gain_db = 20 * log10(sqrt(2) * gates_low / small)
+let pair_swing_mv = sqrt(2) * gates_high * 1e3
 
 * settling of one-period averages to 0.1% of the step, up and down
 let tolerance = abs(high - low) * 1e-3
@@ -107,6 +114,6 @@ if settle_down_ns > settle_up_ns
   let settle_ns = settle_down_ns
 end
 
-print dark_mv floor_mv high_mv law_error_pct settle_ns settle_up_ns settle_down_ns detector_current_ma noise_uv noise_ratio
+print dark_mv floor_mv high_mv law_error_pct settle_ns settle_up_ns settle_down_ns detector_current_ma noise_uv noise_ratio rf_gain_db pair_swing_mv
 .endc
 .end
