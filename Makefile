@@ -137,7 +137,7 @@ check: setup ctrl layout model
 
 # runs outside CI, recorded in the README
 crossings: setup ctrl layout model
-	$(SIGNOFF) sim records/crossings.toml vga qaf power detector startup --corner ff_hot_slowrc,ss_cold_fastrc,ff_cold_slowrc,sf,fs -j 3 --out build/crossings
+	$(SIGNOFF) sim records/crossings.toml vga qaf power detector startup --corner ff_hot_slowrc,ff_hot,ss_cold_fastrc,ff_cold_slowrc,sf,fs -j 3 --out build/crossings
 
 testmode-mismatch: setup ctrl layout model
 	$(SIGNOFF) sim records/testmode_mismatch.toml testmode --corner tt --samples 5 -j 5 --out build/testmode_mismatch
