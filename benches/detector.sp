@@ -7,7 +7,7 @@ detector at the core outputs: dark, floor, square law, settling and output noise
 * 4.32 mV. large is the largest test-mode reading, shifter and reference in
 * phase at ff_cold (-15.4 dB): 19/15 of 7.57 mV. Since the bias redesign those
 * gains are -19.9 and -16.6 dB, so small is 4% low and large 1.2 dB high.
-.param small=1.15m large=9.6m freq=19.5g edge=20p
+.param small=2.29m large=19.2m freq=19.5g edge=20p
 .param tsmall=3n tlarge=6n tback=10n tstop=13n
 .csparam small={small} large={large} freq={freq} tsmall={tsmall} tlarge={tlarge} tback={tback} tstop={tstop}
 

@@ -43,8 +43,8 @@ xe1n e1n t1 vss rppd w=2u l=0.5u
 xt1 t1 vr vss vss sg13_lv_nmos w=128u l=0.3u ng=64 ; four xd1: 0.78 mA
 xl1p d1p vdd inductor l=3.4n q=17 ; tunes the stage 2 bases near 19 GHz
 xl1n d1n vdd inductor l=3.4n q=17
-xr1p d1p vdd vss rppd w=0.5u l=1.5u ; 0.9 kohm, loaded Q about 2
-xr1n d1n vdd vss rppd w=0.5u l=1.5u
+xr1p d1p vdd vss rppd w=1.1u l=1.5u ; 0.41 kohm, loaded Q about 1
+xr1n d1n vdd vss rppd w=1.1u l=1.5u
 
 * rf stage 2
 xq2p d2n d1p e2p vss npn13G2 Nx=1 ; 0.39 mA
