@@ -2,12 +2,12 @@ detector at the core outputs: dark, floor, square law, settling and output noise
 .include ../cells/bias.sp
 .include ../cells/detector.sp
 
-* Amplitudes are peak differential at the core outputs at -20 dBm. small is a
-* reference alone at ss_cold, where the path gain is lowest (-20.3 dB): 4/15 of
-* 4.32 mV. large is the largest test-mode reading, shifter and reference in
-* phase at ff_cold (-15.4 dB): 19/15 of 7.57 mV. Since the bias redesign those
-* gains are -19.9 and -16.6 dB, so small is 4% low and large 1.2 dB high.
-.param small=2.29m large=19.2m freq=19.5g edge=20p
+* Amplitudes are peak differential at the core outputs at -20 dBm, from the ac
+* bench's mean gain at the corners of lowest and highest path gain. small is a
+* reference alone at ss_cold (-13.97 dB): 4/15 of 8.95 mV. large is the largest
+* test-mode reading, shifter and reference in phase at ff_cold (-9.48 dB): 19/15
+* of 15.0 mV.
+.param small=2.39m large=19.0m freq=19.5g edge=20p
 .param tsmall=3n tlarge=6n tback=10n tstop=13n
 .csparam small={small} large={large} freq={freq} tsmall={tsmall} tlarge={tlarge} tback={tback} tstop={tstop}
 
@@ -15,14 +15,14 @@ vdd vdd 0 {vdd}
 vdetector vdd_det 0 {vdd}
 xbias vbuf vdet vdd 0 bias
 
-* core outputs, 30 ohm per side at vdd - 0.3 V; the ac value only names the
-* noise run's input
+* core outputs, 45 ohm per side at vdd (the port, the tank's loss and the load's
+* rppd); the ac value only names the noise run's input
 vamp amp 0 ac 1 pwl(0 0 {tsmall} 0 {tsmall+edge} {small} {tlarge} {small} {tlarge+edge} {large} {tback} {large} {tback+edge} {small})
 brf rf 0 v = v(amp) * sin(2 * pi * freq * time)
-bp sp 0 v = {vdd} - 0.3 + v(rf) / 2
-bn sn 0 v = {vdd} - 0.3 - v(rf) / 2
-rp sp inp 30
-rn sn inn 30
+bp sp 0 v = {vdd} + v(rf) / 2
+bn sn 0 v = {vdd} - v(rf) / 2
+rp sp inp 45
+rn sn inn 45
 
 xdet inp inn vdet out ref vdd_det 0 detector
 
