@@ -2,12 +2,12 @@ detector law at the core outputs: reading above dark against the peak differenti
 .include ../cells/bias.sp
 .include ../cells/detector.sp
 
-* Ten levels of 3.5 ns from 0.5 to 12 mV peak differential, which span the
-* test-mode readings (1.15 mV for a reference alone at ss_cold, 9.6 mV for the
+* Ten levels of 3.5 ns from 1 to 24 mV peak differential, which span the
+* test-mode readings (2.39 mV for a reference alone at ss_cold, 19.0 mV for the
 * largest at ff_cold). Each is read over 20 periods that end 50 ps before the
 * next step, 2.4 ns after its own, past the detector's settling at every corner.
 .param freq=19.5g edge=20p first=3n dwell=3.5n
-.param a1=0.5m a2=1m a3=1.15m a4=1.5m a5=2m a6=3m a7=4.8m a8=7.2m a9=9.6m a10=12m
+.param a1=1m a2=2m a3=2.39m a4=3m a5=4m a6=6m a7=9.6m a8=14.4m a9=19m a10=24m
 .csparam freq={freq} first={first} dwell={dwell}
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} a5={a5} a6={a6} a7={a7} a8={a8} a9={a9} a10={a10}
 

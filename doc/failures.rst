@@ -242,3 +242,13 @@ Inductive output in the model card
 ----------------------------------
 
 With the tank the arrays' outputs are inductive at 19.5 GHz at tt (the dark word's y_out is 2.87 mS at -24.6 degrees), and the model bench stopped with "y_out is inductive, which the model can't make" (signoff sim of the model bench at tt, commit 9748fff). The model's output shunt is now an inductor where it is inductive, as its input already was, and the compiled-model tests cover that case by .sp and by a compression run.
+
+Detector gain cut in the wrong stage
+------------------------------------
+
+The output tank raises the path gain by about 6 dB, and the detector's RF gain must fall by as much so that the swing at the square-law pair does not grow. The square law at the largest reading is the small difference between the RF stages' expansion at large swing and the pair's compression, so the place of the cut matters. Three placements were run on the detector bench of commit 0e6207d with both levels raised by 6 dB (2.29 and 19.2 mV). Halving the second stage's rppd shunt (650 to 300 ohm) cut 6.3 dB, but the second and third stages then took twice the swing and compressed: the law read -12.3% at tt, -13.4% at ss_cold and -18.3% at ff_cold, against -6.5, -5.6 and -13.0% before. A 15 fF coupling capacitor in place of 97 fF, a divider against the first stage's input, cut only 5.2 dB and read -10.8% at tt and -20.3% at ff_cold, with no faster settling. Halving the first stage's shunt (0.9 to 0.45 kohm) cut 5.3 dB, and the 0.7 dB of extra swing took the law to -10.9% at tt and -19.4% at ff_cold. The cut is therefore made in the first stage's shunt alone, which leaves the later stages at the swing they had.
+
+Detector gain cut by the same amount at every corner
+----------------------------------------------------
+
+A first-stage shunt of 0.41 kohm of rppd (commit c547a68) cut the RF gain by 6.0 to 6.2 dB at every corner. The tuned load raised the path's mean gain by 4.6 dB at ss_hot, 4.8 dB at ss_hot_fastrc, 6.1 dB at tt and ss_cold and 7.5 dB at ff_cold (ac bench, extracted arrays), because the old gain rested on an rppd load and the old buffer current on the bias core, and the new gain rests on the port. With that cut the smallest test-mode reading at ss_hot would fall by 1.5 dB of swing, to about 25 times the output noise against the 30 of row testmode_noise (34.9 before, in the CI run of commit b0171f3), while the swing at ff_cold would grow by 1.4 dB. Half of the shunt is now rsil, whose 3100 ppm/K and wider process spread make the cut follow the rise: 4.6 dB at ss_hot, 5.5 dB at ss_hot_fastrc, 6.0 dB at tt, 6.8 dB at ss_cold and 7.3 dB at ff_cold (detector bench of commit 9d3a673).

@@ -3,7 +3,7 @@ import pytest
 
 from thips import curves, p1db
 
-LEVELS = np.array([0.5, 1.0, 1.15, 1.5, 2.0, 3.0, 4.8, 7.2, 9.6, 12.0])
+LEVELS = np.array([1.0, 2.0, 2.39, 3.0, 4.0, 6.0, 9.6, 14.4, 19.0, 24.0])
 
 
 def write_law(path, amplitude, reading):
@@ -11,15 +11,15 @@ def write_law(path, amplitude, reading):
 
 
 def test_square_law_from_the_small_levels(tmp_path):
-    # square law up to 2 mV, then 10% short at 9.6 mV and 20% short at 12 mV
-    shortfall = np.where(LEVELS == 9.6, 0.9, np.where(LEVELS == 12.0, 0.8, 1.0))
+    # square law up to 4 mV, then 10% short at 19 mV and 20% short at 24 mV
+    shortfall = np.where(LEVELS == 19.0, 0.9, np.where(LEVELS == 24.0, 0.8, 1.0))
     write_law(tmp_path / "law.txt", LEVELS, 1.25 * LEVELS**2 * shortfall)
     amplitude, reading = curves.read_law(tmp_path / "law.txt")
     k, departure = curves.square_law(amplitude, reading)
     assert k == pytest.approx(1.25)
-    assert departure[LEVELS == 9.6][0] == pytest.approx(-10.0)
-    assert departure[LEVELS == 12.0][0] == pytest.approx(-20.0)
-    assert departure[LEVELS <= 2.0] == pytest.approx(np.zeros(5), abs=1e-9)
+    assert departure[LEVELS == 19.0][0] == pytest.approx(-10.0)
+    assert departure[LEVELS == 24.0][0] == pytest.approx(-20.0)
+    assert departure[LEVELS <= 4.0] == pytest.approx(np.zeros(5), abs=1e-9)
 
 
 def test_law_figures_printed(tmp_path, capsys):

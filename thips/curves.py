@@ -22,9 +22,9 @@ COLORS = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
 F0 = 19.5e9
 DPI = 80
 # a level is in the square law's fit up to this amplitude (mV peak differential)
-SMALL_MV = 2.0
+SMALL_MV = 4.0
 LAW_LEVELS = 10
-LARGE_MV = 9.6
+LARGE_MV = 19.0
 
 
 def corner_folders(roots, bench):
