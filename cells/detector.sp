@@ -100,6 +100,8 @@ xwb1p b1p vss cparasitic c=3f
 xwb1n b1n vss cparasitic c=3f
 xwd1p d1p vss cparasitic c=5f
 xwd1n d1n vss cparasitic c=5f
+xwh1p h1p vss cparasitic c=2f
+xwh1n h1n vss cparasitic c=2f
 xwd2p d2p vss cparasitic c=5f
 xwd2n d2n vss cparasitic c=5f
 xwgp gp vss cparasitic c=5f
