@@ -252,3 +252,8 @@ Detector gain cut by the same amount at every corner
 ----------------------------------------------------
 
 A first-stage shunt of 0.41 kohm of rppd (commit c547a68) cut the RF gain by 6.0 to 6.2 dB at every corner. The tuned load raised the path's mean gain by 4.6 dB at ss_hot, 4.8 dB at ss_hot_fastrc, 6.1 dB at tt and ss_cold and 7.5 dB at ff_cold (ac bench, extracted arrays), because the old gain rested on an rppd load and the old buffer current on the bias core, and the new gain rests on the port. With that cut the smallest test-mode reading at ss_hot would fall by 1.5 dB of swing, to about 25 times the output noise against the 30 of row testmode_noise (34.9 before, in the CI run of commit b0171f3), while the swing at ff_cold would grow by 1.4 dB. Half of the shunt is now rsil, whose 3100 ppm/K and wider process spread make the cut follow the rise: 4.6 dB at ss_hot, 5.5 dB at ss_hot_fastrc, 6.0 dB at tt, 6.8 dB at ss_cold and 7.3 dB at ff_cold (detector bench of commit 9d3a673).
+
+Timestep too small at a clock edge on a bare resistor joint
+-----------------------------------------------------------
+
+The first testmode run at ff_cold with the detector's first-stage shunt split into rppd and rsil (merge commit ac9d809) stopped 6.975 ns into the pass, where a clock edge starts, with "Timestep too small ... trouble with node vss#branch". The same pass ran through with the shunt as one rppd resistor, and with the detector before the cut. The joint between the two resistors carried no capacitance but the resistors' own, and the pass's trapezoidal steps could not get through the edge. A 2 fF wire load on each joint, as every other node of the detector carries, lets the pass run to its end (commit 1a5901c, 1.95 degrees RMS at ff_cold).
