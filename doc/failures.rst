@@ -267,3 +267,8 @@ Timestep too small at a clock edge on a bare resistor joint
 -----------------------------------------------------------
 
 The first testmode run at ff_cold with the detector's first-stage shunt split into rppd and rsil (merge commit ac9d809) stopped 6.975 ns into the pass, where a clock edge starts, with "Timestep too small ... trouble with node vss#branch". The same pass ran through with the shunt as one rppd resistor, and with the detector before the cut. The joint between the two resistors carried no capacitance but the resistors' own, and the pass's trapezoidal steps could not get through the edge. A 2 fF wire load on each joint, as every other node of the detector carries, lets the pass run to its end (commit 1a5901c, 1.95 degrees RMS at ff_cold).
+
+Test-mode pass at the ff hot crossing with the tank
+---------------------------------------------------
+
+At ff, 85 C and 1.26 V with fast passives (corner ff_hot of the crossings' configuration, schematic arrays), the testmode pass with the tuned load stopped with "Timestep too small" at the start of a clock edge: at 27.975 ns in the detector's third-stage npn (xq3n) with the cut detector (commit 1a5901c), and at 19.975 ns in the same device with the detector before the cut. The tree before the tank (commit 34d6a5a) runs the same pass to its end there and recovers the phases within 7.24 degrees RMS, so the stop came with the tank and is still open. The detector bench at ff_hot reads -27.7% of square law, 1.95 ns of settling and 7.67 mA with the cut (-25.3%, 1.93 ns and 7.67 mA before, at the old levels).
