@@ -45,7 +45,7 @@ xl1p d1p vdd inductor l=3.4n q=17 ; tunes the stage 2 bases near 19 GHz
 xl1n d1n vdd inductor l=3.4n q=17
 * The shunt is half rsil, so that this stage's cut follows the rise of the path
 * gain with the output tank (4.6 dB at ss_hot, 6.1 dB at tt and ss_cold, 7.5 dB
-* at ff_cold). rsil runs 31% high at ss_hot and 31% low at ff_cold.
+* at ff_cold). rsil runs 33% high at ss_hot and 31% low at ff_cold.
 xr1p d1p h1p vss rppd w=2.4u l=1.5u ; 190 ohm
 xr1n d1n h1n vss rppd w=2.4u l=1.5u
 xs1p h1p vdd vss rsil w=0.5u l=16u ; 235 ohm at tt: 0.42 kohm in all, loaded Q about 1
