@@ -2,12 +2,12 @@ detector at the core outputs: dark, floor, square law, settling and output noise
 .include ../cells/bias.sp
 .include ../cells/detector.sp
 
-* Amplitudes are peak differential at the core outputs at -20 dBm. small is a
-* reference alone at ss_cold, where the path gain is lowest (-20.3 dB): 4/15 of
-* 4.32 mV. large is the largest test-mode reading, shifter and reference in
-* phase at ff_cold (-15.4 dB): 19/15 of 7.57 mV. Since the bias redesign those
-* gains are -19.9 and -16.6 dB, so small is 4% low and large 1.2 dB high.
-.param small=1.15m large=9.6m freq=19.5g edge=20p
+* Amplitudes are peak differential at the core outputs at -20 dBm, from the ac
+* bench's mean gain at the corners of lowest and highest path gain. small is a
+* reference alone at ss_cold (-13.97 dB): 4/15 of 8.95 mV. large is the largest
+* test-mode reading, shifter and reference in phase at ff_cold (-9.48 dB): 19/15
+* of 15.0 mV.
+.param small=2.39m large=19.0m freq=19.5g edge=20p
 .param tsmall=3n tlarge=6n tback=10n tstop=13n
 .csparam small={small} large={large} freq={freq} tsmall={tsmall} tlarge={tlarge} tback={tback} tstop={tstop}
 
@@ -15,14 +15,14 @@ vdd vdd 0 {vdd}
 vdetector vdd_det 0 {vdd}
 xbias vbuf vdet vdd 0 bias
 
-* core outputs, 30 ohm per side at vdd - 0.3 V; the ac value only names the
-* noise run's input
+* core outputs, 45 ohm per side at vdd (the port, the tank's loss and the load's
+* rppd); the ac value only names the noise run's input
 vamp amp 0 ac 1 pwl(0 0 {tsmall} 0 {tsmall+edge} {small} {tlarge} {small} {tlarge+edge} {large} {tback} {large} {tback+edge} {small})
 brf rf 0 v = v(amp) * sin(2 * pi * freq * time)
-bp sp 0 v = {vdd} - 0.3 + v(rf) / 2
-bn sn 0 v = {vdd} - 0.3 - v(rf) / 2
-rp sp inp 30
-rn sn inn 30
+bp sp 0 v = {vdd} + v(rf) / 2
+bn sn 0 v = {vdd} - v(rf) / 2
+rp sp inp 45
+rn sn inn 45
 
 xdet inp inn vdet out ref vdd_det 0 detector
 
@@ -30,7 +30,7 @@ xdet inp inn vdet out ref vdd_det 0 detector
 cout out 0 20f
 cref ref 0 20f
 
-.save v(out) v(ref) i(vdetector) onoise_spectrum onoise_total
+.save v(out) v(ref) v(xdet.gp) v(xdet.gn) i(vdetector) onoise_spectrum onoise_total
 
 .control
 * output noise between out and ref at dark, 1 Hz to 10 kHz, flicker included
@@ -49,6 +49,7 @@ option method=trap
 tran 0.5p $&tstop 0 0.5p
 
 let reading = v(out) - v(ref)
+let gates = v(xdet.gp) - v(xdet.gn)
 let period = 1 / freq
 let span = 20 * period
 let guard = 50e-12
@@ -61,9 +62,11 @@ meas tran idle avg i(vdetector) from=$&a to=$&b
 let b = tlarge - guard
 let a = b - span
 meas tran low avg reading from=$&a to=$&b
+meas tran gates_low rms gates from=$&a to=$&b
 let b = tback - guard
 let a = b - span
 meas tran high avg reading from=$&a to=$&b
+meas tran gates_high rms gates from=$&a to=$&b
 let b = tstop - guard
 let a = b - span
 meas tran back avg reading from=$&a to=$&b
@@ -77,6 +80,10 @@ let law_error_pct = ((high - dark) / (k * large^2) - 1) * 100
 let detector_current_ma = -idle * 1e3
 let noise_uv = $noise_uv
 let noise_ratio = floor_mv * 1e3 / noise_uv
+
+* rf gain to the pair's gates at the small level, and the gate swing at the large one
+let rf_gain_db = 20 * log10(sqrt(2) * gates_low / small)
+let pair_swing_mv = sqrt(2) * gates_high * 1e3
 
 * settling of one-period averages to 0.1% of the step, up and down
 let tolerance = abs(high - low) * 1e-3
@@ -107,6 +114,6 @@ if settle_down_ns > settle_up_ns
   let settle_ns = settle_down_ns
 end
 
-print dark_mv floor_mv high_mv law_error_pct settle_ns settle_up_ns settle_down_ns detector_current_ma noise_uv noise_ratio
+print dark_mv floor_mv high_mv law_error_pct settle_ns settle_up_ns settle_down_ns detector_current_ma noise_uv noise_ratio rf_gain_db pair_swing_mv
 .endc
 .end

@@ -298,3 +298,23 @@ Test mode with the detector sized for the resistive load
 --------------------------------------------------------
 
 With the tank the path gains about 5.6 dB, and the detector, whose RF gain was sized for the resistive load, reads 34.0 mV above dark for ref_i alone at ff_cold. The testmode bench there recovered the phases within 88.1 degrees RMS against 4 degrees, with a reference angle of 83.8 degrees (signoff sim of the testmode bench at ff_cold, commit 54c7a96). The detector bench at tt, whose levels are fixed, reads as before (law -6.5%, floor 1.65 mV, settling 1.43 ns). The detector's RF gain must fall by about the path's rise before the testmode row can hold; this branch leaves the detector as it is.
+
+Detector gain cut in the wrong stage
+------------------------------------
+
+The output tank raises the path gain by about 6 dB, and the detector's RF gain must fall by as much so that the swing at the square-law pair does not grow. The square law at the largest reading is the small difference between the RF stages' expansion at large swing and the pair's compression, so the place of the cut matters. Three placements were run on the detector bench of commit 0e6207d with both levels raised by 6 dB (2.29 and 19.2 mV). Halving the second stage's rppd shunt (650 to 300 ohm) cut 6.3 dB, but the second and third stages then took twice the swing and compressed: the law read -12.3% at tt, -13.4% at ss_cold and -18.3% at ff_cold, against -6.5, -5.6 and -13.0% before. A 15 fF coupling capacitor in place of 97 fF, a divider against the first stage's input, cut only 5.2 dB and read -10.8% at tt and -20.3% at ff_cold, with no faster settling. Halving the first stage's shunt (0.9 to 0.45 kohm) cut 5.3 dB, and the 0.7 dB of extra swing took the law to -10.9% at tt and -19.4% at ff_cold. The cut is therefore made in the first stage's shunt alone, which leaves the later stages at the swing they had.
+
+Detector gain cut by the same amount at every corner
+----------------------------------------------------
+
+A first-stage shunt of 0.41 kohm of rppd (commit c547a68) cut the RF gain by 6.0 to 6.2 dB at every corner. The tuned load raised the path's mean gain by 4.6 dB at ss_hot, 4.8 dB at ss_hot_fastrc, 6.1 dB at tt and ss_cold and 7.5 dB at ff_cold (ac bench, extracted arrays), because the old gain rested on an rppd load and the old buffer current on the bias core, and the new gain rests on the port. With that cut the smallest test-mode reading at ss_hot would fall by 1.5 dB of swing, to about 25 times the output noise against the 30 of row testmode_noise (34.9 before, in the CI run of commit b0171f3), while the swing at ff_cold would grow by 1.4 dB. Half of the shunt is now rsil, whose 3100 ppm/K and wider process spread make the cut follow the rise: 4.6 dB at ss_hot, 5.5 dB at ss_hot_fastrc, 6.0 dB at tt, 6.8 dB at ss_cold and 7.3 dB at ff_cold (detector bench of commit 9d3a673).
+
+Timestep too small at a clock edge on a bare resistor joint
+-----------------------------------------------------------
+
+The first testmode run at ff_cold with the detector's first-stage shunt split into rppd and rsil (merge commit ac9d809) stopped 6.975 ns into the pass, where a clock edge starts, with "Timestep too small ... trouble with node vss#branch". The same pass ran through with the shunt as one rppd resistor, and with the detector before the cut. The joint between the two resistors carried no capacitance but the resistors' own, and the pass's trapezoidal steps could not get through the edge. A 2 fF wire load on each joint, as every other node of the detector carries, lets the pass run to its end (commit 1a5901c, 1.95 degrees RMS at ff_cold).
+
+Test-mode pass at the ff hot crossing with the tank
+---------------------------------------------------
+
+At ff, 85 C and 1.26 V with fast passives (corner ff_hot of the crossings' configuration, schematic arrays), the testmode pass with the tuned load stopped with "Timestep too small" at the start of a clock edge: at 27.975 ns in the detector's third-stage npn (xq3n) with the cut detector (commit 1a5901c), and at 19.975 ns in the same device with the detector before the cut. The tree before the tank (commit 34d6a5a) runs the same pass to its end there and recovers the phases within 7.24 degrees RMS, so the stop came with the tank and is still open. The detector bench at ff_hot reads -27.7% of square law, 1.95 ns of settling and 7.67 mA with the cut (-25.3%, 1.93 ns and 7.67 mA before, at the old levels).
