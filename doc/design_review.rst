@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of THIPS was read for faults at three points, each time by hand calculation against the specification, and each fault that could be shown with a failing case is a row below, with its severity, the fix, and the test or run that covers it. The first reading took only the specification and the plan of the design, with the kit's model files and ngspice's source, before any circuit existed (rows 1 to 14). Rows 15 to 17 were found by the first design work. The second reading took the revised plan with the first-cut cells and figures, and one .noise run of the first-cut detector at tt (rows 18 to 22). The third reading took the landed circuit of commit 34d6a5a (cells, benches, ctrl, layout script, model and documents) with operating-point and AC runs of the bias block and the detector alone at tt, ff_cold and ss_hot, and a reading of the revised plan that followed it (rows 23 to 34). A row whose cover is not built yet says so, and stands in signoff/pending.
+The design of THIPS was read for faults at three points, each time by hand calculation against the specification, and each fault that could be shown with a failing case is a row below, with its severity, the fix, and the test or run that covers it. The first reading took only the specification and the written design (blocks, ports, budgets and benches), with the kit's model files and ngspice's source, before any circuit existed (rows 1 to 14). Rows 15 to 17 were found by the first design work. The second reading took the revised design description with the first-cut cells and figures, and one .noise run of the first-cut detector at tt (rows 18 to 22). The third reading took the landed circuit of commit 34d6a5a (cells, benches, ctrl, layout script, model and documents), with operating-point and AC runs of the bias block and the detector alone at tt, ff_cold and ss_hot, and then the design description revised after it (rows 23 to 34). A row whose cover is not built yet says so, and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - One reading of ref_i plus ref_q per pass measures the angle beta, and the recovery uses it.
      - test_recovers_phases_with_a_reference_angle_of_100_degrees and test_assuming_90_degrees_would_be_wrong; testmode prints reference_angle_deg.
    * - 7
-     - The load drop is largest at 85 C with fast passives, a corner the plan did not run, and the switches leave saturation.
+     - The load drop is largest at 85 C with fast passives, a corner outside the first four, and the switches leave saturation.
      - serious
      - Fifth corner ss_hot_fastrc; load drop budget 0.3 V.
      - Every row runs at ss_hot_fastrc. The ac bench prints the smallest DC saturation margin of the buffers and conducting switches over the 32 codes (146 mV at ss_hot_fastrc in the CI run of commit 6f9c3c1); the vga bench prints the margin with the signal present (113 mV at ss_cold and 127 mV at ss_hot_fastrc with a stand-in bias of 80 uA). Both benches now read the margins of the switches from one replica of an on switch of each kind outside the array, whose terminals copy the array's nets, since the extracted array's devices carry no names a deck can probe. With the buffers' bias taken from the bias block instead of a stand-in, the margin with signal fell to 49.5 mV at ss_hot_fastrc; the buffer reference was cut from 240 to 228 uA, and row vga_headroom reads 60.1 mV there, 244.7 mV at the most, in the CI run of commit b0171f3.

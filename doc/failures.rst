@@ -122,7 +122,7 @@ In 40 mismatch samples at ss_cold the mean gain spread with a sigma of 1.37 dB w
 Output pole left out of the gain budget
 ---------------------------------------
 
-The plan's gain of -12 dB at tt counted the buffer transconductance and the steering-node pole but not the output node. The budget bench measured 335 fF on each output with the first-cut detector: 209 fF from the two arrays (their switch drains and the 40 fF wire load) and 121 fF from the detector's gate feeds. With the 66 ohm load that is a pole at 7.2 GHz, which cost 9.5 dB at 19.5 GHz. The present detector loads each output with about 13 fF, and the output pole costs 6.9 dB at tt.
+The first gain target of -12 dB at tt counted the buffer transconductance and the steering-node pole but not the output node. The budget bench measured 335 fF on each output with the first-cut detector: 209 fF from the two arrays (their switch drains and the 40 fF wire load) and 121 fF from the detector's gate feeds. With the 66 ohm load that is a pole at 7.2 GHz, which cost 9.5 dB at 19.5 GHz. The present detector loads each output with about 13 fF, and the output pole costs 6.9 dB at tt.
 
 S vectors missing from a limited save
 -------------------------------------
@@ -242,7 +242,7 @@ The same run took 1703 s, and the model fault, judged after the benches, would h
 Gate word held by a stopped clock
 ---------------------------------
 
-ctrl's gate word followed test_seen, a flop of test on clk. A logic bench case that ends a pass, stops the clock and lowers test left the word on the dark reading (9999999999 against the phase word 9ff999f999), so the element passed no signal and ignored phase until an edge or a reset. Clearing only the multiplexer was not enough, because running and done stayed set, and the next pass either never started or resumed with its old stride and no dark reading. While test is low the sequencer is now held in reset, asserted asynchronously and released through two flops on clk, and test itself gates the multiplexer. The dark reading therefore starts on the third rising edge after test rises. The planted fault registered_exit restores the flop on the multiplexer's select, and the logic bench fails it with 32 failed checks.
+ctrl's gate word followed test_seen, a flop of test on clk. A logic bench case that ends a pass, stops the clock and lowers test left the word on the dark reading (9999999999 against the phase word 9ff999f999), so the element passed no signal and ignored phase until an edge or a reset. Clearing only the multiplexer was not enough, because running and done stayed set, and the next pass either never started or resumed with its old stride and no dark reading. While test is low the sequencer is now held in reset, asserted asynchronously and released through two flops on clk, and test itself gates the multiplexer. The dark reading therefore starts on the third rising edge after test rises. The planted fault registered_exit restores the flop on the multiplexer's select, and the logic bench fails it (14 failed checks with the final select, make logic on a patched copy of commit 7d948bb).
 
 Reset missed at time zero in Icarus
 -----------------------------------
@@ -277,7 +277,7 @@ A late input delay of 0.8 ns on test, which would have left the path from test t
 Tank alone short of the mean-gain row at ss_cold
 ------------------------------------------------
 
-With 0.25 nH (q 17) from each output to vdd and 2.25 kohm of rppd across the outputs, the ac bench read a mean gain of -11.77 dB at tt and -14.51 dB at ss_cold against -14.5 dB (signoff sim of the ac bench at both corners, on the tree of commit 34d6a5a with that load), +5.6 dB over the 66 ohm load, where the plan's trial of a centre-tapped tank had read 7 dB with the first-cut detector. A scan of the inductor from 0.15 to 0.32 nH in the budget bench put the best at 0.27 to 0.28 nH, only 0.02 dB above 0.25 nH, so the tank was centred. The budget bench showed why: each output sees the 50 ohm port in parallel with 357 ohm of tank (the inductor's own 520 ohm at q 17 and the rppd), 510 ohm of the arrays' output and 1.75 kohm of the detector, 39.7 ohm in all at tt, while the buffer gm at ss_cold is 12.4 mS against 15.0 at tt. The rppd across the outputs was raised to 4.95 kohm (+0.17 dB), and the buffer reference was changed (next entry), which gave -11.36 dB at tt and -13.99 dB at ss_cold (commit 9748fff).
+With 0.25 nH (q 17) from each output to vdd and 2.25 kohm of rppd across the outputs, the ac bench read a mean gain of -11.77 dB at tt and -14.51 dB at ss_cold against -14.5 dB (signoff sim of the ac bench at both corners, on the tree of commit 34d6a5a with that load), +5.6 dB over the 66 ohm load, where an earlier trial of a centre-tapped tank had read 7 dB with the first-cut detector. A scan of the inductor from 0.15 to 0.32 nH in the budget bench put the best at 0.27 to 0.28 nH, only 0.02 dB above 0.25 nH, so the tank was centred. The budget bench showed why: each output sees the 50 ohm port in parallel with 357 ohm of tank (the inductor's own 520 ohm at q 17 and the rppd), 510 ohm of the arrays' output and 1.75 kohm of the detector, 39.7 ohm in all at tt, while the buffer gm at ss_cold is 12.4 mS against 15.0 at tt. The rppd across the outputs was raised to 4.95 kohm (+0.17 dB), and the buffer reference was changed (next entry), which gave -11.36 dB at tt and -13.99 dB at ss_cold (commit 9748fff).
 
 Buffers short of headroom at the input P1dB level
 -------------------------------------------------
@@ -297,7 +297,7 @@ One attempt was made on copies of commit 680addf, with the schematic of vga_core
 Test mode with the detector sized for the resistive load
 --------------------------------------------------------
 
-With the tank the path gains about 5.6 dB, and the detector, whose RF gain was sized for the resistive load, reads 34.0 mV above dark for ref_i alone at ff_cold. The testmode bench there recovered the phases within 88.1 degrees RMS against 4 degrees, with a reference angle of 83.8 degrees (signoff sim of the testmode bench at ff_cold, commit 54c7a96). The detector bench at tt, whose levels are fixed, reads as before (law -6.5%, floor 1.65 mV, settling 1.43 ns). The detector's RF gain must fall by about the path's rise before the testmode row can hold; this branch leaves the detector as it is.
+With the tank the path gains about 5.6 dB, and the detector, whose RF gain was sized for the resistive load, reads 34.0 mV above dark for ref_i alone at ff_cold. The testmode bench there recovered the phases within 88.1 degrees RMS against 4 degrees, with a reference angle of 83.8 degrees (signoff sim of the testmode bench at ff_cold, commit 54c7a96). The detector bench at tt, whose levels are fixed, reads as before (law -6.5%, floor 1.65 mV, settling 1.43 ns). The detector's RF gain must fall by about the path's rise before the testmode row can hold, and it was cut (see the next two entries).
 
 Detector gain cut in the wrong stage
 ------------------------------------
