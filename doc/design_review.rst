@@ -26,7 +26,7 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - The 50 ohm ports of the 4-port .sp load DC-coupled outputs, so the switches go to triode.
      - serious
      - cap_cmim couplings of about 2 pF in the load. The output DC is printed.
-     - ac prints output_dc_min_v and output_dc_max_v over the codes; row output_dc on the power bench at every corner.
+     - ac prints output_dc_min_v and output_dc_max_v over the codes. With the tuned load (row 23) the outputs sit at vdd through the inductors, so the power bench's row output_dc gave way to row path_current (see row 12).
    * - 4
      - With default 1 ns bridge delays the test word reaches the switches 2.55 ns after the clock edge, so each 2 ns reading holds the previous word.
      - serious
@@ -50,13 +50,13 @@ The design of THIPS was read for faults at three points, each time by hand calcu
    * - 8
      - The dark reading started at test rising, not at a clock edge, so it could hold part of the reference reading and the recovery took the root of a negative power.
      - serious
-     - test is registered and the pass starts on the first edge after it. The recovery refuses any power at or below zero.
+     - test reaches the sequencer through two flops on clk, and the pass starts with its dark reading on the third rising edge after test rises. The recovery refuses any power at or below zero.
      - ctrl_tb raises test 0.2 ns before an edge at every stride (row logic_bench); test_power_at_or_below_zero_is_refused.
    * - 9
      - Faults rerun their rows at every corner, so faults on testmode or on the mismatch row would take CI past an hour.
      - serious
      - The mismatch row runs the lighter mc bench (19.5 GHz only). Circuit faults go where ac and the model catch them.
-     - CI time in the README: 1741 s in the CI run of commit b1747a9, where the three faults took 131 s after the benches; the model fault reruns only the model bench at tt, and q_gate_line only the vga bench.
+     - CI time in the datasheet (CI time): 1741 s in the CI run of commit b1747a9, where the three faults took 131 s after the benches; the model fault reruns only the model bench at tt, and q_gate_line only the vga bench.
    * - 10
      - The gain chain left out the 50 ohm port and the steering-node pole, 1 to 2 dB.
      - minor
@@ -70,8 +70,8 @@ The design of THIPS was read for faults at three points, each time by hand calcu
    * - 12
      - The power row passes a dead circuit (0.01 mW under a 24 mW maximum).
      - minor
-     - The power bench also prints the bias current and the output DC level, each held by a row with a minimum and a maximum.
-     - rows bias_current and output_dc at every corner.
+     - The power bench also prints the bias current and the path's supply current through the load, each held by a row with a minimum and a maximum. The output DC level held the path until the tuned load put the outputs at vdd, and row path_current took its place.
+     - rows bias_current and path_current at every corner; startup_core_current holds the bias core, whose current no longer shows in the reference diode alone.
    * - 13
      - Changing stride in mid-pass could keep done low for ever.
      - minor
@@ -86,7 +86,7 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - A start-up row that compares the bias with the transient's own final value passes a bias that never starts, and a dead circuit can pass every other row because they start from an operating point.
      - serious
      - The startup bench measures settling against the conducting operating-point current found at the same corner, and fails where it is never reached. A row holds the final reference current to a minimum at every corner and ramp.
-     - startup bench, rows startup and startup_current at every corner and both ramps; rows bias_current and output_dc.
+     - startup bench, rows startup, startup_current and startup_core_current at every corner and both ramps; rows bias_current and path_current.
    * - 16
      - The detector's DC gain stages follow the rectifying pair without offset correction. With the kit's mismatch models the pair's offset (sigma about 14 mV) against a signal of about 30 uV drives out - ref to a rail in most of 20 samples, so the test mode would fail on most parts.
      - serious
@@ -116,9 +116,69 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - The CI levers are thinner than planned: the pass has at least 42 readings of 2 ns, and CI time was to close before the extracted array, the analog configuration, the model and the flow are added.
      - minor
      - The shorter pass is dropped as a lever. Each bench's wall time is printed in the CI log, and CI time counts as closed only after the last step.
-     - CI time and each bench's wall time in the README: 1741 s with the extracted array, the analog configuration, the model and the flow (CI run of commit b1747a9), one minute inside the 30 minutes. The 20 minutes aimed at were not reached: the testmode transient, 16.2 minutes a run with all 8 cores busy, starts after the ac, p1db, power and mc runs and sets the end of the run.
+     - CI time and each bench's wall time in the datasheet (CI time): 1741 s with the extracted array, the analog configuration, the model and the flow (CI run of commit b1747a9), one minute inside the 30 minutes. The 20 minutes aimed at were not reached: the testmode transient, 16.2 minutes a run with all 8 cores busy, starts after the ac, p1db, power and mc runs and sets the end of the run.
    * - 22
      - Interleaved I and Q drain buses couple, and mirror-imaging p against n does not cancel it: 10 fF between an I and a Q bus at the steering node's 50 ohm is about 2.4 degrees and 0.4 dB RMS.
      - minor
      - Each I to Q bus coupling under 2 fF by spacing or a grounded shield, and the extracted coupling printed.
      - The drawn vga_core (layout/vga_core.py) runs the I drain bus between the two devices of each half and the Q drain bus above the outer device, each between grounded Metal2 shields, and no drain bus beside an out bus; only the Q units' inner drain strips cross the I bus. The wiring bench of the analog configuration (signoff/vga_core.toml) reads the extracted netlist and prints each bus's wiring capacitance, the p to n imbalances and the largest I to Q coupling, held at 2 fF by row iq_coupling: 1.26 fF in the CI run of commit b0171f3 (SIGNOFF PASS for signoff/vga_core.toml), with row array_phase_rms at 0.56 to 0.62 degrees on the extracted block at its four corners. A first floor plan with each drain bus beside an out bus gave 7.5 degrees RMS in the ac bench at tt (doc/failures.rst, "Drain bus beside an out bus").
+   * - 23
+     - Mean gain of -17.4 dB at tt and -20.1 dB at ss_cold, noise figure 19.2 to 20.4 dB: each output is 66 ohm of rppd in parallel with the 50 ohm port and 229 fF, 22 ohm at 19.5 GHz. Behind an LNA of 20 dB gain and 2 dB noise figure the receiver's noise figure rises to about 3.8 dB.
+     - serious
+     - A shunt inductor of 0.25 nH (q 17) from each output to vdd tunes out the output capacitance and carries the DC, with 4.95 kohm of rppd across the outputs, so that the port is the main real part (cells/load.sp). The buffer reference takes most of its current through an rppd from vdd, which the headroom at the input P1dB level needed (row 28). The detector's RF gain was cut by the rise of the path gain at each corner.
+     - rows mean_gain_tt (at least -12 dB at tt) and mean_gain (at least -14.5 dB at every corner) on the ac bench, with every specification row; the ac bench prints the differential S22 over 18 to 21 GHz; the budget bench at tt, ss_cold and ff_cold (datasheet, Path gain); the noise-figure record (make noise-figure). MEANGAIN
+   * - 24
+     - The detector draws 4.8 mA at tt in every element in mission mode, and drives its pins all the time.
+     - serious
+     - det_en from the test pin through the drivers; off under 10 uA with out and ref at a defined level; start from en within a stated time.
+     - Not built yet; open in signoff/pending (review_24).
+   * - 25
+     - Square law -13% at ff_cold: the RF gain to the pair spreads by about 4 dB over the corners while the pair's overdrive falls, so the swing reaches 1.4 times the overdrive; the bias meant to be PTAT is not.
+     - serious
+     - Stage gains from resistor ratios on a true PTAT bias, RF gain spread of at most 1.5 dB, swing at most 0.85 of the overdrive at the corner of highest gain, the RF chain's DC held when the amplitude steps.
+     - Not built yet; rows detector_law, detector_settle and detector_mismatch_law stand in signoff/pending with their figures.
+   * - 26
+     - A pass completes, the tester stops the clock and lowers test: the gate word stays on the last test reading, because g followed the registered test, so the element passes no signal and ignores phase until an edge or a reset.
+     - serious
+     - test alone selects the gate word, so the word returns to the phase decode as soon as test falls, without a clock; the sequencer is held in reset while test is low (row 30).
+     - ctrl_tb cases of exit with the clock stopped after a finished pass and after a pass cut off mid-way, each checking the phase word 0.9 ns after test falls and 20 ns later with no edge (row logic_bench); the planted fault registered_exit, which restores the registered select, fails logic_bench. The flow reports the exit delay from test to the gate lines: 0.961 ns at the slow corner (1.08 V, 125 C) and 0.409 ns at the fast one, against 1 ns (flow/run.sh at commit 7d948bb).
+   * - 27
+     - The inductor model has no capacitance to the substrate and puts every self-resonance at 60 GHz; a few femtofarads of unmodelled capacitance on the QAF's nodes move the quadrature by about 2 degrees.
+     - serious
+     - A pi model from the kit's inductor geometry, each tank re-centred with it; the QAF drawn.
+     - Not built yet; open in signoff/pending (review_27).
+   * - 28
+     - The arrays' headroom row is taken at -20 dBm and without mismatch; at the input P1dB level the margin is unknown.
+     - minor
+     - Headroom held at -12 dBm too, the specification's input P1dB limit (112 mV peak differential at each buffer pair, the bound that a matched 100 ohm input gives before the QAF's loss). The buffers, not the switches, set it: with the tank alone it read 18.2 mV at ss_hot_fastrc. The buffer reference now takes most of its current through an rppd from vdd, so the buffer current no longer doubles from ss_cold to ss_hot_fastrc.
+     - rows vga_headroom (-20 dBm) and vga_headroom_p1db (-12 dBm) on the vga bench at every corner. HEADROOM
+   * - 29
+     - det_en driven by ctrl would be held at zero by d_cosim through the operating point, so in the testmode bench the detector would start about 2 ns before the dark reading.
+     - serious
+     - det_en is the test pin buffered by the drivers; the testmode bench holds test high from before its transient.
+     - The testmode bench holds test high from its operating point (thips/testbench.py). det_en is not built yet; open in signoff/pending (review_24).
+   * - 30
+     - With only the gate-word multiplexer made asynchronous, a pass that ended (done high) and a test that fell with the clock stopped leave the sequencer's state set, so the next pass never starts, or resumes mid-pass with its old stride and no dark reading.
+     - serious
+     - The sequencer is held in reset while test is low, asserted asynchronously and released through two flops on clk. The flow times the release: recovery and removal at the sequencer's reset pins, with the path from test into the synchroniser's own reset pins false.
+     - ctrl_tb cases of re-entry with a new stride after a finished pass and after a pass cut off mid-way, each checked as a whole clean pass (row logic_bench); the flow's recovery slack 0.795 and 1.285 ns and removal slack 0.513 and 0.178 ns at the slow and fast corners (flow/run.sh at commit 7d948bb), with the six flow rows met.
+   * - 31
+     - Keeping the 66 ohm rppd beside the tank gives 27 ohm a side against 22, +1.8 dB, not 7 dB; the detector's RF gain cut by 6 dB would then leave its noise ratio near 13. The tank gives the buffers no headroom, because the steering node sits one switch VGS under the gate line.
+     - serious
+     - No shunt rppd at each output: 4.95 kohm of rppd across the outputs defines the load when the port is open, and the port is the main real part. The buffer current is bounded by the headroom at the input P1dB level (row 28). The detector's cut follows the path's rise corner by corner, with half of its first-stage shunt of rsil.
+     - rows mean_gain_tt and mean_gain; testmode_noise at every corner; vga_headroom and vga_headroom_p1db. NOISERATIO
+   * - 32
+     - Untuned rppd loads at 19.5 GHz can't carry the detector's gain within 6 mA.
+     - serious
+     - Tanks at a loaded Q of about 2, centre-tapped, on every node above about 25 fF; gain from a true PTAT bias and degeneration.
+     - Not built yet; open with row 25.
+   * - 33
+     - A coupling RC of 0.19 ns needs 1.37 ns to settle to 0.1%, while the reading window opens 1.49 ns after the edge.
+     - minor
+     - Bias RCs that the rectified signal moves at 50 ps or less, or DC-coupled bases; settling aimed at 1.0 ns.
+     - Not built yet; row detector_settle stands in signoff/pending.
+   * - 34
+     - The crossings left out ff at 85 C and 1.26 V with fast passives, where the detector's current and gain are highest; there the testmode bench recovered 6.07 degrees RMS against 4.
+     - serious
+     - The detector's gain and law made to track over the whole range; that crossing kept as a case.
+     - make crossings now includes that crossing (ff_hot in records/crossings.toml). With the tuned load the testmode pass there stops with timestep too small (doc/failures.rst, "Test-mode pass at the ff hot crossing with the tank"); open in signoff/pending (review_34).
