@@ -153,6 +153,60 @@ The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-
 
    Noise figure against frequency (worst of the 32 states and their spread) and at 19.5 GHz for each state.
 
+Path gain
+---------
+
+Each output (outp, outn) is tuned at 19.5 GHz by a 0.25 nH inductor (Q 17, the lumped model of cells/inductor.sp) to vdd, which resonates the arrays' drains, the detector's input, the couplings and the wires, about 235 fF a side, and carries the DC, so the outputs sit at vdd. A 4.95 kohm rppd across the outputs defines the load when the port is open. The 100 ohm port, through the 2 pF couplings, is the main real part: at tt each output sees the port's 50.3 ohm in parallel with the tank's 431 ohm, the arrays' 503 ohm and the detector's 1.75 kohm. The load is common to every state, so it moves no RMS phase or gain error. The price is the output match: the outputs are a current source into the port, and the differential S22 is about -4 dB over 18 to 21 GHz (ac bench, printed as s22_worst_db and s22_19g5_db).
+
+The budget bench (benches/budget.sp) splits the gain of state 0 at 19.5 GHz into its stages from the operating point, AC node voltages and probe currents, and its stages add up to the deck's own Sdd21 (``signoff sim signoff/thips.toml budget`` at commit 680addf, whose path is that of the CI run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage of state 0 at 19.5 GHz
+     - tt
+     - ss_cold
+     - ff_cold
+   * - input match and input level (dB)
+     - -0.02, -0.46
+     - -0.07, -0.71
+     - -0.09, -0.32
+   * - QAF, I gate against the input (dB)
+     - -1.05
+     - -1.04
+     - -1.91
+   * - buffer gm (mS) times the load's real part (ohm)
+     - 15.27 x 40.4, -4.19 dB
+     - 12.77 x 41.2, -5.57 dB
+     - 18.42 x 40.5, -2.55 dB
+   * - steering node (dB)
+     - -5.54
+     - -6.49
+     - -4.73
+   * - tank detuning (dB)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - port coupling (dB)
+     - -0.05
+     - -0.04
+     - -0.05
+   * - sum, equal to the deck's Sdd21 (dB)
+     - -11.31
+     - -13.93
+     - -9.65
+   * - capacitance on each output (fF), tank centre (GHz)
+     - 233.6, 19.60
+     - 234.6, 19.56
+     - 231.0, 19.71
+
+The tank centres at 19.49 GHz at ss_hot and 19.41 GHz at ss_hot_fastrc. Against the first-cut load of 66 ohm of rppd a side (-17.4 dB at tt and -20.1 dB at ss_cold on the extracted arrays, CI run of commit b1747a9) the path gains 4.6 to 7.5 dB, and each decibel of path gain is two decibels of detector reading, so the detector's RF gain was cut by the same amount at each corner (see Detector). The noise figure fell by about 1.6 to 2.5 dB (see Noise figure).
+
+The buffers' current comes from a reference that takes most of its current through an rppd from vdd (cells/bias.sp), not from the constant-gm core alone. With the core alone the buffer current doubled from ss_cold to ss_hot_fastrc, and at -12 dBm, the specification's input P1dB limit, the buffers came within 18 mV of triode at ss_hot_fastrc. The reference now follows the supply more than the corner, the path current runs from 5.0 mA (ss_cold) to 8.9 mA (ff_cold), and the buffer gain is no longer a pure resistor ratio.
+
+The stretch row's mean gain of -8 dB is missed. One attempt, on copies of commit 680addf with the schematic of vga_core, halved the reference units (-10.32 dB at tt), raised the buffer current by 9% as well (-9.88 dB) and left one reference unit an array (-9.45 dB at tt, -11.97 dB at ss_cold), which a re-centred tank would bring to about -9.4 dB at tt. Each step spent the buffers' headroom at -12 dBm at ss_hot_fastrc (49.8, 36.2 and 27.9 mV against the row's 50 mV), because fewer reference units raise each remaining switch's VGS. Reaching -8 dB needs about 1.5 dB more buffer gm, which needs wider switches and a new drawing of vga_core (doc/failures.rst, "Stretch mean gain of -8 dB").
+
 Noise figure
 ------------
 
