@@ -201,7 +201,7 @@ The budget bench (benches/budget.sp) splits the gain of state 0 at 19.5 GHz into
      - 234.6, 19.56
      - 231.0, 19.71
 
-The tank centres at 19.49 GHz at ss_hot and 19.41 GHz at ss_hot_fastrc. Against the first-cut load of 66 ohm of rppd a side (-17.4 dB at tt and -20.1 dB at ss_cold on the extracted arrays, CI run of commit b1747a9) the path gains 4.6 to 7.5 dB, and each decibel of path gain is two decibels of detector reading, so the detector's RF gain was cut by the same amount at each corner (see Detector). The noise figure fell by about 1.6 to 2.5 dB (see Noise figure).
+The tank centres at 19.49 GHz at ss_hot and 19.41 GHz at ss_hot_fastrc. Against the first-cut load of 66 ohm of rppd a side (-17.4 dB at tt and -20.1 dB at ss_cold on the extracted arrays, CI run of commit b1747a9) the path gains 4.6 to 7.5 dB, and each decibel of path gain is two decibels of detector reading, so the detector's RF gain was cut by the same amount at each corner (see Detector). The noise figure of state 0 fell by 0.7 to 2.5 dB over the corners (see Noise figure).
 
 The buffers' current comes from a reference that takes most of its current through an rppd from vdd (cells/bias.sp), not from the constant-gm core alone. With the core alone the buffer current doubled from ss_cold to ss_hot_fastrc, and at -12 dBm, the specification's input P1dB limit, the buffers came within 18 mV of triode at ss_hot_fastrc. The reference now follows the supply more than the corner, the path current runs from 5.0 mA (ss_cold) to 8.9 mA (ff_cold), and the buffer gain is no longer a pure resistor ratio.
 
