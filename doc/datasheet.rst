@@ -214,6 +214,19 @@ The noise figure is an estimate from ngspice's .noise at the operating point of 
 
 At 19.5 GHz the noise figure is 15.6 to 20.7 dB over the corners and states (``make noise-figure`` at commit a62f4e4, the circuit with the tuned output load), against 17.4 to 21.4 dB with the first-cut resistive load. At tt it is 17.6 dB for state 0 and 18.4 dB for the worst state, 27. ``make noise-split`` (records/noise_split.txt, commit cd589b3) gives each block's share of the output noise power of state 0 at tt and 19.5 GHz, from ngspice's contribution of each device: the steering switches 66.1%, the drivers 10.0%, the I buffer 8.4%, the load 7.5% (6.0% of it the inductors' series resistance), the QAF 3.7%, the detector 2.5% and the source resistors 1.7%.
 
+Detector
+--------
+
+The detector takes outp and outn through 97 fF coupling capacitors into three differential npn13G2 stages with emitter degeneration and tuned loads (the lumped inductor model). The last stage drives a source-coupled square-law pair of 40 by 0.2 um devices, which shares its tail with a replica of twice its width whose gates sit at vdd, and the current that the pair rectifies is taken from the replica. The two drains are loaded by rppd and reach det_out and det_ref through an rppd and cap_cmim filter. There is no DC gain after the pair, so the dark reading moves by only a few millivolts under mismatch. The RF stages run on a weak-inversion beta multiplier of their own, and the pair's tail on the bias block's vdet. The input loads each output with about 13 fF and 1.75 kohm at tt. The detector starts from an all-zero supply ramp without a nodeset (startup bench, row detector_startup_current).
+
+The first stage's shunt is 190 ohm of rppd in series with 235 ohm of rsil, about 0.42 kohm, which sets that stage's loaded Q near 1. It cuts the RF gain by the rise that the tuned output load gave the path at each corner (4.6 dB at ss_hot, 6.0 dB at tt, 7.3 dB at ff_cold, against a rise of 4.6, 6.1 and 7.5 dB), because rsil's temperature coefficient and wider process spread move it with the path gain. The later stages keep the swing they had.
+
+The detector bench applies two levels through 45 ohm a side at vdd (the port, the tank's loss and half the load's rppd), both at -20 dBm: 2.39 mV peak differential, a reference alone at ss_cold, where the path gain is lowest (-13.97 dB), and 19.0 mV, the largest test-mode reading (the shifter and a reference in phase) at ff_cold, where it is highest (-9.48 dB). It prints the RF gain to the pair's gates at the small level and the swing there at the large one. The output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, because ngspice's devices are silent in a transient.
+
+DETECTORTABLE
+
+The square law at the largest reading and the settling miss their rows (signoff/pending): the RF gain to the pair's gates still spreads by about 5 dB over the corners, and the pair compresses at the largest reading. In the mismatch samples (10 fixed seeds at each of ss_cold, tt and ff_cold) the floor holds in every sample and the dark reading stays in range. The detector draws its current in every state, in mission mode too, until det_en is built (signoff/pending, review_24).
+
 Test mode
 ---------
 
