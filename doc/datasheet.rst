@@ -5,7 +5,7 @@ THIPS is a 5-bit active vector-modulator phase shifter for one receive element o
 
 A test mode adds a fixed reference vector from the I or the Q buffer to the output and steps the states, so that a production tester recovers every state's phase from DC readings of an on-chip power detector while it applies one CW tone. A small sequencer (ctrl) decodes the phase code and runs the test-mode pass.
 
-Every figure names the run that made it and says what was simulated. "Extracted" means that vga_core, the drawn steering arrays, is simulated as Magic's capacitance extraction, and every other block of the testbench as a transistor schematic with estimated wire loads. "Schematic" means a block testbench of transistor schematics alone. "Model" means the Verilog-A model. Noise figures are estimates from ngspice's .noise at the operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+Every figure names the run that made it and says what was simulated: vga_core, the drawn steering arrays, as Magic's capacitance extraction ("extracted"), the other blocks as transistor schematics with estimated wire loads ("schematic"), or the Verilog-A model. Noise figures are estimates from ngspice's .noise at the operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 Block diagram
 -------------
@@ -118,11 +118,11 @@ The RF input is a 19.5 GHz tone from a 100 ohm differential source, and the outp
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, the figures come from the CI run of commit b1747a9 (``.ci/run`` in a fresh clone, ``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows; "missed" marks a row that stands in signoff/pending (see Open items). The noise figure comes from ``make noise-figure`` at commit 8a6c8a5, whose circuit is that of the CI run. ``make datasheet-tables`` writes these tables (thips/datasheet.py) from the run's folder and the noise record.
+Unless a row says otherwise, the figures come from the CI run of commit ad48872 (``.ci/run`` in a fresh clone, ``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows; "missed" marks a row that stands in signoff/pending (see Open items). The noise figure comes from ``make noise-figure`` at commit a62f4e4, whose signal path is that of the CI run (the detector's gain was cut after it, which leaves the path as it was). The Source column gives what each row's bench simulated in that run, read from its netlist. ``make datasheet-tables`` writes these tables (thips/datasheet.py) from the run's folder and the noise record.
 
 .. include:: datasheet_figures.rst
 
-In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.49 to 1.26 degrees, the RMS gain error from 0.23 to 0.28 dB, and the mean gain from -20.94 to -19.15 dB (CI run of commit b1747a9).
+In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.45 to 1.23 degrees, the RMS gain error from 0.23 to 0.28 dB, and the mean gain from -14.54 to -13.31 dB with a sigma of 0.30 dB (CI run of commit ad48872). One sample of the 40 falls 0.04 dB under the -14.5 dB of row mean_gain, which is judged on the circuit without mismatch. The input P1dB is a lower bound at ss_cold and ff_cold, where the sweep ends at +10 dBm before 1 dB of compression.
 
 Typical curves
 --------------
@@ -223,9 +223,80 @@ The first stage's shunt is 190 ohm of rppd in series with 235 ohm of rsil, about
 
 The detector bench applies two levels through 45 ohm a side at vdd (the port, the tank's loss and half the load's rppd), both at -20 dBm: 2.39 mV peak differential, a reference alone at ss_cold, where the path gain is lowest (-13.97 dB), and 19.0 mV, the largest test-mode reading (the shifter and a reference in phase) at ff_cold, where it is highest (-9.48 dB). It prints the RF gain to the pair's gates at the small level and the swing there at the large one. The output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, because ngspice's devices are silent in a transient.
 
-DETECTORTABLE
+The detector and testmode benches of the CI run of commit ad48872 (the testmode bench on the whole circuit, vga_core extracted):
 
-The square law at the largest reading and the settling miss their rows (signoff/pending): the RF gain to the pair's gates still spreads by about 5 dB over the corners, and the pair compresses at the largest reading. In the mismatch samples (10 fixed seeds at each of ss_cold, tt and ff_cold) the floor holds in every sample and the dark reading stays in range. The detector draws its current in every state, in mission mode too, until det_en is built (signoff/pending, review_24).
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 9 9 9 9 9 9 9 9 9
+
+   * - Corner
+     - Reading above dark for 2.39 mV (mV)
+     - Square law at 19.0 mV (%)
+     - Settling (ns)
+     - Output noise (uV rms)
+     - Current (mA)
+     - RF gain to the pair (dB)
+     - Pair swing at 19.0 mV (mV)
+     - testmode: smallest reading above dark (mV)
+     - testmode: reading over noise
+     - testmode: phase error (deg RMS)
+   * - tt
+     - 1.79
+     - -7.7
+     - 1.15
+     - 30.4
+     - 4.80
+     - 22.9
+     - 274
+     - 3.23
+     - 106
+     - 0.33
+   * - ss_cold
+     - 0.87
+     - -5.9
+     - 1.63
+     - 25.5
+     - 2.74
+     - 18.7
+     - 163
+     - 0.87
+     - 34.3
+     - 0.34
+   * - ss_hot
+     - 1.08
+     - -5.4
+     - 1.11
+     - 33.9
+     - 4.67
+     - 21.3
+     - 223
+     - 1.18
+     - 34.7
+     - 0.33
+   * - ss_hot_fastrc
+     - 1.61
+     - -11.8
+     - 1.15
+     - 34.7
+     - 5.87
+     - 23.5
+     - 288
+     - 2.50
+     - 72.0
+     - 0.56
+   * - ff_cold
+     - 2.35
+     - -5.6
+     - 1.43
+     - 26.7
+     - 4.73
+     - 23.4
+     - 304
+     - 6.20
+     - 232
+     - 1.95
+
+The square law at the largest reading and the settling miss their rows (signoff/pending): the RF gain to the pair's gates still spreads by 4.9 dB over the corners (18.7 dB at ss_cold to 23.5 dB at ss_hot_fastrc), and the pair compresses at the largest reading, which the bench applies at every corner. In the mismatch samples (10 fixed seeds at each of ss_cold, tt and ff_cold) the floor holds in every sample (0.63 mV at the least), and the dark reading stays between -16.2 and -0.8 mV, while the square law departs by more than 5% in 22 of the 30 samples, by -10.4% at the worst (ff_cold). The detector draws its current in every state, in mission mode too, until det_en is built (signoff/pending, review_24).
 
 Test mode
 ---------
@@ -269,7 +340,7 @@ A pass therefore holds 2 + 5 x 32/s readings: 42 readings for stride 2 (8 states
 Timing
 ~~~~~~
 
-The clock period must be 2 ns or longer. The gate word changes 0.12 to 0.17 ns after the rising edge over the corners (clock_to_gate_ns of the testmode bench), and the detector then settles to 0.1% of an amplitude step in 0.95 to 1.79 ns (detector bench), both in the CI run of commit b1747a9. The 1.5 ns allowed for settling is exceeded at ss_cold and ff_cold, and the item is open. The testmode bench runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
+The clock period must be 2 ns or longer. The gate word changes 0.12 to 0.17 ns after the rising edge over the corners (clock_to_gate_ns of the testmode bench), and the detector then settles to 0.1% of an amplitude step in 1.11 to 1.63 ns (detector bench), both in the CI run of commit ad48872. The 1.5 ns allowed for settling is exceeded at ss_cold, and the item is open. Before the first edge of a pass the tester waits with test high for the detector to settle; the testmode bench holds test high from its operating point. The testmode bench runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
 
 Recovery
 ~~~~~~~~
@@ -292,9 +363,9 @@ Q_SENSE is +1, the sense in which Q leads I, and the code table of thips/codetab
 Reading bandwidth and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, since the devices are silent in the transient pass. It is 25.5 to 34.7 uV rms over the corners, against a smallest reading above dark of 1.01 to 5.92 mV, a ratio of at least 34.9 (row testmode_noise, at least 30, CI run of commit b1747a9). The band stands for a tester's meter that integrates each reading for 50 us or longer and compares it with the dark reading of the same pass. Such a tester would hold clk between edges for as long as its meter needs, which has not been simulated. The recovered phase errors in the tables above come from noiseless transients, so they hold no noise.
+The detector output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, since the devices are silent in the transient pass. It is 25.5 to 34.7 uV rms over the corners, against a smallest reading above dark of 0.87 to 6.20 mV, a ratio of at least 34.3 (row testmode_noise, at least 30, CI run of commit ad48872). The band stands for a tester's meter that integrates each reading for 50 us or longer and compares it with the dark reading of the same pass. Such a tester would hold clk between edges for as long as its meter needs, which has not been simulated. The recovered phase errors in the tables above come from noiseless transients, so they hold no noise.
 
-Under mismatch the dark reading stays between -20.0 and -1.2 mV (detector bench, 10 samples at each of ss_cold, tt and ff_cold, CI run of commit b1747a9), and the pass subtracts it. The testmode bench on five mismatch samples at tt gave recovered phase errors of 0.53 to 1.67 degrees RMS (``make testmode-mismatch`` at commit eff56cd, schematic).
+Under mismatch the dark reading stays between -16.2 and -0.8 mV (detector bench, 10 samples at each of ss_cold, tt and ff_cold, CI run of commit ad48872), and the pass subtracts it. The testmode bench on five mismatch samples at tt gave recovered phase errors of 0.53 to 1.67 degrees RMS with the first-cut resistive load (``make testmode-mismatch`` at commit eff56cd, schematic arrays); it has not been run with the tuned load.
 
 Limits of the test mode
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -339,7 +410,7 @@ The compression is one tanh in each buffer, set at the 1 dB point of the whole p
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench simulates the model over the 32 states and then the whole transistor circuit (vga_core extracted) at the same corner and frequency. At tt, in the CI run of commit b1747a9 (model bench, signoff/thips.toml):
+The model bench simulates the model over the 32 states and then the whole transistor circuit (vga_core extracted) at the same corner and frequency. At tt, in the CI run of commit ad48872 (model bench, signoff/thips.toml):
 
 .. list-table::
    :header-rows: 1
@@ -350,31 +421,31 @@ The model bench simulates the model over the 32 states and then the whole transi
      - Transistors
      - Row
    * - RMS phase error, 32 states (deg)
-     - 0.5809
-     - 0.6001
+     - 0.5689
+     - 0.5784
      - model_phase: the model at most 2
    * - Difference of RMS phase error (deg)
-     - 0.0192
+     - 0.0095
      -
      - model_agreement: at most 1.5
    * - RMS gain error, 32 states (dB)
-     - 0.2417
-     - 0.2431
+     - 0.2412
+     - 0.2464
      -
    * - Mean gain (dB)
-     - -17.404
-     - -17.411
+     - -11.462
+     - -11.368
      -
    * - Largest departure of a half group's weight from the code table (% of full scale)
-     - 0.0923
+     - 0.0925
      -
      - model_weights: at most 1
 
-The block runs at tt give a QAF quadrature error of 1.20 degrees and a balance of -0.15 dB with the buffers as load, buffer transconductances of 12.55 and 12.50 mS, a path input P1dB of 7.55 dBm in state 4, an input impedance of 89.5 - j6.8 ohm, an output DC level of 0.967 V, and a detector law with a gain of 1300 per volt, a knee of 16.0 mV and an order of 2.53. The model bench took 2.3 minutes of wall time in that run.
+The block runs at tt give a QAF quadrature error of 1.03 degrees and a balance of -0.14 dB with the buffers as load, buffer transconductances of 12.88 and 12.83 mS, a path input P1dB of 9.37 dBm in state 4, an input impedance of 89.5 - j6.8 ohm, an output DC level of 1.193 V, and a detector law with a gain of 332 per volt, a knee of 23.6 mV and an order of 3.71. The model bench took 1.5 minutes of wall time in that run.
 
-The specification asks for agreement within 1.5 degrees at typical (row model_agreement). The model's own RMS phase error is held at 2 degrees or less at typical (row model_phase), the share of the phase budget that the architecture gives the code-dependent steering, and the largest departure of a half group's weight from its units in the code table at 1% of full scale or less (row model_weights).
+The specification asks for agreement within 1.5 degrees at typical (row model_agreement). The model's own RMS phase error is held at 2 degrees or less at typical (row model_phase), the share of the phase budget that goes to the code-dependent steering, and the largest departure of a half group's weight from its units in the code table at 1% of full scale or less (row model_weights).
 
-At the five corners, from ``make model-records`` at commit eed1cea (whose circuit is that of commit b0171f3), model against transistors at 19.5 GHz:
+At the five corners, from ``make model-records`` at commit eed1cea (whose circuit is that of commit b0171f3, with the first-cut resistive load; the records have not been made again with the tuned load, see Open items), model against transistors at 19.5 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -428,7 +499,7 @@ The planted fault i_bit_half_width (tests/faults/i_bit_half_width.patch) halves 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
-These records are too long for CI. ``make model-records`` made them once, at commit eed1cea (whose circuit is that of commit b0171f3), in about 27 minutes on 2 cores, with the card of each corner made from that corner's block runs. Every figure in this section comes from the model.
+These records are too long for CI. ``make model-records`` made them once, at commit eed1cea (whose circuit is that of commit b0171f3, with the first-cut resistive load), in about 27 minutes on 2 cores, with the card of each corner made from that corner's block runs. Every figure in this section comes from the model.
 
 Input P1dB comes from steps of 1 dB, 12 RF periods each, and the output IP3 from two tones 390 MHz apart at -15 dBm each (records/model_linearity.csv). The 1 dB point was reached in every state at every corner.
 
@@ -528,7 +599,7 @@ Layout
 vga_core
 ~~~~~~~~
 
-vga_core, the two steering arrays, is drawn from the kit's sg13_lv_nmos PCells by layout/vga_core.py. It measures 113.6 by 60.5 um. It is clean in KLayout DRC, matches its schematic in netgen LVS, and every whole-circuit testbench simulates its extracted netlist (signoff/vga_core.toml, SIGNOFF PASS in the CI run of commit b1747a9).
+vga_core, the two steering arrays, is drawn from the kit's sg13_lv_nmos PCells by layout/vga_core.py. It measures 113.6 by 60.5 um. It is clean in KLayout DRC, matches its schematic in netgen LVS, and every whole-circuit testbench simulates its extracted netlist (signoff/vga_core.toml, SIGNOFF PASS in the CI run of commit ad48872, with row array_phase_rms at 0.54 to 0.62 degrees over its four corners).
 
 .. figure:: vga_core_layout.png
 
@@ -540,7 +611,7 @@ Each unit is a column of its four switches. The top half of each column holds th
 
 signoff/vga_core.toml (kind analog) judges the block alone: KLayout DRC, LVS by Magic and netgen, Magic's extraction (capacitance only), the vga bench's RMS phase over the 32 states on the extracted block at its four corners (row array_phase_rms), and the wiring bench (thips/wiring.py), which reads the extracted capacitors and holds the largest coupling between an I and a Q drain bus at 2 fF (row iq_coupling). Its fault layout_swap exchanges the drain buses of an I unit and a Q unit in the drawing, and LVS refuses it. Magic extracts every finger as a transistor of its own, and a finger simulated alone carries more gate capacitance than it has in its device, so the benches simulate Magic's netlist with the two fingers of each switch joined into one device (thips/fingers.py), with every capacitor kept.
 
-The wiring capacitance of the extracted block, printed by the wiring bench of signoff/vga_core.toml in the CI run of commit b0171f3 (the drawing has not changed since):
+The wiring capacitance of the extracted block, printed by the wiring bench of signoff/vga_core.toml in the CI run of commit ad48872:
 
 .. list-table::
    :header-rows: 1
@@ -633,7 +704,7 @@ ctrl goes through the kit's stock OpenROAD flow on ihp-sg13g2 by one script, flo
    :header-rows: 1
    :widths: 50 20 30
 
-   * - Row, from the flow bench of the CI run of commit b1747a9
+   * - Row, from the flow bench of the CI run of commit ad48872
      - Figure
      - Limit
    * - flow_routed: detailed-route violations and antenna nets
@@ -643,21 +714,30 @@ ctrl goes through the kit's stock OpenROAD flow on ihp-sg13g2 by one script, flo
      - 5%
      - at least 5%
    * - flow_setup_slow: setup slack, slow corner
-     - 0.0758 ns
+     - 0.1088 ns
      - at least 0
    * - flow_hold_slow: hold slack, slow corner
-     - 0.5231 ns
+     - 0.2515 ns
      - at least 0
    * - flow_setup_fast: setup slack, fast corner
-     - 0.7847 ns
+     - 0.8181 ns
      - at least 0
    * - flow_hold_fast: hold slack, fast corner
-     - 0.1888 ns
+     - 0.0769 ns
      - at least 0
+   * - recovery slack at the sequencer's resets, slow and fast
+     - 0.7951 and 1.285 ns
+     - printed
+   * - removal slack at the sequencer's resets, slow and fast
+     - 0.5131 and 0.178 ns
+     - printed
+   * - exit from test mode, test falling to the gate lines, slow and fast
+     - 0.9607 and 0.4087 ns
+     - budget 1 ns, printed
 
-The flow took 282 s on one core in that run.
+The flow took 2.9 minutes on one core in that run. The path from test into the reset synchroniser's own reset pins is a false path in the SDC, because its release reaches the sequencer only through the synchroniser's two flops; the release from the synchroniser is timed by the recovery and removal checks above.
 
-The routed block is 121 by 121 um with 305 cells. The GDS is not committed; ``make flow-png`` draws the picture below from the flow's result.
+The routed block has a die area of 17056 um2 with 303 standard cells (``make flow-png`` at commit b512dd9, whose ctrl is that of the CI run). The GDS is not committed; ``make flow-png`` draws the picture below from the flow's result.
 
 .. figure:: ctrl_layout.png
 
