@@ -126,7 +126,7 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - Mean gain of -17.4 dB at tt and -20.1 dB at ss_cold, noise figure 19.2 to 20.4 dB: each output is 66 ohm of rppd in parallel with the 50 ohm port and 229 fF, 22 ohm at 19.5 GHz. Behind an LNA of 20 dB gain and 2 dB noise figure the receiver's noise figure rises to about 3.8 dB.
      - serious
      - A shunt inductor of 0.25 nH (q 17) from each output to vdd tunes out the output capacitance and carries the DC, with 4.95 kohm of rppd across the outputs, so that the port is the main real part (cells/load.sp). The buffer reference takes most of its current through an rppd from vdd, which the headroom at the input P1dB level needed (row 28). The detector's RF gain was cut by the rise of the path gain at each corner.
-     - rows mean_gain_tt (at least -12 dB at tt) and mean_gain (at least -14.5 dB at every corner) on the ac bench, with every specification row; the ac bench prints the differential S22 over 18 to 21 GHz; the budget bench at tt, ss_cold and ff_cold (datasheet, Path gain); the noise-figure record (make noise-figure). MEANGAIN
+     - rows mean_gain_tt (at least -12 dB at tt) and mean_gain (at least -14.5 dB at every corner) on the ac bench, with every specification row; the ac bench prints the differential S22 over 18 to 21 GHz; the budget bench at tt, ss_cold and ff_cold (datasheet, Path gain); the noise-figure record (make noise-figure). Mean gain -11.37 dB at tt and -13.97 to -9.48 dB over the corners, with phase_rms at 0.58 to 1.96 degrees, S11 at -13.4 dB or less and the input P1dB at +4.9 dBm or more (CI run of commit ad48872); noise figure of state 0 17.6 dB at tt against 19.2 dB before (make noise-figure at commit a62f4e4).
    * - 24
      - The detector draws 4.8 mA at tt in every element in mission mode, and drives its pins all the time.
      - serious
@@ -151,7 +151,7 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - The arrays' headroom row is taken at -20 dBm and without mismatch; at the input P1dB level the margin is unknown.
      - minor
      - Headroom held at -12 dBm too, the specification's input P1dB limit (112 mV peak differential at each buffer pair, the bound that a matched 100 ohm input gives before the QAF's loss). The buffers, not the switches, set it: with the tank alone it read 18.2 mV at ss_hot_fastrc. The buffer reference now takes most of its current through an rppd from vdd, so the buffer current no longer doubles from ss_cold to ss_hot_fastrc.
-     - rows vga_headroom (-20 dBm) and vga_headroom_p1db (-12 dBm) on the vga bench at every corner. HEADROOM
+     - rows vga_headroom (-20 dBm) and vga_headroom_p1db (-12 dBm) on the vga bench at every corner. 123.8 mV at -20 dBm and 69.2 mV at -12 dBm at ss_hot_fastrc, the least of the corners (CI run of commit ad48872).
    * - 29
      - det_en driven by ctrl would be held at zero by d_cosim through the operating point, so in the testmode bench the detector would start about 2 ns before the dark reading.
      - serious
@@ -166,7 +166,7 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - Keeping the 66 ohm rppd beside the tank gives 27 ohm a side against 22, +1.8 dB, not 7 dB; the detector's RF gain cut by 6 dB would then leave its noise ratio near 13. The tank gives the buffers no headroom, because the steering node sits one switch VGS under the gate line.
      - serious
      - No shunt rppd at each output: 4.95 kohm of rppd across the outputs defines the load when the port is open, and the port is the main real part. The buffer current is bounded by the headroom at the input P1dB level (row 28). The detector's cut follows the path's rise corner by corner, with half of its first-stage shunt of rsil.
-     - rows mean_gain_tt and mean_gain; testmode_noise at every corner; vga_headroom and vga_headroom_p1db. NOISERATIO
+     - rows mean_gain_tt and mean_gain; testmode_noise at every corner; vga_headroom and vga_headroom_p1db. testmode_noise at least 34.3 (ss_cold) and testmode at most 1.95 degrees RMS (ff_cold) over the corners (CI run of commit ad48872).
    * - 32
      - Untuned rppd loads at 19.5 GHz can't carry the detector's gain within 6 mA.
      - serious
