@@ -35,7 +35,7 @@ The design of THIPS was read for faults at three points, each time by hand calcu
    * - 5
      - A bare source-coupled pair converts a few microvolts for ref_i alone at -20 dBm, and its conversion spreads five times over corners.
      - serious
-     - Three npn13G2 RF stages with tuned loads (about 28 dB at tt) ahead of a source-coupled square-law pair against a replica of twice its width, with rppd loads and an rppd and cap_cmim output filter. The RF stages run on a weak-inversion beta multiplier, so their gain follows resistor ratios.
+     - Three npn13G2 RF stages with tuned loads (22.9 dB at tt with the tuned output load, 28.9 dB before it) ahead of a source-coupled square-law pair against a replica of twice its width, with rppd loads and an rppd and cap_cmim output filter. The RF stages run on a weak-inversion beta multiplier, so their gain follows resistor ratios.
      - detector bench at every corner (rows detector_floor, detector_law, detector_settle, detector_current), 10 mismatch samples at each of ss_cold, tt and ff_cold (detector_mismatch_floor, detector_mismatch_law); testmode prints smallest_above_dark_mv and noise_ratio (row testmode_noise); row testmode.
    * - 6
      - Taking ref_q as exactly 90 degrees from ref_i gives 6.9 degrees RMS for a 19 degree error.
@@ -56,7 +56,7 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - Faults rerun their rows at every corner, so faults on testmode or on the mismatch row would take CI past an hour.
      - serious
      - The mismatch row runs the lighter mc bench (19.5 GHz only). Circuit faults go where ac and the model catch them.
-     - CI time in the datasheet (CI time): 1741 s in the CI run of commit b1747a9, where the three faults took 131 s after the benches; the model fault reruns only the model bench at tt, and q_gate_line only the vga bench.
+     - CI time in the datasheet (CI time): 1145 s in the CI run of commit ad48872, where the four faults took 99 s after the benches; the model fault reruns only the model bench at tt, q_gate_line only the vga bench, and the two logic faults only the logic bench.
    * - 10
      - The gain chain left out the 50 ohm port and the steering-node pole, 1 to 2 dB.
      - minor
@@ -111,12 +111,12 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - At 10 dB of RF gain the largest reading at ff_cold departs from the square law by about 7.5%, 5.4% from the pair and 2.1% from an undegenerated npn pair at -40 C.
      - serious
      - The 5% is shared between the RF stages (degenerated, tanks loaded to a Q of about 2 to 3) and the pair, both judged at the largest test-mode reading at ff_cold with the RF stages in place.
-     - row detector_law at every corner with the ff_cold amplitude. Not met at ss_hot_fastrc and ff_cold: the RF gain still spreads by about 4 dB over the corners, and the item stands in signoff/pending with its figures.
+     - row detector_law at every corner with the ff_cold amplitude. Not met: -11.8% at ss_hot_fastrc and -5.4 to -7.7% at the other corners (CI run of commit ad48872), with the RF gain to the pair spreading by 4.9 dB over the corners; the item stands in signoff/pending with its figures (design review row 25).
    * - 21
      - The CI levers are thinner than planned: the pass has at least 42 readings of 2 ns, and CI time was to close before the extracted array, the analog configuration, the model and the flow are added.
      - minor
      - The shorter pass is dropped as a lever. Each bench's wall time is printed in the CI log, and CI time counts as closed only after the last step.
-     - CI time and each bench's wall time in the datasheet (CI time): 1741 s with the extracted array, the analog configuration, the model and the flow (CI run of commit b1747a9), one minute inside the 30 minutes. The 20 minutes aimed at were not reached: the testmode transient, 16.2 minutes a run with all 8 cores busy, starts after the ac, p1db, power and mc runs and sets the end of the run.
+     - CI time and each bench's wall time in the datasheet (CI time): 1145 s in the CI run of commit ad48872, with the extracted array, the analog configuration, the model, the flow and four faults, and about 127 minutes of run time summed over its benches. The testmode transient, 52 minutes summed over its five runs, is still the longest bench.
    * - 22
      - Interleaved I and Q drain buses couple, and mirror-imaging p against n does not cancel it: 10 fF between an I and a Q bus at the steering node's 50 ohm is about 2.4 degrees and 0.4 dB RMS.
      - minor
