@@ -977,7 +977,84 @@ Earlier runs outside CI, on the first-cut circuit, whose decks were not kept (th
 CI time
 -------
 
-CITIME
+CI took 1145 s (19.1 minutes) for the run of commit ad48872 on this machine's 8 cores (``.ci/run`` in a fresh clone with an empty HOME), with both configurations run side by side and the planted faults judged after the benches. The CI log prints each bench's wall time from its run folders (thips/walltime.py). The benches' run times add up to about 124 minutes, within the 150 minutes that keep a CI run on a machine of 2 cores within its 120-minute limit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 10 14 10 14
+
+   * - Configuration and bench
+     - Runs
+     - Sum of run times (min)
+     - Share
+     - Longest run (min)
+   * - thips: testmode
+     - 5
+     - 52.4
+     - 42%
+     - 10.9
+   * - thips: p1db
+     - 5
+     - 15.7
+     - 13%
+     - 3.7
+   * - thips: mc
+     - 40
+     - 15.4
+     - 12%
+     - 0.4
+   * - thips: ac
+     - 5
+     - 14.0
+     - 11%
+     - 3.6
+   * - thips: detector
+     - 35
+     - 11.3
+     - 9%
+     - 0.4
+   * - thips: power
+     - 5
+     - 3.9
+     - 3%
+     - 0.9
+   * - thips: flow
+     - 1
+     - 2.9
+     - 2%
+     - 2.9
+   * - thips: the four faults, each with its build and runs (i_bit_half_width's model bench 1.5)
+     - 4
+     - 2.3
+     - 2%
+     - 1.6
+   * - thips: model
+     - 1
+     - 1.5
+     - 1%
+     - 1.5
+   * - thips: vga
+     - 5
+     - 1.0
+     - 1%
+     - 0.2
+   * - thips: startup, qaf, logic
+     - 16
+     - 0.6
+     - 0.5%
+     - 0.1
+   * - vga_core: vga
+     - 4
+     - 3.0
+     - 2%
+     - 0.8
+   * - vga_core: DRC, LVS, extraction, wiring, fault layout_swap
+     -
+     - 0.3
+     - 0.2%
+     - 0.2
+
+The build and the tests take the first minute and a half. The testmode transient is still the longest run. It took 79 minutes summed over its five runs in the CI run of commit b1747a9 (1741 s in all) and takes 52 here: with its first-stage gain cut, the detector's tanks are loaded harder and the transient takes fewer steps. The testmode bench now holds test high from its operating point, so no run waits for the sequencer to start.
 
 Open items
 ----------
