@@ -1054,7 +1054,7 @@ CI took 1145 s (19.1 minutes) for the run of commit ad48872 on this machine's 8 
      - 0.2%
      - 0.2
 
-The build and the tests take the first minute and a half. The testmode transient is still the longest run. It took 79 minutes summed over its five runs in the CI run of commit b1747a9 (1741 s in all) and takes 52 here: with its first-stage gain cut, the detector's tanks are loaded harder and the transient takes fewer steps. The testmode bench now holds test high from its operating point, so no run waits for the sequencer to start.
+The build and the tests take the first minute and a half. The testmode transient is still the longest run. It took 79 minutes summed over its five runs in the CI run of commit b1747a9 (1741 s in all) and 52 here, with the same length, method and step; which change of the circuit shortened it has not been run down.
 
 Open items
 ----------
