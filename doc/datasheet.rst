@@ -1059,7 +1059,7 @@ The build and the tests take the first minute and a half. The testmode transient
 Open items
 ----------
 
-The items below stand in signoff/pending, and the sign-off of the whole circuit ends in SIGNOFF OPEN while they do. Each row of the project's own that is missed names its best figure and three recorded attempts (doc/failures.rst).
+The items below stand in signoff/pending, and the sign-off of the whole circuit ends in SIGNOFF OPEN while they do. Each row of the project's own that is missed names its best figure and its recorded attempts (doc/failures.rst). The figures are those of the CI run of commit ad48872.
 
 .. list-table::
    :header-rows: 1
@@ -1068,8 +1068,14 @@ The items below stand in signoff/pending, and the sign-off of the whole circuit 
    * - Item
      - Reason
    * - detector_law, detector_mismatch_law, detector_offset
-     - The largest test-mode reading departs from the square law by up to -13.0% at ff_cold, against 5%, and by more than 5% in 25 of the 30 mismatch samples (-18.9% at the worst). The RF gain spreads by about 4 dB over the corners, with its highest value at ff_cold, where the pair compresses. The floor holds in every sample and the recovered phase meets its row at every corner (1.79 degrees RMS at ff_cold). Attempts: no RF gain, tuned MOS stages with an 80 um pair, npn stages on a PTAT bias (this design).
+     - The largest test-mode reading departs from the square law by up to -11.8% at ss_hot_fastrc, against 5%, and by more than 5% in 22 of the 30 mismatch samples (-10.4% at the worst, at ff_cold). The RF gain to the pair spreads by 4.9 dB over the corners, and the pair compresses at the largest reading. The floor holds in every sample and the recovered phase meets its row at every corner (1.95 degrees RMS at ff_cold). Attempts: four DC stages without RF gain, tuned MOS stages with an 80 um pair, npn stages on a weak-inversion bias (this design, with its first stage's gain cut since).
    * - detector_settle
-     - The detector settles in 1.79 ns at ff_cold and 1.68 ns at ss_cold, against 1.5 ns. The test-mode readings still meet the testmode row at every corner. Attempts: four DC stages, tuned stages with an 80 um pair, npn stages at a loaded Q of 2 to 3 (this design).
-   * - detector_startup
-     - A limit of the simulator, not of the circuit: ngspice's VBIC model with the kit's npn13G2 self-heating hands operating points to gmin stepping at ss_hot and ss_hot_fastrc and in 30 of the 40 mismatch samples at ss_cold. A lone npn13G2 held by sources does the same above about 65 C. No testbench reaches the transient fallback, and the detector needs no nodeset.
+     - The detector settles in 1.63 ns at ss_cold, against 1.5 ns, and within 1.43 ns at the other corners. The test-mode readings still meet the testmode row at every corner. Attempts: four DC stages, tuned MOS stages with an 80 um pair, npn stages at a loaded Q of 2 to 3 (this design).
+   * - review_24
+     - The detector is on in mission mode (4.80 mA at tt, about 5.8 mW of the 15.1 mW). Its enable from the test pin, its off current and its start from the enable are not built.
+   * - review_27
+     - The inductors are a lumped model with no capacitance to the substrate, and the QAF is not drawn.
+   * - review_34
+     - At ff, 85 C and 1.26 V with fast passives, a crossing of the specification's ranges, the testmode pass with the tuned load stops with "timestep too small" in the detector's third-stage npn, and the detector bench reads -27.7% of square law and 7.67 mA.
+   * - model_records
+     - The model's records are of the circuit before the tuned load (commit eed1cea), and its detector law is fitted up to 12 mV, where the test-mode readings now reach about 19 mV at the detector's input.
