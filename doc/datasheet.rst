@@ -1,7 +1,7 @@
 THIPS datasheet
 ===============
 
-THIPS is a 5-bit active vector-modulator phase shifter for one receive element of a K-band satellite-terminal beamformer, on IHP SG13G2 at 1.2 V. It selects 32 phases 11.25 degrees apart at 19.5 GHz. A quadrature all-pass filter (QAF) splits the differential input into I and Q, a common-source buffer in each path turns its voltage into current, and two current-steering VGAs weight the I and Q currents into one shared resistive load. Every code keeps the same number of switches on at each buffer drain and at each output, and the current that a code does not use is dumped into cancelled units, so the port impedances and the output common mode do not move with the state. There is no trim, and every figure below is untrimmed.
+THIPS is a 5-bit active vector-modulator phase shifter for one receive element of a K-band satellite-terminal beamformer, on IHP SG13G2 at 1.2 V. It selects 32 phases 11.25 degrees apart at 19.5 GHz. A quadrature all-pass filter (QAF) splits the differential input into I and Q, a common-source buffer in each path turns its voltage into current, and two current-steering VGAs weight the I and Q currents into one shared load, tuned at 19.5 GHz. Every code keeps the same number of switches on at each buffer drain and at each output, and the current that a code does not use is dumped into cancelled units, so the port impedances and the output common mode do not move with the state. There is no trim, and every figure below is untrimmed.
 
 A test mode adds a fixed reference vector from the I or the Q buffer to the output and steps the states, so that a production tester recovers every state's phase from DC readings of an on-chip power detector while it applies one CW tone. A small sequencer (ctrl) decodes the phase code and runs the test-mode pass.
 
@@ -14,9 +14,9 @@ Block diagram
 
                     ip,in   +--------+ dip,din  +------------------+  outp,outn  +------+
     rfin_p,n -->+------+--->| buf_i  |--------->|    vga_core      |------------>| load |--> rfout_p,n (AC-coupled)
-                | qaf  |    +--------+          | I array + ref_i  |      |      +------+
-                |      |--->| buf_q  |--------->| Q array + ref_q  |      +--> detector --> det_out, det_ref
-                +------+    +--------+          +------------------+
+                | qaf  |    +--------+          | I array + ref_i  |      |      | L||R |
+                |      |--->| buf_q  |--------->| Q array + ref_q  |      |      +------+
+                +------+    +--------+          +------------------+      +--> detector --> det_out, det_ref
                    ^ vbuf qp,qn     dqp,dqn           ^ 80 gate lines
                 +------+                        +-----------+  g[39:0]  +------+
                 | bias |--> vdet                |  drivers  |<----------| ctrl |<-- phase[4:0], test, stride[1:0], clk, rst_n
