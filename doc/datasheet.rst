@@ -127,7 +127,7 @@ In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.45 to 1.23 
 Typical curves
 --------------
 
-The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector_law benches, which run outside CI (``make noise-figure`` and ``make detector-law`` run them at the five corners). Each figure's title names its runs: the CI run of commit b1747a9, and ``signoff sim`` of the noise and detector_law benches at the five corners at commit 3d3dfa1, whose noise figures are those of records/noise_figure.txt to the last digit. The ac, p1db and testmode curves are extracted, the detector law is schematic, and the noise figure is an extracted estimate from .noise. The phase and gain error against frequency, from 17 to 22 GHz, come from the model (see Verilog-A model, Records from the model).
+The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector_law benches, which run outside CI (``make noise-figure`` and ``make detector-law`` run them at the five corners). Each figure's title names its runs: the CI run of commit ad48872, ``make noise-figure`` at commit a62f4e4 (records/noise_figure.txt) and ``make detector-law`` at commit 788887d, whose circuits are that of the CI run (the noise run's detector before its gain cut). The ac, p1db and testmode curves have vga_core extracted, the detector law is the detector's schematic alone, and the noise figure is an estimate from .noise with vga_core extracted. The phase and gain error against frequency, from 17 to 22 GHz, come from the model, made before the tuned load (see Verilog-A model, Records from the model).
 
 .. figure:: ac_states.png
 
@@ -143,7 +143,7 @@ The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-
 
 .. figure:: detector_law.png
 
-   Detector reading above dark against the peak differential amplitude at the core outputs. The lines are the square law fitted to the levels up to 2 mV, and the right-hand plot gives each level's departure from it.
+   Detector reading above dark against the peak differential amplitude at the core outputs. The lines are the square law fitted to the levels up to 4 mV, and the right-hand plot gives each level's departure from it.
 
 .. figure:: testmode_pass.png
 
