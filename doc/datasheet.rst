@@ -807,116 +807,154 @@ Runs outside CI
 
 Make targets run what is too long for CI, and their results are recorded here, failures too. ``make crossings`` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and ``make testmode-mismatch`` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml). ``make model-records`` makes the model's records (see Verilog-A model). ``make noise-figure`` runs the noise bench at the five corners and writes records/noise_figure.txt, and ``make detector-law`` runs the detector's law sweep (ten levels from 0.5 to 12 mV) at the five corners. ``make datasheet-plots RUN=... RUN_NAME=...`` draws the datasheet's curves in doc/ from the folders of a run and of those two. ``make datasheet-tables RUN=... RUN_NAME=...`` writes the datasheet's tables of electrical characteristics (doc/datasheet_figures.rst) from a run's folder and records/noise_figure.txt.
 
-The crossings, from ``make crossings`` at commit eff56cd (schematic): ff at 85 C and 1.14 V with slow passives, ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
+The crossings, from ``make crossings`` at commit 788887d, whose circuit is that of the CI run of commit ad48872 (records/crossings.toml, schematic arrays): ff at 85 C and 1.14 V with slow passives (ff_hot_slowrc), ff at 85 C and 1.26 V with fast passives (ff_hot, where the detector's current and gain are highest), ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 16 16
+   :widths: 28 12 12 12 12 12 12
 
    * - Bench and figure
-     - ff hot, slow RC
-     - ss cold, fast RC
-     - ff cold, slow RC
+     - ff_hot_slowrc
+     - ff_hot
+     - ss_cold_fastrc
+     - ff_cold_slowrc
      - sf
      - fs
    * - vga: RMS phase error (deg)
-     - 0.35
+     - 0.36
+     - 0.34
      - 0.39
-     - 0.33
-     - 0.35
-     - 0.38
+     - 0.34
+     - 0.36
+     - 0.39
    * - vga: RMS gain error (dB)
+     - 0.24
+     - 0.24
+     - 0.24
      - 0.23
-     - 0.23
-     - 0.23
-     - 0.23
-     - 0.23
-   * - vga: smallest saturation margin with signal (mV)
-     - 102
-     - 114
-     - 182
-     - 193
-     - 195
+     - 0.24
+     - 0.24
+   * - vga: smallest saturation margin at -20 dBm (mV)
+     - 216
+     - 257
+     - 145
+     - 302
+     - 206
+     - 236
+   * - vga: smallest saturation margin at -12 dBm (mV)
+     - 159
+     - 198
+     - 87
+     - 243
+     - 148
+     - 177
    * - qaf: quadrature error (deg)
-     - -4.14
-     - -2.20
-     - -0.92
-     - 1.77
-     - 0.96
+     - -4.12
+     - 0.41
+     - -1.75
+     - -0.93
+     - 1.87
+     - 0.80
    * - qaf: I/Q balance (dB)
      - -0.06
-     - 0.16
+     - -0.02
+     - 0.11
      - 0.11
      - -0.10
      - -0.04
    * - qaf: worst S11 (dB)
      - -17.6
+     - -20.4
      - -13.3
      - -14.6
      - -18.2
      - -18.3
    * - power: supply (mW)
-     - 16.3
-     - 10.9
-     - 14.0
-     - 15.0
      - 15.4
+     - 24.0
+     - 10.9
+     - 15.3
+     - 14.6
+     - 15.7
    * - power: bias reference (uA)
-     - 89.7
-     - 68.8
-     - 69.1
-     - 82.6
-     - 80.5
-   * - power: output DC (V)
-     - 0.84
-     - 0.97
-     - 1.02
-     - 0.96
-     - 0.95
-   * - detector: reading above dark for 1.15 mV (mV)
-     - 0.59
-     - 1.54
-     - 1.54
-     - 1.66
-     - 1.60
-   * - detector: square law at 9.6 mV (%)
-     - -11.9
-     - -16.3
-     - +3.7
-     - -6.6
-     - -7.0
+     - 79.7
+     - 111.3
+     - 68.9
+     - 80.1
+     - 78.4
+     - 82.7
+   * - power: path current (mA)
+     - 7.61
+     - 10.81
+     - 5.86
+     - 7.72
+     - 7.05
+     - 7.74
+   * - detector: reading above dark for 2.39 mV (mV)
+     - 0.86
+     - 1.24
+     - 1.22
+     - 1.44
+     - 1.79
+     - 1.75
+   * - detector: square law at 19.0 mV (%)
+     - -15.8
+     - -27.7
+     - -12.8
+     - +5.5
+     - -8.2
+     - -7.8
    * - detector: settling (ns)
-     - 1.88
-     - 1.90
-     - 2.00
-     - 1.03
-     - 1.82
+     - 2.06
+     - 1.95
+     - 1.72
+     - 1.93
+     - 0.98
+     - 1.67
+   * - detector: RF gain to the pair (dB)
+     - 21.2
+     - 24.2
+     - 20.7
+     - 20.7
+     - 22.8
+     - 22.8
    * - detector: reading over output noise
-     - 20.4
-     - 63.4
-     - 53.4
-     - 53.7
-     - 53.3
+     - 29.8
+     - 44.2
+     - 50.1
+     - 49.8
+     - 57.9
+     - 58.1
    * - detector: supply (mA)
      - 5.53
+     - 7.67
      - 3.31
      - 4.01
      - 4.69
      - 4.89
    * - startup: settling after a 100 ns ramp (ns)
-     - 180
-     - 79
-     - 19
-     - 141
-     - 145
+     - 82
+     - 67
+     - 27
+     - 0
+     - 57
+     - 58
+   * - startup: bias core current (uA)
+     - 22.6
+     - 32.0
+     - 17.7
+     - 18.7
+     - 20.9
+     - 20.4
    * - startup: detector reference current (uA)
      - 14.9
+     - 19.1
      - 10.2
      - 10.5
      - 13.2
      - 13.3
 
-Every block works at every crossing: the arrays keep their on-count and current spread at zero, the bias and the detector start, and the vga, qaf, floor and current rows hold. The detector's square law and settling miss their rows at the crossings as they do at the corners, and its reading at ff hot with slow passives is 20 times its noise at the 1.15 mV level of ss_cold. The vga bench's lowest margin is at ff hot at low supply, not at ss_cold.
+Every block works at every crossing: the arrays keep their current spread at picoamperes, the bias and the detector start, and the vga, qaf and floor figures stay inside their rows' limits. The detector misses at the crossings as at the corners, and worse: at ff_hot it draws 7.67 mA against the 6 mA of row detector_current and departs from the square law by -27.7%, and at ff_hot_slowrc its reading is 29.8 times its noise at the level of ss_cold. The supply power at ff_hot is 24.0 mW, against the specification's 24 mW, which holds at tt only (15.1 mW), with the detector on. The testmode bench at ff_hot stops with "timestep too small" with the tuned load (doc/failures.rst, "Test-mode pass at the ff hot crossing with the tank"); these items stand in signoff/pending (review_34).
 
 The testmode bench on five fixed-seed mismatch samples at tt, from ``make testmode-mismatch`` at commit eff56cd (schematic), met the testmode row in every sample:
 
