@@ -805,7 +805,7 @@ The p1db and testmode transients use trap at 2 ps with reltol 1e-3, 0.09 dB from
 Runs outside CI
 ---------------
 
-Make targets run what is too long for CI, and their results are recorded here, failures too. ``make crossings`` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and ``make testmode-mismatch`` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml). ``make model-records`` makes the model's records (see Verilog-A model). ``make noise-figure`` runs the noise bench at the five corners and writes records/noise_figure.txt, ``make noise-split`` writes each block's share of the output noise at tt (records/noise_split.txt), ``make transient-convergence`` writes the convergence run of Transient accuracy (records/transient_convergence.txt), and ``make detector-law`` runs the detector's law sweep (1 to 24 mV) at the five corners. Each record names the target, the commit and the netlist that made it. ``make datasheet-plots RUN=... RUN_NAME=...`` draws the datasheet's curves in doc/ from the folders of a run and of the noise and law runs, and ``make datasheet-tables RUN=... RUN_NAME=...`` writes the tables of electrical characteristics (doc/datasheet_figures.rst) from a run's folder and records/noise_figure.txt.
+Make targets run what is too long for CI, and their results are recorded here, failures too. ``make crossings`` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and ``make testmode-mismatch`` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml). ``make model-records`` makes the model's records (see Verilog-A model). ``make noise-figure`` runs the noise bench at the five corners and writes records/noise_figure.txt, ``make noise-split`` writes each block's share of the output noise at tt (records/noise_split.txt), ``make transient-convergence`` writes the convergence run of Transient accuracy (records/transient_convergence.txt), and ``make detector-law`` runs the detector's law sweep (1 to 24 mV) at the five corners. Each record file names the target and the commit that made it, and what was simulated. ``make datasheet-plots RUN=... RUN_NAME=...`` draws the datasheet's curves in doc/ from the folders of a run and of the noise and law runs, and ``make datasheet-tables RUN=... RUN_NAME=...`` writes the tables of electrical characteristics (doc/datasheet_figures.rst) from a run's folder and records/noise_figure.txt.
 
 The crossings, from ``make crossings`` at commit 788887d, whose circuit is that of the CI run of commit ad48872 (records/crossings.toml, schematic arrays): ff at 85 C and 1.14 V with slow passives (ff_hot_slowrc), ff at 85 C and 1.26 V with fast passives (ff_hot, where the detector's current and gain are highest), ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
 
