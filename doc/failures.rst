@@ -117,7 +117,7 @@ After the +10 dBm top of a sweep the bias and the gate feeds give back about 0.1
 Gain spread under mismatch
 --------------------------
 
-In 40 mismatch samples at ss_cold the mean gain spread with a sigma of 1.37 dB while the RMS phase stayed under 1.63 degrees. Ten samples with the mismatch of one suspect switched off at a time showed the cause: the 2 by 0.13 um reference diode sat inside the beta-multiplier loop, and its offset moved the buffer current by 24% (sigma). The beta multiplier now runs on long channels (6 by 4 um and 24 by 4 um at 20 uA) apart from the buffer reference, which takes 240 uA in three 2 by 0.13 um instances. The sigma of the mean gain fell to 0.41 dB in 40 samples. The bias block then draws 288 uA at tt and 417 uA at ss_hot_fastrc, over the 0.3 mA that the plan gave it.
+In 40 mismatch samples at ss_cold the mean gain spread with a sigma of 1.37 dB while the RMS phase stayed under 1.63 degrees. Ten samples with the mismatch of one suspect switched off at a time showed the cause: the 2 by 0.13 um reference diode sat inside the beta-multiplier loop, and its offset moved the buffer current by 24% (sigma). The beta multiplier now runs on long channels (6 by 4 um and 24 by 4 um at 20 uA) apart from the buffer reference, which takes 240 uA in three 2 by 0.13 um instances. The sigma of the mean gain fell to 0.41 dB in 40 samples. The bias block then drew 288 uA at tt and 417 uA at ss_hot_fastrc (bias-block runs outside CI on the circuit of commit 8858a05), over its first budget of 0.3 mA.
 
 Output pole left out of the gain budget
 ---------------------------------------
