@@ -156,7 +156,7 @@ The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-
 Path gain
 ---------
 
-Each output (outp, outn) is tuned at 19.5 GHz by a 0.25 nH inductor (Q 17, the lumped model of cells/inductor.sp) to vdd, which resonates the arrays' drains, the detector's input, the couplings and the wires, about 235 fF a side, and carries the DC, so the outputs sit at vdd. A 4.95 kohm rppd across the outputs defines the load when the port is open. The 100 ohm port, through the 2 pF couplings, is the main real part: at tt each output sees the port's 50.3 ohm in parallel with the tank's 431 ohm, the arrays' 503 ohm and the detector's 1.75 kohm. The load is common to every state, so it moves no RMS phase or gain error. The price is the output match: the outputs are a current source into the port, and the differential S22 is -3.6 to -4.1 dB at worst over 18 to 21 GHz and -3.9 to -4.4 dB at 19.5 GHz over the corners (ac bench, s22_worst_db and s22_19g5_db, CI run of commit ad48872).
+Each output (outp, outn) is tuned at 19.5 GHz by a 0.25 nH inductor (Q 17, the lumped model of cells/inductor.sp) to vdd, which resonates the arrays' drains, the detector's input, the couplings and the wires, about 235 fF a side, and carries the DC, so the outputs sit at vdd. A 4.95 kohm rppd across the outputs defines the load when the port is open. The 100 ohm port, through the 2 pF couplings, is the main real part: at tt each output sees the port's 50.3 ohm in parallel with the tank's 431 ohm, the arrays' 503 ohm and the detector's 1.75 kohm. The load is common to every state, so it moves no RMS phase or gain error. The price is the output match: the outputs are a current source into the port, and the differential S22 is -3.6 to -4.2 dB at worst over 18 to 21 GHz and -3.9 to -4.5 dB at 19.5 GHz over the corners (ac bench, s22_worst_db and s22_19g5_db, CI run of commit ad48872).
 
 The budget bench (benches/budget.sp) splits the gain of state 0 at 19.5 GHz into its stages from the operating point, AC node voltages and probe currents, and its stages add up to the deck's own Sdd21 (``signoff sim signoff/thips.toml budget`` at commit 680addf, whose path is that of the CI run):
 
