@@ -277,7 +277,7 @@ A late input delay of 0.8 ns on test, which would have left the path from test t
 Tank alone short of the mean-gain row at ss_cold
 ------------------------------------------------
 
-With 0.25 nH (q 17) from each output to vdd and 2.25 kohm of rppd across the outputs, the ac bench read a mean gain of -11.77 dB at tt and -14.51 dB at ss_cold against -14.5 dB (signoff sim of the ac bench at both corners, on the tree of commit 34d6a5a with that load), +5.6 dB over the 66 ohm load, where an earlier trial of a centre-tapped tank had read 7 dB with the first-cut detector. A scan of the inductor from 0.15 to 0.32 nH in the budget bench put the best at 0.27 to 0.28 nH, only 0.02 dB above 0.25 nH, so the tank was centred. The budget bench showed why: each output sees the 50 ohm port in parallel with 357 ohm of tank (the inductor's own 520 ohm at q 17 and the rppd), 510 ohm of the arrays' output and 1.75 kohm of the detector, 39.7 ohm in all at tt, while the buffer gm at ss_cold is 12.4 mS against 15.0 at tt. The rppd across the outputs was raised to 4.95 kohm (+0.17 dB), and the buffer reference was changed (next entry), which gave -11.36 dB at tt and -13.99 dB at ss_cold (commit 9748fff).
+With 0.25 nH (q 17) from each output to vdd and 2.25 kohm of rppd across the outputs, the ac bench read a mean gain of -11.77 dB at tt and -14.51 dB at ss_cold against -14.5 dB (signoff sim of the ac bench at both corners, on the tree of commit 34d6a5a with that load), +5.6 dB over the 66 ohm load, where an earlier trial of a centre-tapped 2 x 0.18 nH tank on a copy of the first-cut circuit had read 7 dB (recorded at commit 40c8550) with the first-cut detector. A scan of the inductor from 0.15 to 0.32 nH in the budget bench put the best at 0.27 to 0.28 nH, only 0.02 dB above 0.25 nH, so the tank was centred. The budget bench showed why: each output sees the 50 ohm port in parallel with 357 ohm of tank (the inductor's own 520 ohm at q 17 and the rppd), 510 ohm of the arrays' output and 1.75 kohm of the detector, 39.7 ohm in all at tt, while the buffer gm at ss_cold is 12.4 mS against 15.0 at tt. The rppd across the outputs was raised to 4.95 kohm (+0.17 dB), and the buffer reference was changed (next entry), which gave -11.36 dB at tt and -13.99 dB at ss_cold (commit 9748fff).
 
 Buffers short of headroom at the input P1dB level
 -------------------------------------------------
