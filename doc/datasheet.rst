@@ -798,7 +798,7 @@ A transient at 19.5 GHz must keep the Q 17 gate tanks, the output tank and the d
      - -11.309
      - -0.004
 
-The p1db and testmode transients use trap at 2 ps with reltol 1e-3, 0.09 dB from the S-parameter gain. The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. The detector bench uses trap at 0.5 ps, a step at which the path's convergence run above reads 0.004 dB from the S-parameter gain; no convergence run of the detector bench itself has been made with the tuned load.
+The p1db and testmode transients use trap at 2 ps with reltol 1e-3, 0.09 dB from the S-parameter gain. The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. The detector bench uses trap at 0.5 ps. Halved to 0.25 ps (``signoff sim`` of the detector bench at tt and ff_cold on a copy of commit 806e0de with that step, not kept), it read the same RF gain to the pair within 0.006 dB, the floor within 0.2%, the largest reading within 0.03%, the square law within 0.12 points and the settling within 0.025 ns.
 
 
 
