@@ -20,7 +20,7 @@ The datasheet (doc/datasheet.rst) is the reference manual: pins, electrical char
 
 ## Results
 
-Every figure here comes from the CI run of commit ad48872 (`.ci/run` in a fresh clone, `signoff run` on signoff/thips.toml and signoff/vga_core.toml, 1145 s on 8 cores). Every whole-circuit bench simulates vga_core, the drawn steering arrays, as its extraction, and the other blocks as transistor schematics with estimated wire loads; the datasheet gives the source of each row, read from the netlist of its run. signoff words the status of every row of this configuration "on the schematic", because blocks other than vga_core stay schematics in every run. The run of signoff/thips.toml ends in SIGNOFF OPEN: the detector's square law, its settling and its square law under mismatch are missed and stand in signoff/pending with their best figures and recorded attempts, with the other open items. Its four planted faults are caught. The run of signoff/vga_core.toml ends in SIGNOFF PASS.
+Every figure here comes from the CI run of commit ad48872 (`.ci/run` in a fresh clone, `signoff run` on signoff/thips.toml and signoff/vga_core.toml, 1145 s on 8 cores). Every whole-circuit bench simulates vga_core, the drawn steering arrays, as its extraction, and the other blocks as transistor schematics with estimated wire loads; the datasheet gives the source of each row, read from the netlist of its run. signoff words these statuses "on the schematic" and notes in its log, for each bench, the blocks simulated from their SPICE netlist with no layout extracted, which are every block but vga_core. The run of signoff/thips.toml ends in SIGNOFF OPEN: the detector's square law, its settling and its square law under mismatch are missed and stand in signoff/pending with their best figures and recorded attempts, with the other open items. Its four planted faults are caught. The run of signoff/vga_core.toml ends in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
