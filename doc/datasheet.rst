@@ -1094,6 +1094,8 @@ CI took 1145 s (19.1 minutes) for the run of commit ad48872 on this machine's 8 
 
 The build and the tests take the first minute and a half. The testmode transient is still the longest run. It took 79 minutes summed over its five runs in the CI run of commit b1747a9 (1741 s in all) and 52 here, with the same length, method and step; which change of the circuit shortened it has not been run down.
 
+The CI run of commit 2e58c95, whose circuit, benches and tests are those of commit ad48872 (the commits between them changed documents and the list of open items only), gave the same figures and signed off the same way, but took 1357 s, with the benches' run times adding up to about 152 minutes (testmode 63.4, mc 21.7, p1db 19.5, ac 15.4, detector 13.2). The sum moves by about a fifth between runs of the same tree on this machine, and it was just over the 150 minutes in that run.
+
 Open items
 ----------
 
