@@ -116,7 +116,7 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - The CI levers are thinner than planned: the pass has at least 42 readings of 2 ns, and CI time was to close before the extracted array, the analog configuration, the model and the flow are added.
      - minor
      - The shorter pass is dropped as a lever. Each bench's wall time is printed in the CI log, and CI time counts as closed only after the last step.
-     - CI time and each bench's wall time in the datasheet (CI time): 1145 s in the CI run of commit ad48872, with the extracted array, the analog configuration, the model, the flow and four faults, and about 127 minutes of run time summed over its benches. The testmode transient, 52 minutes summed over its five runs, is still the longest bench.
+     - CI time and each bench's wall time in the datasheet (CI time): 1145 s in the CI run of commit ad48872, with the extracted array, the analog configuration, the model, the flow and four faults, and about 124 minutes of run time summed over its benches (152 in the CI run of commit 2e58c95, the same tree but for documents). The testmode transient, 52 minutes summed over its five runs, is still the longest bench.
    * - 22
      - Interleaved I and Q drain buses couple, and mirror-imaging p against n does not cancel it: 10 fF between an I and a Q bus at the steering node's 50 ohm is about 2.4 degrees and 0.4 dB RMS.
      - minor
