@@ -16,11 +16,13 @@ vdetector vdd_det 0 {vdd}
 xbias vbuf vdet vdd 0 bias
 
 * core outputs, 45 ohm per side at vdd (the port, the tank's loss and the load's
-* rppd); the ac value only names the noise run's input
+* rppd); vamp's ac value only names the noise run's input, and vlinear drives the
+* ac run against which the transient's rf gain is checked
 vamp amp 0 ac 1 pwl(0 0 {tsmall} 0 {tsmall+edge} {small} {tlarge} {small} {tlarge+edge} {large} {tback} {large} {tback+edge} {small})
 brf rf 0 v = v(amp) * sin(2 * pi * freq * time)
-bp sp 0 v = {vdd} + v(rf) / 2
-bn sn 0 v = {vdd} - v(rf) / 2
+vlinear linear 0 dc 0 ac 1
+bp sp 0 v = {vdd} + (v(rf) + v(linear)) / 2
+bn sn 0 v = {vdd} - (v(rf) + v(linear)) / 2
 rp sp inp 45
 rn sn inn 45
 
@@ -42,9 +44,14 @@ let noise_uv = onoise_total * 1e6
 set noise_uv = "$&noise_uv"
 setplot const
 
-* method=trap with a 0.5 ps step gives the rf stages' gain at 19.5 GHz within
-* 0.01 dB of the ac analysis and of a 0.25 ps step at tt; gear at 1 ps loses
-* 0.2 dB in the tanks
+* rf gain to the pair's gates in the ac analysis, against which the transient's is checked
+ac lin 1 $&freq $&freq
+let rf_gain_ac_db = db(v(xdet.gp) - v(xdet.gn))
+set rf_gain_ac_db = "$&rf_gain_ac_db"
+setplot const
+
+* gear at 1 ps loses 0.2 dB in the tanks; trap at 0.5 ps keeps them, and the
+* bench prints its rf gain against the ac analysis's
 option method=trap
 tran 0.5p $&tstop 0 0.5p
 
@@ -83,6 +90,8 @@ let noise_ratio = floor_mv * 1e3 / noise_uv
 
 * rf gain to the pair's gates at the small level, and the gate swing at the large one
 let rf_gain_db = 20 * log10(sqrt(2) * gates_low / small)
+let rf_gain_ac_db = $rf_gain_ac_db
+let rf_gain_tran_ac_db = rf_gain_db - rf_gain_ac_db
 let pair_swing_mv = sqrt(2) * gates_high * 1e3
 
 * settling of one-period averages to 0.1% of the step, up and down
@@ -114,6 +123,6 @@ if settle_down_ns > settle_up_ns
   let settle_ns = settle_down_ns
 end
 
-print dark_mv floor_mv high_mv law_error_pct settle_ns settle_up_ns settle_down_ns detector_current_ma noise_uv noise_ratio rf_gain_db pair_swing_mv
+print dark_mv floor_mv high_mv law_error_pct settle_ns settle_up_ns settle_down_ns detector_current_ma noise_uv noise_ratio rf_gain_db rf_gain_ac_db rf_gain_tran_ac_db pair_swing_mv
 .endc
 .end

@@ -1,7 +1,7 @@
 """Transient convergence: the gain of state 0 at a steady -30 dBm in transients of each method and
 largest step, against the S-parameter gain of the same circuit at the same corner.
 
-Runs from the project's root as a signoff command bench (records/convergence.toml, make
+Runs from the project's root as a signoff command bench (records/path.toml, make
 transient-convergence), with the corner's $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST.
 """
 

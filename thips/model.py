@@ -5,7 +5,7 @@ Runs from the project's root as a signoff command bench, in $SIGNOFF_DIR, with t
 $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST.
 
 python3 -m thips.model                                block runs, card, model and transistors at 19.5 GHz
-python3 -m thips.model --frequencies 17e9:22e9:11     the same, with a card at each frequency (records/model.toml)
+python3 -m thips.model --frequencies 17e9:22e9:11     the same, with a card at each frequency (records/path.toml)
 python3 -m thips.model --no-transistors               the cards alone
 """
 

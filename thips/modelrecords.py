@@ -1,7 +1,7 @@
 """Records that use the Verilog-A model: input P1dB and output IP3 of the 32 states at the five
 corners, RMS phase and gain error from 17 to 22 GHz, and a test-mode pass at stride 0 at tt.
 
-Reads the cards and runs that `signoff sim records/model.toml model` leaves in one folder a corner
+Reads the cards and runs that `signoff sim records/path.toml model` leaves in one folder a corner
 (make model-records runs both).
 
 python3 -m thips.modelrecords RUNS --out records --plots doc
