@@ -212,7 +212,7 @@ Noise figure
 
 The noise figure is an estimate from ngspice's .noise at the operating point of each of the 32 words (benches/noise.sp). The whole circuit is driven from a differential source of 100 ohm, held at 290 K whatever the corner, and loaded by 50 ohm on each output. The output loads are noiseless in the testbench, because their noise belongs to the next stage. The noise factor is the input-referred noise density, referred to the source EMF, over 4kTR of the source at 290 K. ``make noise-figure`` runs the bench at the five corners and writes records/noise_figure.txt.
 
-At 19.5 GHz the noise figure is 15.6 to 20.7 dB over the corners and states (``make noise-figure`` at commit a62f4e4, the circuit with the tuned output load), against 17.4 to 21.4 dB with the first-cut resistive load. At tt it is 17.6 dB for state 0 and 18.4 dB for the worst state, 27. ``make noise-split`` (records/noise_split.txt, commit cd589b3) gives each block's share of the output noise power of state 0 at tt and 19.5 GHz, from ngspice's contribution of each device: the steering switches 66.1%, the drivers 10.0%, the I buffer 8.4%, the load 7.5% (6.0% of it the inductors' series resistance), the QAF 3.7%, the detector 2.5% and the source resistors 1.7%.
+At 19.5 GHz the noise figure is 15.6 to 20.7 dB over the corners and states (``make noise-figure`` at commit a62f4e4, the circuit with the tuned output load), against 17.4 to 21.4 dB with the first-cut resistive load. At tt it is 17.6 dB for state 0 and 18.4 dB for the worst state, 27. ``make noise-split`` (records/noise_split.txt, commit 85bfd4e, the circuit of the CI run) gives each block's share of the output noise power of state 0 at tt and 19.5 GHz, from ngspice's contribution of each device: the steering switches 66.5%, the drivers 10.1%, the I buffer 8.5%, the load 7.5%, the QAF 3.7%, the detector 2.0% and the source resistors 1.8%. In the same split at commit cd589b3, with the detector before its gain cut, the load's 7.5% was 6.0% from the inductors' series resistance and 1.3% from the rppd across the outputs.
 
 Detector
 --------
@@ -798,7 +798,7 @@ A transient at 19.5 GHz must keep the Q 17 gate tanks, the output tank and the d
      - -11.309
      - -0.004
 
-The p1db and testmode transients use trap at 2 ps with reltol 1e-3, 0.09 dB from the S-parameter gain. The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. The detector bench uses trap at 0.5 ps. Halved to 0.25 ps (``signoff sim`` of the detector bench at tt and ff_cold on a copy of commit 806e0de with that step, not kept), it read the same RF gain to the pair within 0.006 dB, the floor within 0.2%, the largest reading within 0.03%, the square law within 0.12 points and the settling within 0.025 ns.
+The p1db and testmode transients use trap at 2 ps with reltol 1e-3, 0.09 dB from the S-parameter gain. The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. The detector bench uses trap at 0.5 ps, and prints its transient's RF gain to the pair's gates against an AC analysis of the same deck (rf_gain_tran_ac_db): 0.001 dB at ss_cold, 0.004 dB at tt and 0.013 dB at ff_cold (``signoff sim`` of the detector bench at those corners at commit 85bfd4e). Halved to 0.25 ps (``signoff sim`` of the detector bench at tt and ff_cold on a copy of commit 806e0de with that step, not kept), it read the same RF gain to the pair within 0.006 dB, the floor within 0.2%, the largest reading within 0.03%, the square law within 0.12 points and the settling within 0.025 ns.
 
 
 
