@@ -118,7 +118,7 @@ The RF input is a 19.5 GHz tone from a 100 ohm differential source, and the outp
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, the figures come from the CI run of commit ad48872 (``.ci/run`` in a fresh clone, ``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows; "missed" marks a row that stands in signoff/pending (see Open items). The noise figure comes from ``make noise-figure`` at commit a62f4e4, whose signal path is that of the CI run (the detector's gain was cut after it, which leaves the path as it was). The Source column gives what each row's bench simulated in that run, read from its netlist. ``make datasheet-tables`` writes these tables (thips/datasheet.py) from the run's folder and the noise record.
+Unless a row says otherwise, the figures come from the CI run of commit ad48872 (``.ci/run`` in a fresh clone, ``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows; "missed" marks a row that stands in signoff/pending (see Open items). The noise figure comes from ``make noise-figure`` at commit a62f4e4, whose signal path is that of the CI run with the detector before its gain cut. The noise bench at tt on the circuit of the CI run reads 17.57 dB for state 0 and 18.37 dB for the worst state, against the record's 17.59 and 18.39 dB (``signoff sim`` of the noise bench at commit 85bfd4e). The Source column gives what each row's bench simulated in that run, read from its netlist. ``make datasheet-tables`` writes these tables (thips/datasheet.py) from the run's folder and the noise record.
 
 .. include:: datasheet_figures.rst
 
@@ -127,7 +127,7 @@ In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.45 to 1.23 
 Typical curves
 --------------
 
-The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector_law benches, which run outside CI (``make noise-figure`` and ``make detector-law`` run them at the five corners). Each figure's title names its runs: the CI run of commit ad48872, ``make noise-figure`` at commit a62f4e4 (records/noise_figure.txt) and ``make detector-law`` at commit 788887d, whose circuits are that of the CI run (the noise run's detector before its gain cut). The ac, p1db and testmode curves have vga_core extracted, the detector law is the detector's schematic alone, and the noise figure is an estimate from .noise with vga_core extracted. The phase and gain error against frequency, from 17 to 22 GHz, come from the model, made before the tuned load (see Verilog-A model, Records from the model).
+The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector_law benches, which run outside CI (``make noise-figure`` and ``make detector-law`` run them at the five corners). Each figure's title names its runs: the CI run of commit ad48872, ``make noise-figure`` at commit a62f4e4 (records/noise_figure.txt) and ``make detector-law`` at commit 788887d, whose circuits are that of the CI run (the noise record's detector before its gain cut). The ac, p1db and testmode curves have vga_core extracted, the detector law is the detector's schematic alone, and the noise figure is an estimate from .noise with vga_core extracted. The phase and gain error against frequency, from 17 to 22 GHz, come from the model, made before the tuned load (see Verilog-A model, Records from the model).
 
 .. figure:: ac_states.png
 
