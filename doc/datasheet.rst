@@ -1096,6 +1096,8 @@ The build and the tests take the first minute and a half. The testmode transient
 
 The CI run of commit 2e58c95, whose circuit, benches and tests are those of commit ad48872 (the commits between them changed documents and the list of open items only), gave the same figures and signed off the same way, but took 1357 s, with the benches' run times adding up to about 152 minutes (testmode 63.4, mc 21.7, p1db 19.5, ac 15.4, detector 13.2). The sum moves by about a fifth between runs of the same tree on this machine, and it was just over the 150 minutes in that run.
 
+The CI run of commit c35aabb, after the noise benches came to share one circuit and the detector bench gained its AC check, gave the same table and took 1148 s, with about 124 minutes summed over the benches (testmode 49.3, p1db 18.6, ac 16.4, mc 15.8, detector 10.8).
+
 Open items
 ----------
 
