@@ -26,7 +26,7 @@ bn sn 0 v = {vdd} - (v(rf) + v(linear)) / 2
 rp sp inp 45
 rn sn inn 45
 
-xdet inp inn vdet out ref vdd_det 0 detector
+xdet inp inn vdet vdd_det out ref vdd_det 0 detector
 
 * route to the test pins
 cout out 0 20f

@@ -28,7 +28,7 @@ bn sn 0 v = {vdd} - 0.3 - v(rf) / 2
 rp sp inp 30
 rn sn inn 30
 
-xdet inp inn vdet out ref vdd_det 0 detector
+xdet inp inn vdet vdd_det out ref vdd_det 0 detector
 
 * route to the test pins
 cout out 0 20f

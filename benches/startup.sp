@@ -23,7 +23,7 @@ xbuf4 vload g4 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
 bcm cm 0 v = max(v(vload) - 0.3, 0)
 rp cm inp 30
 rn cm inn 30
-xdet inp inn vdet out ref vload 0 detector
+xdet inp inn vdet vload out ref vload 0 detector
 
 .save @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xbias.xn1.nsg13_lv_nmos[ids] @n.xdet.xn1.nsg13_lv_nmos[ids] i(vdd)
 

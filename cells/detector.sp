@@ -1,4 +1,15 @@
-.subckt detector inp inn vdet out ref vdd vss
+.subckt detector inp inn vdet en out ref vdd vss
+
+* enable
+* Low in mission mode: every bias node is pulled to its rail, so no stage draws
+* current and out and ref sit at vdd through the pair's loads.
+xi1 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xi2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xo1 np en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; mirror gates to vdd
+xo2 nb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; core off
+xo3 vr enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; rf tails off
+xo4 kick enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; start-up held off against its 1 uA pull-up
+xo5 vb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; pair tail off
 
 * ptat reference for the rf stages
 * Weak-inversion beta multiplier: the core current is n Ut ln(4) over xrp, so the
@@ -25,7 +36,8 @@ xd1 vr vr vss vss sg13_lv_nmos w=32u l=0.3u ng=16 ; 6.5 A/m, unit of every rf ta
 xcvr vr vss cap_cmim w=10u l=10u
 
 * tail bias of the square-law pair, from the bias block
-xp0 vb vdet vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; at the density of the bias block's vdet mirror: 85 uA at tt
+xpe vdd0 enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; opens the pair's bias, which mirrors the shared vdet
+xp0 vb vdet vdd0 vdd sg13_lv_pmos w=30u l=0.5u ng=6 ; at the density of the bias block's vdet mirror: 85 uA at tt
 xd0 vb vb vss vss sg13_lv_nmos w=16u l=0.3u ng=8 ; 5.3 A/m, unit of the pair tail
 xcb vb vss cap_cmim w=10u l=10u
 

@@ -16,7 +16,7 @@ xcore dip din dqp dqn outp outn
 + vss vga_core
 xload outp outn rfout_p rfout_n vdda load
 xbias vbuf vdet vdda vss bias
-xdetector outp outn vdet det_out det_ref vdda vss detector
+xdetector outp outn vdet vdda det_out det_ref vdda vss detector
 xdrivers g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27
 + g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
 + gi0 gi1 gi2 gi3 gi4 gi5 gi6 gi7 gi8 gi9 gi10 gi11 gi12 gi13 gi14 gi15 gi16 gi17 gi18 gi19 gi20 gi21
