@@ -15,9 +15,12 @@ vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 rdo det_out 0 1meg
 rdr det_ref 0 1meg
 
+* normal mode: test low, the detector off
+vtest test 0 0
+
 xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
-+ det_out det_ref vdd vss thips
++ det_out det_ref test vdd vss thips
 
 * Straight to gmin stepping: at ss_cold, 30 of the 40 samples fail Newton's 300
 * iterations at every word (the npn13G2 self-heating, see the Detector section of the

@@ -1,12 +1,16 @@
-bias start-up from a dead supply
+bias and detector start-up from a dead supply, and the detector's start from en
 .include ../cells/bias.sp
 .include ../cells/detector.sp
 .param ramp=100n
 .csparam ramp={ramp}
+.csparam vddv={vdd}
 
 * supply ramps from zero, and its dc value serves the operating point
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vload vload 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vdetector vdd_det 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* en follows the supply up, as the test pin held high through power-up
+ven en 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xbias vbuf vdet vdd 0 bias
 
 * four buffer gates behind the qaf feed resistors
@@ -23,9 +27,10 @@ xbuf4 vload g4 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
 bcm cm 0 v = max(v(vload) - 0.3, 0)
 rp cm inp 30
 rn cm inn 30
-xdet inp inn vdet vload out ref vload 0 detector
+xdet inp inn vdet en out ref vdd_det 0 detector
 
 .save @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xbias.xn1.nsg13_lv_nmos[ids] @n.xdet.xn1.nsg13_lv_nmos[ids] i(vdd)
+.save i(vdetector) v(out) v(ref)
 
 .control
 * conducting operating point at full supply, start-up in place
@@ -70,5 +75,37 @@ if error[final] < 0.01
   end
 end
 print op_current_ua ref_current_ua bias_supply_ua settle_ns detector_core_ua core_current_ua
+
+* detector from en, supply up
+* The supplies are held at their final value and the transient starts from the
+* operating point with en low. The off current is taken from the transient.
+alter @vdd[pwl] = [ 0 $&vddv 1 $&vddv ]
+alter @vload[pwl] = [ 0 $&vddv 1 $&vddv ]
+alter @vdetector[pwl] = [ 0 $&vddv 1 $&vddv ]
+alter ven dc = 0
+alter @ven[pwl] = [ 0 0 200n 0 200.05n $&vddv ]
+tran 1n 1.7u 0 2n
+
+meas tran off_current avg i(vdetector) from=100n to=200n
+meas tran out_level avg v(out) from=100n to=200n
+meas tran ref_level avg v(ref) from=100n to=200n
+let detector_off_ua = -1e6 * off_current
+let det_out_off_v = out_level
+let det_ref_off_v = ref_level
+
+* the final value from the last 100 ns of the run
+meas tran on_current avg i(vdetector) from=1.6u to=1.7u
+let detector_on_ma = -1e3 * on_current
+let start_error = abs(i(vdetector) - on_current) / abs(on_current)
+let last = length(start_error) - 1
+let start_crossing = -1
+meas tran start_crossing when start_error=0.01 cross=last
+let detector_start_ns = 1e6
+if start_error[last] < 0.01
+  if start_crossing > 200e-9
+    let detector_start_ns = (start_crossing - 200e-9) * 1e9
+  end
+end
+print detector_off_ua det_out_off_v det_ref_off_v detector_on_ma detector_start_ns
 .endc
 .end

@@ -48,11 +48,13 @@ vcorep corep outp 0
 vcoren coren outn 0
 xload outp outn rfout_p rfout_n supply load
 xbias vbuf vdet supply vss bias
-xdetector outp outn vdet det_out det_ref supply vss detector
-xdrivers {GATES}
+xdetector outp outn vdet det_en det_out det_ref supply vss detector
+xdrivers {GATES} test
 + {GATES_I}
 + {GATES_Q}
-+ supply vss drivers
++ det_en supply vss drivers
+* normal mode: test low, the detector off
+vtest test 0 0
 rdo det_out 0 1meg
 rdr det_ref 0 1meg
 """
@@ -244,9 +246,10 @@ rdr det_ref 0 1meg
 
 
 def transistor_deck():
-    dut = f"""xdut rfin_p rfin_n rfout_p rfout_n
+    dut = f"""vtest test 0 0
+xdut rfin_p rfin_n rfout_p rfout_n
 + {GATES}
-+ det_out det_ref vdd vss thips"""
++ det_out det_ref test vdd vss thips"""
     return sp_deck("the transistors over the 32 states", dut, f".include {ROOT / 'cells' / 'thips.sp'}")
 
 

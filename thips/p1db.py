@@ -151,7 +151,7 @@ vclk clk 0 0
 
 xdut rfin_p rfin_n rfout_p rfout_n
 + {" ".join(f"g{k}" for k in range(40))}
-+ det_out det_ref vdd vss thips
++ det_out det_ref test vdd vss thips
 
 * reltol 1e-3 and trtol 7 for the transient: with d_cosim in the run ngspice
 * otherwise takes trtol 1, and the run would take four times as long

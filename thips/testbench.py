@@ -35,7 +35,7 @@ LATENCY_LINE = "xdut.gi34"
 
 DUT = """xdut rfin_p rfin_n rfout_p rfout_n
 + {gates}
-+ det_out det_ref vdd vss thips
++ det_out det_ref test vdd vss thips
 """.format(gates=" ".join(f"g{k}" for k in range(40)))
 
 
@@ -56,6 +56,8 @@ def ac_deck(folder):
 {header(folder)}
 .include {ROOT / 'benches' / 'gate_sources.sp'}
 {spice.PORTS}
+* test high, the detector on, as in the pass
+vtest test 0 {{vdd}}
 {DUT}
 
 .control
