@@ -22,6 +22,10 @@ btemp celsius 0 v=temper
 
 * normal mode: test low, the detector off
 vtest test 0 0
+* det_en starts at its level. From zero it passes mid-rail in Newton's first
+* steps, the npn13G2 self-heating reads NaN and the operating point falls back
+* to gmin stepping, even at tt.
+.nodeset v(xdut.det_en)=0
 
 xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39

@@ -29,21 +29,12 @@ xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
 + det_out det_ref test vdd vss thips
 
-* A second circuit with test held high from the operating point, on its own supply.
-* It shares ctrl's gate word of code 0, whose dc current is that of every test reading.
-vsupply_test supply_test 0 {vdd}
-vtest_high test_high 0 {vdd}
-rin_test_p rfin_test_p 0 50
-rin_test_n rfin_test_n 0 50
-rout_test_p rfout_test_p 0 50
-rout_test_n rfout_test_n 0 50
-rdo_test det_out_test 0 1meg
-rdr_test det_ref_test 0 1meg
-xdut_test rfin_test_p rfin_test_n rfout_test_p rfout_test_n
-+ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
-+ det_out_test det_ref_test test_high supply_test vss thips
+* det_en starts at its level. From zero it passes mid-rail in Newton's first
+* steps, the npn13G2 self-heating reads NaN and the operating point falls back
+* to gmin stepping, even at tt.
+.nodeset v(xdut.det_en)=0
 
-.save v(vdd) i(vdd) i(vsupply_test) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @r.xdut.xload.xlp.r1[i] @r.xdut.xload.xln.r1[i]
+.save v(vdd) i(vdd) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @r.xdut.xload.xlp.r1[i] @r.xdut.xload.xln.r1[i]
 .tran 10p 40n
 .control
 run
@@ -53,11 +44,17 @@ meas tran bias_current avg @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] from=30n to=40n
 * the path's current, which the arrays draw from vdd through the load's inductors
 meas tran path_p avg @r.xdut.xload.xlp.r1[i] from=30n to=40n
 meas tran path_n avg @r.xdut.xload.xln.r1[i] from=30n to=40n
-meas tran supply_test_current avg i(vsupply_test) from=30n to=40n
 let supply_mw = -1000*supply_current*supply_level
-let supply_test_mw = -1000*supply_test_current*supply_level
-let testmode_supply_ma = -1000*supply_test_current
 let bias_current_ua = 1e6*abs(bias_current)
 let path_current_ma = -1000*(path_p + path_n)
-print supply_mw bias_current_ua path_current_ma supply_test_mw testmode_supply_ma
+print supply_mw bias_current_ua path_current_ma
+
+* test mode: test high from the operating point, so det_en holds there
+alter vtest dc = $&supply_level
+tran 10p 40n
+meas tran supply_test_current avg i(vdd) from=30n to=40n
+meas tran supply_test_level avg v(vdd) from=30n to=40n
+let supply_test_mw = -1000*supply_test_current*supply_test_level
+let testmode_supply_ma = -1000*supply_test_current
+print supply_test_mw testmode_supply_ma
 .endc

@@ -31,6 +31,7 @@ def ac_gain_db(folder):
 .include {p1db.ROOT / 'benches' / 'gate_sources.sp'}
 {spice.PORTS}
 vtest test 0 0
+.nodeset v(xdut.det_en)=0
 {testbench.DUT}
 .control
 {spice.word_sweep([CODE], p1db.F0)}

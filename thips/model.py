@@ -55,6 +55,10 @@ xdrivers {GATES} test
 + det_en supply vss drivers
 * normal mode: test low, the detector off
 vtest test 0 0
+* det_en starts at its level. From zero it passes mid-rail in Newton's first
+* steps, the npn13G2 self-heating reads NaN and the operating point falls back
+* to gmin stepping, even at tt.
+.nodeset v(det_en)=0
 rdo det_out 0 1meg
 rdr det_ref 0 1meg
 """
@@ -247,6 +251,7 @@ rdr det_ref 0 1meg
 
 def transistor_deck():
     dut = f"""vtest test 0 0
+.nodeset v(xdut.det_en)=0
 xdut rfin_p rfin_n rfout_p rfout_n
 + {GATES}
 + det_out det_ref test vdd vss thips"""

@@ -153,6 +153,11 @@ xdut rfin_p rfin_n rfout_p rfout_n
 + {" ".join(f"g{k}" for k in range(40))}
 + det_out det_ref test vdd vss thips
 
+* det_en starts at its level. From zero it passes mid-rail in Newton's first
+* steps, the npn13G2 self-heating reads NaN and the operating point falls back
+* to gmin stepping, even at tt.
+.nodeset v(xdut.det_en)=0
+
 * reltol 1e-3 and trtol 7 for the transient: with d_cosim in the run ngspice
 * otherwise takes trtol 1, and the run would take four times as long
 .option {method}
