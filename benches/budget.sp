@@ -47,7 +47,8 @@ rdr det_ref 0 1meg
 vtest test 0 0
 * det_en starts at its level. From zero it passes mid-rail in Newton's first
 * steps, the npn13G2 self-heating reads NaN and the operating point falls back
-* to gmin stepping, even at tt.
+* to gmin stepping, even at tt. Above about 65 C they read NaN at any det_en,
+* so the hot corners still need gmin stepping.
 .nodeset v(xdut.det_en)=0
 
 xdut rfin_p rfin_n rfout_p rfout_n

@@ -19,18 +19,13 @@ rdr det_ref 0 1meg
 vtest test 0 0
 * det_en starts at its level. From zero it passes mid-rail in Newton's first
 * steps, the npn13G2 self-heating reads NaN and the operating point falls back
-* to gmin stepping, even at tt.
+* to gmin stepping, even at tt. Above about 65 C they read NaN at any det_en,
+* so the hot corners still need gmin stepping.
 .nodeset v(xdut.det_en)=0
 
 xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
 + det_out det_ref test vdd vss thips
-
-* Straight to gmin stepping: at ss_cold, 30 of the 40 samples fail Newton's 300
-* iterations at every word (the npn13G2 self-heating, see the Detector section of the
-* README) and then step gmin anyway. Sample 2 took 94 s that way and 31 s with noopiter;
-* sample 1, which solves directly, 25 s and 33 s. The S-parameters agree within 2e-10.
-.option noopiter
 
 .control
 .include ../build/ctrl/words.spice

@@ -31,7 +31,8 @@ xdut rfin_p rfin_n rfout_p rfout_n
 
 * det_en starts at its level. From zero it passes mid-rail in Newton's first
 * steps, the npn13G2 self-heating reads NaN and the operating point falls back
-* to gmin stepping, even at tt.
+* to gmin stepping, even at tt. Above about 65 C they read NaN at any det_en,
+* so the hot corners still need gmin stepping.
 .nodeset v(xdut.det_en)=0
 
 .save v(vdd) i(vdd) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @r.xdut.xload.xlp.r1[i] @r.xdut.xload.xln.r1[i]
