@@ -29,10 +29,11 @@ xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
 + det_out det_ref test vdd vss thips
 
-* det_en starts at its level. From zero it passes mid-rail in Newton's first
-* steps, the npn13G2 self-heating reads NaN and the operating point falls back
-* to gmin stepping, even at tt. Above about 65 C they read NaN at any det_en,
-* so the hot corners still need gmin stepping.
+* det_en starts at its normal-mode level. From zero it passes mid-rail in
+* Newton's first steps, the npn13G2 self-heating reads NaN and the operating
+* point falls back to gmin stepping, even at tt. The test-mode run starts from
+* the same level against det_en high and steps gmin at ff_cold, and above about
+* 65 C both runs step gmin at any det_en.
 .nodeset v(xdut.det_en)=0
 
 .save v(vdd) i(vdd) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @r.xdut.xload.xlp.r1[i] @r.xdut.xload.xln.r1[i]
