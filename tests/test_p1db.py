@@ -81,3 +81,12 @@ def test_measure_refuses_a_garbled_table(tmp_path):
     np.savetxt(path, np.zeros((10, 3)))
     with pytest.raises(ValueError):
         p1db.measure(path)
+
+
+def test_deck_holds_test_low_at_the_circuit_and_at_ctrl(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = p1db.deck(0).splitlines()
+    assert "vtest test 0 0" in lines
+    assert "+ det_out det_ref test vdd vss thips" in lines
+    assert ".nodeset v(xdut.det_en)=0" in lines

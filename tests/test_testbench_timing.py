@@ -49,3 +49,16 @@ def test_each_window_lies_inside_its_reading():
 def test_the_transient_holds_the_pass_and_the_period_after_it():
     assert testbench.pass_stop(testbench.READINGS) == pytest.approx(91e-9)
     assert testbench.pass_stop(testbench.READINGS) > testbench.window_end(testbench.READINGS - 1) + testbench.PERIOD_S
+
+
+def test_the_circuit_takes_test_from_the_node_that_ctrl_reads():
+    dut = testbench.DUT.split()
+    assert dut[dut.index("thips") - 3] == "test"
+    assert "[phase4 phase3 phase2 phase1 phase0 stride1 stride0 test rst_n clk]" in testbench.cosim()
+
+
+def test_the_ac_run_holds_test_high_for_the_detector_noise(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = testbench.ac_deck(tmp_path).splitlines()
+    assert "vtest test 0 {vdd}" in deck
