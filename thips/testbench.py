@@ -38,6 +38,10 @@ DUT = """xdut rfin_p rfin_n rfout_p rfout_n
 + det_out det_ref test vdd vss thips
 """.format(gates=" ".join(f"g{k}" for k in range(40)))
 
+# det_en starts at its level. From zero it passes mid-rail in Newton's first steps, the
+# npn13G2 self-heating reads NaN and the operating point falls back to gmin stepping, even at tt.
+DET_EN_HIGH = ".nodeset v(xdut.det_en)={vdd}"
+
 
 def header(folder):
     return "\n".join([
@@ -58,6 +62,7 @@ def ac_deck(folder):
 {spice.PORTS}
 * test high, the detector on, as in the pass
 vtest test 0 {{vdd}}
+{DET_EN_HIGH}
 {DUT}
 
 .control
@@ -110,6 +115,7 @@ def transient_deck(folder, stop):
 {header(folder)}
 {cosim()}
 {pass_sources(amplitude, STRIDE)}
+{DET_EN_HIGH}
 {DUT}
 * the p1db bench's integration settings, which also hold the detector's tuned
 * stages within 0.15 dB; with d_cosim in the run ngspice otherwise takes trtol 1
