@@ -202,7 +202,8 @@ bp sp 0 v = {output_dc:.6f} + v(rf) / 2
 bn sn 0 v = {output_dc:.6f} - v(rf) / 2
 rp sp inp 30
 rn sn inn 30
-xdet inp inn vdet out ref supply 0 detector
+* en tied to the supply, as in test mode
+xdet inp inn vdet supply out ref supply 0 detector
 cout out 0 20f
 cref ref 0 20f
 
