@@ -322,9 +322,14 @@ At ff, 85 C and 1.26 V with fast passives (corner ff_hot of the crossings' confi
 Gmin stepping with the detector off
 -----------------------------------
 
-With test low, det_en comes from a buffer of the drivers, and from ngspice's zero start Newton's first steps take det_en through mid-rail. The detector's npn13G2 then draw current, their self-heating reads NaN ("The temperature limiting function received NaN") and every operating point fell back to gmin stepping, at tt as well: 65 of the 65 operating points of the ac bench at tt, 3.1 minutes (signoff sim of the ac bench at tt, commit 47cd6ff). The whole circuit with the detector's en tied to vss solves directly at tt. A .nodeset of det_en at 0 V in the normal-mode decks removes the gmin stepping at tt with the same figures (1.7 minutes, commit 9c699b1). At ss_hot every operating point of the whole circuit still steps gmin, with det_en at its level and also with en tied to vss, because above about 65 C the lone npn13G2 case applies whatever the device's bias (see "npn self-heating in the first Newton steps"). The ac bench at ss_hot took 3.1 minutes with the detector off against 4.2 minutes with it on, 65 of 65 operating points stepped in both. The mc deck no longer forces gmin stepping (noopiter): at ss_cold with the detector off its samples solve directly, 4 samples in 1.4 minutes against 3.0 minutes with noopiter and 1.7 minutes with the detector on and noopiter. At ss_hot, where mc has no row, noopiter is still the faster (2 samples in 2.1 minutes against 2.8), with the same figures.
+With test low, det_en comes from a buffer of the drivers, and from ngspice's zero start Newton's first steps take det_en through mid-rail. The detector's npn13G2 then draw current, their self-heating reads NaN ("The temperature limiting function received NaN") and every operating point fell back to gmin stepping, at tt as well: 65 of the 65 operating points of the ac bench at tt, 3.1 minutes (signoff sim of the ac bench at tt, commit 47cd6ff). The whole circuit with the detector's en tied to vss solves directly at tt. A .nodeset of det_en at 0 V in the normal-mode decks removes the gmin stepping at tt with the same figures (1.7 minutes, commit 9c699b1). The testmode bench, with test high, met the same at tt on 11 operating points (9.0 minutes, commit a1571d8), and a .nodeset of det_en at vdd gives none, with the same figures (7.1 minutes and 0.597 degrees RMS, commit 60fc261). The power bench runs both modes in one deck, so its test-mode operating point starts from the normal-mode level and steps gmin at ff_cold. At ss_hot every operating point of the whole circuit still steps gmin, with det_en at its level and also with en tied to vss, because above about 65 C the lone npn13G2 case applies whatever the device's bias (see "npn self-heating in the first Newton steps"). The ac bench at ss_hot took 3.1 minutes with the detector off against 4.2 minutes with it on, 65 of 65 operating points stepped in both. The mc deck no longer forces gmin stepping (noopiter): at ss_cold with the detector off its samples solve directly, 4 samples in 1.4 minutes against 3.0 minutes with noopiter and 1.7 minutes with the detector on and noopiter. At ss_hot, where mc has no row, noopiter is still the faster (2 samples in 2.1 minutes against 2.8), with the same figures.
 
 Two transients in one control block
 -----------------------------------
 
 The first run of the startup bench's second part (supply up, en low, then en rising) at tt measured nothing. A vector made by let before a tran command is not found after it, because the new transient's plot becomes the current one, so the second part gives its times as numbers. A source with both a dc value and a pwl also reports "dc value used for op instead of transient time=0 value" for the transient's operating point, so en's dc value is altered to 0 together with its pwl. The bench then read 1.27 uA of detector off current, out and ref at 1.20 V, and a start of 47 ns at tt.
+
+Model bench with the detector's enable
+--------------------------------------
+
+The model bench at tt stopped with "incomplete or empty netlist" in its run of the detector alone (commit a1571d8), whose instance still had the detector's port list from before en. The instance now ties en to the detector's supply, as the detector bench does, and the bench reads 0.569 degrees RMS of model phase at tt (commit f951ddb).
