@@ -8,19 +8,26 @@ from thips import codetable, testmode
 BETA = 100.0
 
 
-def pass_readings(phases_deg, beta_deg=BETA, shifter=1.0, reference=0.3, dark=0.02, gain=2.0):
-    """Readings of a pass for states of given phase against ref_i, ref_q leading ref_i by beta."""
+def pass_readings(phases_deg, beta_deg=BETA, shifter=15.0, reference=4.0, dark=0.02, gain=2e-3, law=0.0):
+    """Readings of a pass for states of given phase against ref_i, ref_q leading ref_i by beta, in units
+    of the arrays, through a detector whose reading departs from the square law by law at 19 units."""
     ref_i = reference
     ref_q = reference * 1.1 * np.exp(1j * math.radians(beta_deg))
-    sequence = [dark, dark + gain * abs(ref_i + ref_q) ** 2]
+
+    def reading(vector):
+        power = abs(vector) ** 2
+        return dark + gain * power * (1 + law * power / 19 ** 2)
+
+    sequence = [dark, reading(ref_i + ref_q)]
     for phase in phases_deg:
         state = shifter * np.exp(1j * math.radians(phase))
         for vector in (state, ref_i, state + ref_i, ref_q, state + ref_q):
-            sequence.append(dark + gain * abs(vector) ** 2)
+            sequence.append(reading(vector))
     return sequence
 
 
-PHASES = 40.0 + 45.0 * np.arange(8) + np.array([0, 1.5, -2, 0.5, 3, -1, 0, 2])
+# state 0 lies on ref_i, as in the code table
+PHASES = 45.0 * np.arange(8) + np.array([0, 1.5, -2, 0.5, 3, -1, 0, 2])
 
 
 def test_recovers_phases_with_a_reference_angle_of_100_degrees():
@@ -48,7 +55,7 @@ def test_known_error_against_ac_phases():
 
 
 def test_phases_across_the_wrap():
-    phases = 179.0 + 45.0 * np.arange(8)
+    phases = np.concatenate([[0.0], 179.0 + 45.0 * np.arange(7)])
     recovered, _ = testmode.recover(*testmode.split_pass(pass_readings(phases)))
     assert testmode.error_rms(recovered, phases) == pytest.approx(0.0, abs=1e-9)
 
@@ -76,9 +83,9 @@ def test_garbled_reading_fails():
 def test_inverted_q_path_reads_as_its_mirror_image():
     # the datasheet's limit of the test mode: the recovery returns the negative of each true phase
     beta = math.radians(BETA)
-    ref_i, ref_q = 0.3, -0.33 * np.exp(1j * beta)
+    ref_i, ref_q = 4.0, -4.4 * np.exp(1j * beta)
     weights = [codetable.weights(code) for code in range(0, codetable.STATES, 4)]
-    states = [(i - q * np.exp(1j * beta)) / 15 for i, q in weights]
+    states = [i - q * np.exp(1j * beta) for i, q in weights]
     sequence = [0.0, abs(ref_i + ref_q) ** 2]
     for state in states:
         sequence += [abs(vector) ** 2 for vector in (state, ref_i, state + ref_i, ref_q, state + ref_q)]
@@ -86,3 +93,41 @@ def test_inverted_q_path_reads_as_its_mirror_image():
     assert found == pytest.approx(180.0 - BETA, abs=1e-9)
     assert recovered == pytest.approx(-np.degrees(np.angle(states)), abs=1e-9)
     assert np.all(np.diff(np.unwrap(np.radians(recovered))) > 0)
+
+
+def test_law_units_are_those_of_state_0_and_ref_i():
+    assert testmode.law_units() == (4, 15, 19)
+
+
+def test_fitted_law_has_the_departure_it_was_made_with():
+    p = np.array([16.0, 225.0, 361.0])
+    k, m = testmode.fit_law(*(3e-3 * p - 1e-6 * p ** 2))
+    assert k == pytest.approx(3e-3, rel=1e-9)
+    assert m == pytest.approx(-1e-6, rel=1e-9)
+    assert testmode.law_departure_pct(k, m) == pytest.approx(-100 * 1e-6 * 361 / 3e-3, rel=1e-9)
+    assert testmode.invert_law(3e-3 * 100 - 1e-6 * 100 ** 2, k, m) == pytest.approx(100.0, rel=1e-9)
+
+
+def test_square_law_inverts_to_the_reading_over_its_gain():
+    assert testmode.invert_law([0.5, 2.0], 2.0, 0.0) == pytest.approx([0.25, 1.0])
+
+
+def test_a_reading_beyond_the_laws_peak_is_refused():
+    with pytest.raises(ValueError):
+        testmode.invert_law(1.0, 1.0, -1.0)
+
+
+@pytest.mark.parametrize("law", [-0.12, 0.08])
+def test_the_fitted_law_removes_a_compressed_or_expanded_detector(law):
+    sequence = pass_readings(PHASES, law=law)
+    square, _ = testmode.recover(*testmode.split_pass(sequence), law=False)
+    fitted, _ = testmode.recover(*testmode.split_pass(sequence))
+    assert testmode.error_rms(square, PHASES) > 0.3
+    assert testmode.error_rms(fitted, PHASES) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_pass_whose_law_readings_are_dark_fails():
+    sequence = pass_readings(PHASES)
+    sequence[2] = sequence[0] - 1e-3
+    with pytest.raises(ValueError):
+        testmode.recover(*testmode.split_pass(sequence))

@@ -33,16 +33,68 @@ def reference_angle_deg(ref_i, ref_q, both):
     return math.degrees(math.acos(value))
 
 
-def recover(dark, references, states):
+def law_units():
+    """Amplitudes of the I array in units in three readings of state 0: ref_i alone, the shifter alone,
+    and both together. Every unit is alike and both come from the I buffer's drains, so the three
+    stand in exact ratios and the last is the sum of the first two."""
+    shifter, q = codetable.weights(0)
+    if q != 0:
+        raise ValueError("state 0 is not on the I axis")
+    reference = sum(codetable.HALF_GROUP_UNITS[h] for h in codetable.REFERENCE_HALF_GROUPS)
+    return reference, shifter, shifter + reference
+
+
+def fit_law(ref_i, shifter, with_i):
+    """(k, m) of the reading law r = k p + m p^2, p the power in units squared, by least squares on
+    r / p = k + m p over the three readings of law_units."""
+    p = np.array(law_units(), dtype=float) ** 2
+    r = np.array([ref_i, shifter, with_i], dtype=float)
+    if not np.all(np.isfinite(r)) or np.any(r <= 0):
+        raise ValueError("the law readings must be finite and above dark")
+    m, k = np.polyfit(p, r / p, 1)
+    if k <= 0:
+        raise ValueError(f"the fitted law has a gain of {k:.3g}, not above zero")
+    return k, m
+
+
+def invert_law(readings, k, m):
+    """Power in units squared of each reading under r = k p + m p^2, on the branch that meets
+    zero at zero."""
+    readings = np.asarray(readings, dtype=float)
+    discriminant = k * k + 4 * m * readings
+    if np.any(discriminant <= 0):
+        raise ValueError("a reading lies beyond the fitted law's largest value")
+    return 2 * readings / (k + np.sqrt(discriminant))
+
+
+def pass_law(dark, states):
+    """(k, m) of the reading law from a pass: state 0's shifter and shifter+ref_i readings, and ref_i
+    averaged over the states."""
+    shifter, ref_i, with_i, _, _ = powers(states, dark).T
+    return fit_law(ref_i.mean(), shifter[0], with_i[0])
+
+
+def law_departure_pct(k, m):
+    """Departure of the fitted law from the square law at the largest law reading, in %."""
+    return 100 * m * law_units()[2] ** 2 / k
+
+
+def recover(dark, references, states, law=True):
     """Phases (degrees) of the states against ref_i, and the angle between the references.
 
-    states holds, for each state, the readings shifter, ref_i, shifter+ref_i, ref_q, shifter+ref_q.
+    states holds, for each state, the readings shifter, ref_i, shifter+ref_i, ref_q, shifter+ref_q,
+    the first of them state 0. With law, each reading is first taken through the detector's law as
+    fitted from state 0's shifter, ref_i (averaged over the states) and shifter+ref_i readings.
     """
     states = np.asarray(states, dtype=float)
     if states.ndim != 2 or states.shape[1] != 5 or len(states) == 0:
         raise ValueError("each state needs exactly five readings")
     shifter, ref_i, with_i, ref_q, with_q = powers(states, dark).T
     both = powers([references], dark)[0]
+    if law:
+        k, m = pass_law(dark, states)
+        shifter, ref_i, with_i, ref_q, with_q, both = (
+            invert_law(values, k, m) for values in (shifter, ref_i, with_i, ref_q, with_q, both))
     beta = math.radians(reference_angle_deg(ref_i.mean(), ref_q.mean(), both))
     c_i = cosine(with_i, shifter, ref_i)
     c_q = cosine(with_q, shifter, ref_q)
