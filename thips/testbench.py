@@ -32,6 +32,9 @@ BEFORE_EDGE_S = 0.05e-9
 # ref_i's b line (g17) rises on the edge after PASS_EDGE_S, which starts the reading
 # of both references
 LATENCY_LINE = "xdut.gi34"
+# integration of the pass
+TRANSIENT_OPTIONS = p1db.METHOD
+TRANSIENT_MAX_STEP_S = p1db.MAX_STEP_S
 
 DUT = """xdut rfin_p rfin_n rfout_p rfout_n
 + {gates}
@@ -102,20 +105,21 @@ def pass_stop(readings):
     return PASS_EDGE_S + PERIOD_S * (readings + 1)
 
 
-def transient_deck(folder, stop):
+def transient_deck(folder, stop, options=None, max_step=None):
+    options = TRANSIENT_OPTIONS if options is None else options
+    max_step = TRANSIENT_MAX_STEP_S if max_step is None else max_step
     amplitude = math.sqrt(8 * 100 * 1e-3 * 10 ** (INPUT_DBM / 10)) / 2
     return f"""THIPS testmode, one pass at {INPUT_DBM:g} dBm with ctrl in the run
 {header(folder)}
 {cosim()}
 {pass_sources(amplitude, STRIDE)}
 {DUT}
-* the p1db bench's integration settings, which also hold the detector's tuned
-* stages within 0.15 dB; with d_cosim in the run ngspice otherwise takes trtol 1
-.option {p1db.METHOD}
+.option {options}
 .save v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
-.tran 2p {stop:.4e} 0 {p1db.MAX_STEP_S * 1e12:g}p
+.tran 2p {stop:.4e} 0 {max_step * 1e12:g}p
 .control
 run
+rusage all
 wrdata pass.txt v(det_out) v(det_ref) v(clk) v({LATENCY_LINE}) v(done)
 .endc
 .end
@@ -149,6 +153,17 @@ def crossing(times, values, level, after):
     return times[i] + (level - values[i]) * (times[i + 1] - times[i]) / (values[i + 1] - values[i])
 
 
+def readings(table):
+    """The pass's readings, det_out less det_ref averaged over each window, from the table of pass.txt."""
+    if table.ndim != 2 or table.shape[1] != 10:
+        raise ValueError("expected the 10 columns of pass.txt")
+    times, reading = table[:, 0], table[:, 1] - table[:, 3]
+    if times[-1] < window_end(READINGS - 1):
+        raise ValueError(f"the run ends at {times[-1] * 1e9:.2f} ns, before the last reading")
+    return [window_mean(times, reading, window_end(index) - AVERAGED_PERIODS / F0, window_end(index))
+            for index in range(READINGS)]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -160,15 +175,15 @@ def main():
     stop = pass_stop(READINGS)
     simulate(folder, "pass", transient_deck(folder, stop))
     table = np.loadtxt(folder / "pass.txt")
-    times, reading, clock, line, done = table[:, 0], table[:, 1] - table[:, 3], table[:, 5], table[:, 7], table[:, 9]
+    times, clock, line, done = table[:, 0], table[:, 5], table[:, 7], table[:, 9]
+    sequence = readings(table)
 
-    sequence, rows = [], []
-    for index in range(READINGS):
+    rows = []
+    for index, value in enumerate(sequence):
         end = window_end(index)
-        sequence.append(window_mean(times, reading, end - AVERAGED_PERIODS / F0, end))
         kind = index if index < 2 else 2 + (index - 2) % 5
         state = 0 if index < 2 else CODES[(index - 2) // 5]
-        rows.append((index, state, kind, end - AVERAGED_PERIODS / F0, end, sequence[-1]))
+        rows.append((index, state, kind, end - AVERAGED_PERIODS / F0, end, value))
     dark, references, states = testmode.split_pass(sequence)
 
     # the datasheet's plot of the pass

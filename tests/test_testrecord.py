@@ -1,0 +1,41 @@
+import pytest
+
+from thips import testrecord
+
+
+def write(folder, name, text):
+    run = folder / name
+    run.mkdir()
+    (run / "command.log").write_text(text)
+
+
+def test_each_corner_then_its_samples():
+    assert testrecord.names(["tt", "ff_cold"], 2) == [
+        "tt", "tt_sample_1", "tt_sample_2", "ff_cold", "ff_cold_sample_1", "ff_cold_sample_2"]
+
+
+def test_figures_and_failures(tmp_path):
+    write(tmp_path, "tt", "state  0: recovered\nphase_error_rms_deg = 1.7900\n")
+    write(tmp_path, "tt_sample_1", "reading 3\ntestmode: ngspice failed on pass.sp: timestep too small (see pass.log)\n")
+    lines, failed = testrecord.table(tmp_path, ["tt"], 2)
+    assert failed == 2
+    assert lines[1].split() == ["tt", "1.7900"]
+    assert "failed: testmode: ngspice failed on pass.sp: timestep too small" in lines[2]
+    assert lines[3].split()[:3] == ["tt_sample_2", "failed:", "no"]
+
+
+def test_a_run_without_its_figure_fails(tmp_path):
+    write(tmp_path, "tt", "reference_angle_deg = 97.1\n")
+    assert testrecord.outcome(tmp_path / "tt") == (None, "reference_angle_deg = 97.1")
+    write(tmp_path, "ss", "phase_error_rms_deg = nan?\n")
+    error, reason = testrecord.outcome(tmp_path / "ss")
+    assert error is None and "unparsed" in reason
+
+
+def test_the_exit_status_counts_failures(tmp_path, capsys, monkeypatch):
+    write(tmp_path, "tt", "phase_error_rms_deg = 2.5\n")
+    monkeypatch.setattr("sys.argv", ["testrecord", str(tmp_path), "--corners", "tt"])
+    assert testrecord.main() == 0
+    monkeypatch.setattr("sys.argv", ["testrecord", str(tmp_path), "--corners", "tt", "--samples", "1"])
+    assert testrecord.main() == 1
+    assert "tt_sample_1           failed: no run" in capsys.readouterr().out

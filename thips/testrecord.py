@@ -1,0 +1,68 @@
+"""The testmode bench's recovered error in each run of a signoff sim, failed runs included.
+
+python3 -m thips.testrecord FOLDER --corners tt,ff_cold [--samples N]
+
+FOLDER is the bench's run folder (OUT/spec/testmode). Every corner's run and each of its samples
+1 to N is listed, and a run that printed no error, or has no folder, is written as failed with
+its reason. The exit status is 1 when any run failed, after the table is printed.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^phase_error_rms_deg = (\S+)$", re.M)
+
+
+def names(corners, samples):
+    """Run folder names in the order of the record: each corner, then its samples."""
+    return [name for corner in corners for name in [corner] + [f"{corner}_sample_{k}" for k in range(1, samples + 1)]]
+
+
+def outcome(folder):
+    """(error in degrees, None) for a run that recovered the phases, or (None, reason) for one that did not."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        return None, "no run" if not Path(folder).is_dir() else "no command.log"
+    text = log.read_text(errors="replace")
+    found = FIGURE.findall(text)
+    if len(found) == 1:
+        try:
+            return float(found[0]), None
+        except ValueError:
+            return None, f"unparsed figure '{found[0]}'"
+    if len(found) > 1:
+        return None, "more than one phase_error_rms_deg"
+    # the bench's own message on a failure is its last line
+    last = [line.strip() for line in text.splitlines() if line.strip()]
+    return None, last[-1][:160] if last else "empty command.log"
+
+
+def table(folder, corners, samples):
+    """Lines of the record and the count of failed runs."""
+    lines = ["run                   phase_error_rms_deg"]
+    failed = 0
+    for name in names(corners, samples):
+        error, reason = outcome(Path(folder) / name)
+        if error is None:
+            failed += 1
+            lines.append(f"{name:21s} failed: {reason}")
+        else:
+            lines.append(f"{name:21s} {error:.4f}")
+    return lines, failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--corners", required=True)
+    parser.add_argument("--samples", type=int, default=0)
+    arguments = parser.parse_args()
+    lines, failed = table(arguments.folder, arguments.corners.split(","), arguments.samples)
+    print("\n".join(lines))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
