@@ -39,3 +39,11 @@ def test_the_exit_status_counts_failures(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["testrecord", str(tmp_path), "--corners", "tt", "--samples", "1"])
     assert testrecord.main() == 1
     assert "tt_sample_1           failed: no run" in capsys.readouterr().out
+
+
+def test_where_ngspice_stopped(tmp_path):
+    write(tmp_path, "ff_hot", "testmode: ngspice failed on /build/x/pass.sp: Timestep too small (see /build/x/pass.log)\n")
+    (tmp_path / "ff_hot" / "pass.log").write_text(
+        'doAnalyses: TRAN:  Timestep too small; time = 2.7975e-08, timestep = 2.5e-24: trouble with node "q.xq3n#collector"\n')
+    assert testrecord.outcome(tmp_path / "ff_hot") == (
+        None, "testmode: ngspice failed on pass.sp: Timestep too small (see pass.log), at 27.975 ns on q.xq3n#collector")

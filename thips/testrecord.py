@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^phase_error_rms_deg = (\S+)$", re.M)
+STOP = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with node \"([^\"]+)\"")
 
 
 def names(corners, samples):
@@ -34,9 +35,14 @@ def outcome(folder):
             return None, f"unparsed figure '{found[0]}'"
     if len(found) > 1:
         return None, "more than one phase_error_rms_deg"
-    # the bench's own message on a failure is its last line
+    # the bench's own message on a failure is its last line, and ngspice's log says where it stopped
     last = [line.strip() for line in text.splitlines() if line.strip()]
-    return None, last[-1][:160] if last else "empty command.log"
+    reason = re.sub(r"/\S*/", "", last[-1]) if last else "empty command.log"
+    for simulation in sorted(Path(folder).glob("*.log")):
+        stop = STOP.search(simulation.read_text(errors="replace"))
+        if stop:
+            reason += f", at {float(stop[1]) * 1e9:.3f} ns on {stop[2]}"
+    return None, reason
 
 
 def table(folder, corners, samples):
