@@ -9,19 +9,20 @@ def write(folder, name, text):
     (run / "command.log").write_text(text)
 
 
-def test_each_corner_then_its_samples():
+def test_each_corners_samples():
     assert testrecord.names(["tt", "ff_cold"], 2) == [
-        "tt", "tt_sample_1", "tt_sample_2", "ff_cold", "ff_cold_sample_1", "ff_cold_sample_2"]
+        "tt_sample_1", "tt_sample_2", "ff_cold_sample_1", "ff_cold_sample_2"]
+    assert testrecord.names(["ff_hot"], 0) == ["ff_hot"]
 
 
 def test_figures_and_failures(tmp_path):
-    write(tmp_path, "tt", "state  0: recovered\nphase_error_rms_deg = 1.7900\n")
-    write(tmp_path, "tt_sample_1", "reading 3\ntestmode: ngspice failed on pass.sp: timestep too small (see pass.log)\n")
-    lines, failed = testrecord.table(tmp_path, ["tt"], 2)
+    write(tmp_path, "tt_sample_1", "state  0: recovered\nphase_error_rms_deg = 1.7900\n")
+    write(tmp_path, "tt_sample_2", "reading 3\ntestmode: ngspice failed on pass.sp: timestep too small (see pass.log)\n")
+    lines, failed = testrecord.table(tmp_path, ["tt"], 3)
     assert failed == 2
-    assert lines[1].split() == ["tt", "1.7900"]
+    assert lines[1].split() == ["tt_sample_1", "1.7900"]
     assert "failed: testmode: ngspice failed on pass.sp: timestep too small" in lines[2]
-    assert lines[3].split()[:3] == ["tt_sample_2", "failed:", "no"]
+    assert lines[3].split()[:3] == ["tt_sample_3", "failed:", "no"]
 
 
 def test_a_run_without_its_figure_fails(tmp_path):
@@ -36,7 +37,7 @@ def test_the_exit_status_counts_failures(tmp_path, capsys, monkeypatch):
     write(tmp_path, "tt", "phase_error_rms_deg = 2.5\n")
     monkeypatch.setattr("sys.argv", ["testrecord", str(tmp_path), "--corners", "tt"])
     assert testrecord.main() == 0
-    monkeypatch.setattr("sys.argv", ["testrecord", str(tmp_path), "--corners", "tt", "--samples", "1"])
+    monkeypatch.setattr("sys.argv", ["testrecord", str(tmp_path), "--corners", "tt", "--samples", "2"])
     assert testrecord.main() == 1
     assert "tt_sample_1           failed: no run" in capsys.readouterr().out
 

@@ -2,9 +2,9 @@
 
 python3 -m thips.testrecord FOLDER --corners tt,ff_cold [--samples N]
 
-FOLDER is the bench's run folder (OUT/spec/testmode). Every corner's run and each of its samples
-1 to N is listed, and a run that printed no error, or has no folder, is written as failed with
-its reason. The exit status is 1 when any run failed, after the table is printed.
+FOLDER is the bench's run folder (OUT/spec/testmode). Each corner's samples 1 to N are listed, or
+the corner's own run when N is 0 (signoff sim runs no nominal case with --samples), and a run that
+printed no error, or has no folder, is written as failed with its reason. The exit status is 1 when any run failed, after the table is printed.
 """
 
 import argparse
@@ -17,8 +17,10 @@ STOP = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble wi
 
 
 def names(corners, samples):
-    """Run folder names in the order of the record: each corner, then its samples."""
-    return [name for corner in corners for name in [corner] + [f"{corner}_sample_{k}" for k in range(1, samples + 1)]]
+    """Run folder names in the order of the record."""
+    if samples == 0:
+        return list(corners)
+    return [f"{corner}_sample_{k}" for corner in corners for k in range(1, samples + 1)]
 
 
 def outcome(folder):
