@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thips import codetable, p1db, rf, spice, testmode
+from thips import codetable, rf, spice, testmode
 
 ROOT = Path(__file__).resolve().parent.parent
 F0 = 19.5e9
@@ -32,9 +32,13 @@ BEFORE_EDGE_S = 0.05e-9
 # ref_i's b line (g17) rises on the edge after PASS_EDGE_S, which starts the reading
 # of both references
 LATENCY_LINE = "xdut.gi34"
-# integration of the pass
-TRANSIENT_OPTIONS = p1db.METHOD
-TRANSIENT_MAX_STEP_S = p1db.MAX_STEP_S
+# integration of the pass: the step is held by the largest step, never by the tolerances,
+# and trapezoidal steps detune every tank of the RF chain as their square. At tt the 2 ps
+# pass recovers the phases within 0.76 degrees of a 0.5 ps reference and reads up to 3.1%
+# low, 3 ps 1.76 degrees and 7.9%, 4 ps 3.09 degrees and 15.5% (testmode convergence record).
+# xtrtol, because with d_cosim in the run ngspice otherwise takes trtol 1
+TRANSIENT_OPTIONS = "method=trap reltol=1e-3 xtrtol=7 klu"
+TRANSIENT_MAX_STEP_S = 2e-12
 
 DUT = """xdut rfin_p rfin_n rfout_p rfout_n
 + {gates}
