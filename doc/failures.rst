@@ -318,3 +318,8 @@ Test-mode pass at the ff hot crossing with the tank
 ---------------------------------------------------
 
 At ff, 85 C and 1.26 V with fast passives (corner ff_hot of the crossings' configuration, schematic arrays), the testmode pass with the tuned load stopped with "Timestep too small" at the start of a clock edge: at 27.975 ns in the detector's third-stage npn (xq3n) with the cut detector (commit 1a5901c), and at 19.975 ns in the same device with the detector before the cut. The tree before the tank (commit 34d6a5a) runs the same pass to its end there and recovers the phases within 7.24 degrees RMS, so the stop came with the tank and is still open. The detector bench at ff_hot reads -27.7% of square law, 1.95 ns of settling and 7.67 mA with the cut (-25.3%, 1.93 ns and 7.67 mA before, at the old levels).
+
+Longer trapezoidal steps in the testmode pass
+---------------------------------------------
+
+The testmode bench takes about 10 CPU minutes a corner, nearly all of it in its 91 ns transient. At tt that transient took 46227 accepted points and rejected none, 3.0 Newton iterations a point, 13.8 ms a point and 85% of its 637 s in device evaluation (signoff sim of the testmode bench at tt, commit 6e40141), so the 2 ps largest step held every step and the tolerances none. Trapezoidal integration lowers every resonance by about (ωh)²/12, 0.5% at 2 ps and 2% at 4 ps at 19.5 GHz, and the tanks of the path and of the detector lose gain with it. Against a 0.5 ps reference at tt (make testmode-convergence, commit 5e936bc), 3 ps recovered the phases within 1.76 degrees of the reference and read up to 7.9% low in 0.69 of the CPU of 2 ps, and 4 ps within 3.09 degrees and 15.5% low in 0.61. The 2 ps pass itself is 0.76 degrees and 3.1% away, and recovers 0.60 degrees RMS against the AC phases where the reference recovers 0.82. Over the first four readings the RF output fell by 0.25 to 0.39 dB from 2 to 4 ps (13 ns runs of the same deck), so most of the loss is in the path's tanks and not in the detector's. An abstol of 1 nA with a vntol of 10 uV left the iterations unchanged, and a reltol of 5e-3 saved 5% of the time. The pass keeps its 2 ps steps.
