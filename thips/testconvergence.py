@@ -22,6 +22,7 @@ from thips import rf, spice, testbench, testmode
 # name, options, largest step; the first is the reference
 SETTINGS = [
     ("reference", "method=trap reltol=1e-4 xtrtol=7 klu", 0.5e-12),
+    ("trap_1ps", "method=trap reltol=1e-3 xtrtol=7 klu", 1e-12),
     ("trap_2ps", "method=trap reltol=1e-3 xtrtol=7 klu", 2e-12),
     ("trap_3ps", "method=trap reltol=1e-3 xtrtol=7 klu", 3e-12),
     ("trap_4ps", "method=trap reltol=1e-3 xtrtol=7 klu", 4e-12),
