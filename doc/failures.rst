@@ -324,4 +324,4 @@ Longer trapezoidal steps in the testmode pass
 
 The testmode bench takes about 10 CPU minutes a corner, nearly all of it in its 91 ns transient. At tt that transient took 46227 accepted points and rejected none, 3.0 Newton iterations a point, 13.8 ms a point and 85% of its 637 s in device evaluation (signoff sim of the testmode bench at tt, commit 6e40141), so the 2 ps largest step held every step and the tolerances none. Trapezoidal integration lowers every resonance by about (ωh)²/12, 0.5% at 2 ps and 2% at 4 ps at 19.5 GHz, and the tanks of the path and of the detector lose gain with it. Against a 0.5 ps reference at tt (make testmode-convergence, commit 5e936bc), 3 ps recovered the phases within 1.76 degrees of the reference and read up to 7.9% low in 0.69 of the CPU of 2 ps, and 4 ps within 3.09 degrees and 15.5% low in 0.61. The 2 ps pass itself is 0.76 degrees and 3.1% away, and recovers 0.60 degrees RMS against the AC phases where the reference recovers 0.82. Over the first four readings the RF output fell by 0.25 to 0.39 dB from 2 to 4 ps (13 ns runs of the same deck), so most of the loss is in the path's tanks and not in the detector's. An abstol of 1 nA with a vntol of 10 uV left the iterations unchanged, and a reltol of 5e-3 saved 5% of the time. The pass keeps its 2 ps steps.
 
-A pass of 1 ps steps run by hand on the same circuit recovered the phases within 0.14 degrees of the reference and read within 0.55% of it, at 1.9 times the CPU of the 2 ps pass run beside it.
+A pass of 1 ps steps on the same circuit, outside that record, recovered the phases within 0.14 degrees of the reference and read within 0.55% of it, at 1.9 times the CPU of the 2 ps pass run beside it.
