@@ -42,13 +42,13 @@ Pins
      - Differential output into a 100 ohm load, AC-coupled through 2 pF. Each side is held at vdd by a high-value rppd resistor when the port is open.
    * - det_out, det_ref
      - analog out
-     - Detector output and its replica. A reading is det_out - det_ref, taken into a high-impedance meter (1 Mohm in every testbench).
+     - Detector output and its replica. A reading is det_out - det_ref, taken into a high-impedance meter (1 Mohm in every testbench). With test low the detector is off and both sit at vdd through its loads.
    * - phase[4:0]
      - digital in
      - Phase code. State k shifts by k times 11.25 degrees. Decoded combinationally while test mode is off.
    * - test
      - digital in
-     - Test mode. High selects the sequencer's word (dark until the pass starts), and the pass starts on the third rising edge of clk after test rises, through two flops. Low returns the gate word to the phase decode at once, without a clock, and holds the sequencer in reset.
+     - Test mode. High selects the sequencer's word (dark until the pass starts), and the pass starts on the third rising edge of clk after test rises, through two flops. Low returns the gate word to the phase decode at once, without a clock, and holds the sequencer in reset. The drivers buffer test into det_en, which turns the detector on, so the detector runs only in test mode and the tester waits for its start (see Test mode, Timing) before the first edge.
    * - stride[1:0]
      - digital in
      - Step between the states of a test-mode pass, s = 2^stride (1, 2, 4 or 8). Latched when a pass starts.
@@ -71,7 +71,7 @@ Pins
      - supply
      - 1.2 V supply and ground.
 
-Inside the IP, ctrl drives the 40 gate lines g[39:0] into the drivers: g[19:0] serve the I array and g[39:20] the Q array, line 2h the outp switch and line 2h+1 the outn switch of half group h. The drivers make the complements, so vga_core receives 80 gate lines. Its ports are those of cells/thips.sp (the analog part) and rtl/ctrl.sv.
+Inside the IP, ctrl drives the 40 gate lines g[39:0] into the drivers: g[19:0] serve the I array and g[39:20] the Q array, line 2h the outp switch and line 2h+1 the outn switch of half group h. The drivers make the complements, so vga_core receives 80 gate lines, and they buffer the test pin into the detector's det_en with one sg13g2_buf_1. Its ports are those of cells/thips.sp (the analog part) and rtl/ctrl.sv.
 
 Operating conditions
 --------------------
@@ -345,7 +345,9 @@ The clock period must be 2 ns or longer. The gate word changes 0.12 to 0.17 ns a
 Recovery
 ~~~~~~~~
 
-Each reading less the dark reading is taken as the power of the vector sum at the outputs. A power at or below zero is refused. For a state with powers P_s (shifter), P_i (ref_i), P_si (shifter and ref_i), P_q (ref_q) and P_sq (shifter and ref_q), the cosines of the state's angle against each reference are::
+Each reading less the dark reading is first taken through the detector's law as the pass itself measures it. State 0, which every pass holds, lies on the I axis with 15 units, and ref_i is 4 units of the same array, so three of its readings put the I array at 4 units (ref_i alone, averaged over the states), 15 units (the shifter alone) and 19 units (both, in phase). Every unit is alike and all three come from the I buffer's drains, so their powers stand in the exact ratios 16 : 225 : 361, and a law r = k p + m p^2 in the unit power p is fitted to them by least squares on r/p = k + m p. Every reading is then mapped to its power on the branch of that law that meets zero at zero, p = 2r / (k + sqrt(k^2 + 4 m r)), and a reading beyond the law's peak is refused. The pass needs no reading of its own for this, so it keeps its length. The testmode bench prints the fitted law's departure from the square law at 19 units (pass_law_pct) and the error of the recovery that assumes a square law (phase_error_square_law_rms_deg) beside the row's figure.
+
+A power at or below zero is refused. For a state with powers P_s (shifter), P_i (ref_i), P_si (shifter and ref_i), P_q (ref_q) and P_sq (shifter and ref_q), the cosines of the state's angle against each reference are::
 
     c_i = (P_si - P_s - P_i) / (2 sqrt(P_s P_i))
     c_q = (P_sq - P_s - P_q) / (2 sqrt(P_s P_q))
@@ -799,6 +801,50 @@ A transient at 19.5 GHz must keep the Q 17 gate tanks, the output tank and the d
      - -0.004
 
 The p1db and testmode transients use trap at 2 ps with reltol 1e-3, 0.09 dB from the S-parameter gain. The p1db bench runs one transient for each of codes 0 and 4 from its own operating point: 2 ns of settling, then -30, -8, -4, 0, 2, 4, 6, 8 and 10 dBm in steps of 20 RF periods (1.03 ns), each measured over its last 4 periods. The detector bench uses trap at 0.5 ps, and prints its transient's RF gain to the pair's gates against an AC analysis of the same deck (rf_gain_tran_ac_db): 0.001 dB at ss_cold, 0.004 dB at tt and 0.013 dB at ff_cold (``signoff sim`` of the detector bench at those corners at commit 85bfd4e). Halved to 0.25 ps (``signoff sim`` of the detector bench at tt and ff_cold on a copy of commit 806e0de with that step, not kept), it read the same RF gain to the pair within 0.006 dB, the floor within 0.2%, the largest reading within 0.03%, the square law within 0.12 points and the settling within 0.025 ns.
+
+The testmode pass has a convergence run of its own. ``make testmode-convergence`` (thips/testconvergence.py, records/testmode_convergence.txt) runs the whole pass at tt with trap at several largest steps and compares each with a reference at 0.5 ps and reltol 1e-4. The record was made at commit 5e936bc, with vga_core extracted and the detector of that commit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Largest step (ps)
+     - reltol
+     - Time points
+     - CPU (s)
+     - Phase error (deg RMS)
+     - Largest phase against the reference (deg)
+     - Largest reading against the reference (%)
+   * - 0.5
+     - 1e-4
+     - 182646
+     - 2068
+     - 0.82
+     - reference
+     - reference
+   * - 2
+     - 1e-3
+     - 46227
+     - 533
+     - 0.60
+     - 0.76
+     - 3.1
+   * - 3
+     - 1e-3
+     - 31087
+     - 365
+     - 0.45
+     - 1.76
+     - 7.9
+   * - 4
+     - 1e-3
+     - 23392
+     - 326
+     - 0.65
+     - 3.09
+     - 15.5
+
+The 2 ps step bounds nearly every time point (45500 of 46227), no point is rejected, and 85% of the CPU is the evaluation of the devices, so no tolerance shortens the run. Trapezoidal integration lowers each resonance by about (omega h)^2/12, 0.5% at 2 ps and 2% at 4 ps, and the readings fall with the square of the step, mostly through the path's own tanks. A larger step therefore can't halve the pass's CPU within 0.3 degrees and 1% of the reference, and the bench keeps 2 ps (thips/testbench.py). At 2 ps its readings lie up to 3.1% from the reference and its phases up to 0.76 degrees, and its RMS error reads 0.22 degrees below the reference's. A separate run at 1 ps, not in the record, came within 0.14 degrees and 0.55% of the reference at 1.86 times the CPU of a 2 ps run beside it. Both items stand in signoff/pending (testmode_cpu).
 
 
 
