@@ -50,8 +50,8 @@ xq1n d1p inn e1n vss npn13G2 Nx=2
 xe1p e1p t1 vss rppd w=3u l=0.63u ; 78 ohm
 xe1n e1n t1 vss rppd w=3u l=0.63u
 xt1 t1 vr vss vss sg13_lv_nmos w=1000u l=1u ng=500 ; 25 xd1: 2 mA
-xl1p d1p vdd inductor l=2.45n q=17 ; centre-tapped at vdd, tunes the stage 2 bases
-xl1n d1n vdd inductor l=2.45n q=17
+xl1p d1p vdd inductor l=2.2n q=17 ; centre-tapped at vdd, tunes the stage 2 bases
+xl1n d1n vdd inductor l=2.2n q=17
 xr1p d1p vdd vss rppd w=1u l=2.4u ; 690 ohm, loaded Q about 2
 xr1n d1n vdd vss rppd w=1u l=2.4u
 
@@ -74,8 +74,13 @@ xr2n gn vdd vss rppd w=2u l=2u
 * pair's, so that the tail's own noise cancels between out and ref.
 xsp sig gp s vss sg13_lv_nmos w=12u l=0.4u ng=3 ; 33 uA at tt
 xsn sig gn s vss sg13_lv_nmos w=12u l=0.4u ng=3 ; as xsp
-xsrp rep vdd s vss sg13_lv_nmos w=24u l=0.4u ng=6 ; twice xsp
-xsrn rep vdd s vss sg13_lv_nmos w=24u l=0.4u ng=6 ; twice xsn
+* Each replica half is two devices in series, each twice as wide as needed
+* alone: the same current at the pair's gate voltage from four times the area,
+* which halves the replica's share of the flicker noise at out and ref.
+xsrp rep vdd mrp vss sg13_lv_nmos w=48u l=0.4u ng=12 ; upper of a stack worth 24/0.4
+xsrp2 mrp vdd s vss sg13_lv_nmos w=48u l=0.4u ng=12 ; lower of the stack
+xsrn rep vdd mrn vss sg13_lv_nmos w=48u l=0.4u ng=12 ; as xsrp
+xsrn2 mrn vdd s vss sg13_lv_nmos w=48u l=0.4u ng=12 ; as xsrp2
 xts s vb vss vss sg13_lv_nmos w=40u l=0.5u ng=20 ; five xd0: 0.2 mA at tt
 xrls sig vdd vss rppd w=1u l=12.4u ; 3.3 kohm, 0.22 V drop at tt
 xrlr1 rep vdd vss rppd w=1u l=12.4u ; two copies of xrls for twice the current
