@@ -74,13 +74,8 @@ xr2n gn vdd vss rppd w=2u l=2u
 * pair's, so that the tail's own noise cancels between out and ref.
 xsp sig gp s vss sg13_lv_nmos w=12u l=0.4u ng=3 ; 33 uA at tt
 xsn sig gn s vss sg13_lv_nmos w=12u l=0.4u ng=3 ; as xsp
-* Each replica half is two devices in series, each twice as wide as needed
-* alone: the same current at the pair's gate voltage from four times the area,
-* which halves the replica's share of the flicker noise at out and ref.
-xsrp rep vdd mrp vss sg13_lv_nmos w=48u l=0.4u ng=12 ; upper of a stack worth 24/0.4
-xsrp2 mrp vdd s vss sg13_lv_nmos w=48u l=0.4u ng=12 ; lower of the stack
-xsrn rep vdd mrn vss sg13_lv_nmos w=48u l=0.4u ng=12 ; as xsrp
-xsrn2 mrn vdd s vss sg13_lv_nmos w=48u l=0.4u ng=12 ; as xsrp2
+xsrp rep vdd s vss sg13_lv_nmos w=24u l=0.4u ng=6 ; twice xsp
+xsrn rep vdd s vss sg13_lv_nmos w=24u l=0.4u ng=6 ; twice xsn
 xts s vb vss vss sg13_lv_nmos w=40u l=0.5u ng=20 ; five xd0: 0.2 mA at tt
 xrls sig vdd vss rppd w=1u l=12.4u ; 3.3 kohm, 0.22 V drop at tt
 xrlr1 rep vdd vss rppd w=1u l=12.4u ; two copies of xrls for twice the current
