@@ -15,7 +15,8 @@ vdd vdd 0 {vdd}
 vdetector vdd_det 0 {vdd}
 xbias vbuf vdet vdd 0 bias
 
-* core outputs, 30 ohm per side at vdd - 0.3 V, as in the detector bench
+* core outputs, 45 ohm per side at vdd, as in the detector bench; the first
+* stage's bases take their dc from them
 vamp amp 0 pwl(0 0 {first} 0
 + {first+edge} {a1} {first+dwell} {a1} {first+dwell+edge} {a2} {first+2*dwell} {a2}
 + {first+2*dwell+edge} {a3} {first+3*dwell} {a3} {first+3*dwell+edge} {a4} {first+4*dwell} {a4}
@@ -23,10 +24,10 @@ vamp amp 0 pwl(0 0 {first} 0
 + {first+6*dwell+edge} {a7} {first+7*dwell} {a7} {first+7*dwell+edge} {a8} {first+8*dwell} {a8}
 + {first+8*dwell+edge} {a9} {first+9*dwell} {a9} {first+9*dwell+edge} {a10} {first+10*dwell} {a10})
 brf rf 0 v = v(amp) * sin(2 * pi * freq * time)
-bp sp 0 v = {vdd} - 0.3 + v(rf) / 2
-bn sn 0 v = {vdd} - 0.3 - v(rf) / 2
-rp sp inp 30
-rn sn inn 30
+bp sp 0 v = {vdd} + v(rf) / 2
+bn sn 0 v = {vdd} - v(rf) / 2
+rp sp inp 45
+rn sn inn 45
 
 xdet inp inn vdet vdd_det out ref vdd_det 0 detector
 

@@ -25,7 +25,7 @@ rp cm inp 30
 rn cm inn 30
 xdet inp inn vdet vload out ref vload 0 detector
 
-.save @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xbias.xn1.nsg13_lv_nmos[ids] @n.xdet.xn1.nsg13_lv_nmos[ids] i(vdd)
+.save @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xbias.xn1.nsg13_lv_nmos[ids] @n.xdet.xp1.nsg13_lv_pmos[ids] i(vdd)
 
 .control
 * conducting operating point at full supply, start-up in place
@@ -50,7 +50,7 @@ let bias_supply_ua = $bias_supply_ua
 let error = abs(iref - $op_current) / $op_current
 let final = length(iref) - 1
 let ref_current_ua = iref[final] * 1e6
-let detector_core = @n.xdet.xn1.nsg13_lv_nmos[ids]
+let detector_core = @n.xdet.xp1.nsg13_lv_pmos[ids]
 let detector_core_ua = detector_core[final] * 1e6
 
 * the reference also takes current through xrb, so a dead core shows only in its own current

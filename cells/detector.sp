@@ -35,11 +35,22 @@ xk3 np kick qb vss sg13_lv_nmos w=1u l=0.13u ng=1 ; kick device, off in the cond
 
 * tail references
 xp3 vr np vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; four xp1: 80 uA
-xd1 vr vr vss vss sg13_lv_nmos w=40u l=1u ng=20 ; 2 A/m, unit of the rf tails
-xcvr vr vss cap_cmim w=10u l=10u
+xd1 vr vr ns vss sg13_lv_nmos w=40u l=1u ng=20 ; 2 A/m, unit of the rf tails
+xcvr vr ns cap_cmim w=10u l=10u
+* The rf tails and their diode share one source switch. Off, it stacks with the
+* tails and cuts their leakage, about 16 uA at ff, 85 C without it; on, it
+* drops the same few millivolts under the diode as under the tails.
+xsw ns en vss vss sg13_lv_nmos w=400u l=0.13u ng=100 ; about 1.5 ohm: 6 mV at ff, 85 C
 xp4 vb np vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; two xp1: 40 uA
 xd0 vb vb vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ; 5 A/m, unit of the pair tail
 xcvb vb vss cap_cmim w=10u l=10u
+
+* input load held between on and off
+* Off, the first stage's bases lose the emitter's ac ground and load outp and
+* outn with about 14 fF less. These gates then sit on an inverted channel tied
+* to en, which adds that back; on, en is at vdd and they are depleted.
+xcip en inp en vss sg13_lv_nmos w=3u l=0.5u ng=2 ; 1.5 um2, long against overlap, which stays on
+xcin en inn en vss sg13_lv_nmos w=3u l=0.5u ng=2
 
 * rf stage 1
 * The bases take outp and outn directly, which sit at vdd through the load's
@@ -49,7 +60,7 @@ xq1p d1n inp e1p vss npn13G2 Nx=2 ; 1 mA, 50 core units; two emitters for headro
 xq1n d1p inn e1n vss npn13G2 Nx=2
 xe1p e1p t1 vss rppd w=3u l=0.63u ; 78 ohm
 xe1n e1n t1 vss rppd w=3u l=0.63u
-xt1 t1 vr vss vss sg13_lv_nmos w=1000u l=1u ng=500 ; 25 xd1: 2 mA
+xt1 t1 vr ns vss sg13_lv_nmos w=1000u l=1u ng=500 ; 25 xd1: 2 mA
 xl1p d1p vdd inductor l=2.2n q=17 ; centre-tapped at vdd, tunes the stage 2 bases
 xl1n d1n vdd inductor l=2.2n q=17
 xr1p d1p vdd vss rppd w=1u l=2.4u ; 690 ohm, loaded Q about 2
@@ -61,7 +72,7 @@ xq2p gn d1p e2p vss npn13G2 Nx=2 ; 0.8 mA, 40 core units; two emitters for headr
 xq2n gp d1n e2n vss npn13G2 Nx=2
 xe2p e2p t2 vss rppd w=3u l=0.85u ; 97 ohm
 xe2n e2n t2 vss rppd w=3u l=0.85u
-xt2 t2 vr vss vss sg13_lv_nmos w=800u l=1u ng=400 ; twenty xd1: 1.6 mA
+xt2 t2 vr ns vss sg13_lv_nmos w=800u l=1u ng=400 ; twenty xd1: 1.6 mA
 xl2p gp vdd inductor l=1.15n q=17 ; centre-tapped at vdd, tunes the pair gates
 xl2n gn vdd inductor l=1.15n q=17
 xr2p gp vdd vss rppd w=2u l=2u ; 295 ohm, loaded Q about 2
