@@ -80,17 +80,18 @@ xr2n gn vdd vss rppd w=2u l=2u
 
 * square-law pair and replica on one tail
 * The replica gates sit at vdd like the pair gates, whose dc comes through the
-* tank inductors. The replica takes twice the pair's current, so that its share
-* of the tail moves less at the largest reading, and its loads are half the
-* pair's, so that the tail's own noise cancels between out and ref.
+* tank inductors. The replica takes four times the pair's current, so that the
+* pair's share of the tail moves less at the largest reading (twice gave -7% of
+* square law at 146 mV on the gates at tt, four times -3%), and its loads are a
+* quarter of the pair's, so that the tail's own noise cancels between out and ref.
 xsp sig gp s vss sg13_lv_nmos w=12u l=0.4u ng=3 ; 33 uA at tt
 xsn sig gn s vss sg13_lv_nmos w=12u l=0.4u ng=3 ; as xsp
-xsrp rep vdd s vss sg13_lv_nmos w=24u l=0.4u ng=6 ; twice xsp
-xsrn rep vdd s vss sg13_lv_nmos w=24u l=0.4u ng=6 ; twice xsn
-xts s vb vss vss sg13_lv_nmos w=40u l=0.5u ng=20 ; five xd0: 0.2 mA at tt
-xrls sig vdd vss rppd w=1u l=12.4u ; 3.3 kohm, 0.22 V drop at tt
-xrlr1 rep vdd vss rppd w=1u l=12.4u ; two copies of xrls for twice the current
-xrlr2 rep vdd vss rppd w=1u l=12.4u
+xsrp rep vdd s vss sg13_lv_nmos w=48u l=0.4u ng=12 ; four xsp
+xsrn rep vdd s vss sg13_lv_nmos w=48u l=0.4u ng=12 ; four xsn
+xts s vb vss vss sg13_lv_nmos w=56u l=0.5u ng=28 ; seven xd0: 0.35 mA at tt, 35 uA in each pair device
+xrls sig vdd vss rppd w=1u l=8.9u ; 2.4 kohm, 0.17 V drop at tt
+xrlr1 rep vdd vss rppd w=1u l=4.45u ; 1.2 kohm, two in parallel for four times the current
+xrlr2 rep vdd vss rppd w=1u l=4.45u
 
 * outputs
 * No filter capacitor: with 3.3 kohm loads the route's own capacitance sets the
