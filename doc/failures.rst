@@ -318,3 +318,20 @@ Test-mode pass at the ff hot crossing with the tank
 ---------------------------------------------------
 
 At ff, 85 C and 1.26 V with fast passives (corner ff_hot of the crossings' configuration, schematic arrays), the testmode pass with the tuned load stopped with "Timestep too small" at the start of a clock edge: at 27.975 ns in the detector's third-stage npn (xq3n) with the cut detector (commit 1a5901c), and at 19.975 ns in the same device with the detector before the cut. The tree before the tank (commit 34d6a5a) runs the same pass to its end there and recovers the phases within 7.24 degrees RMS, so the stop came with the tank and is still open. The detector bench at ff_hot reads -27.7% of square law, 1.95 ns of settling and 7.67 mA with the cut (-25.3%, 1.93 ns and 7.67 mA before, at the old levels).
+
+Detector with a PTAT bias: attempt 1
+------------------------------------
+
+The detector was rebuilt on a PTAT core: a unit npn13G2 as a diode and an Nx=8 device with a 2.69 kohm rppd emitter resistor under a PMOS mirror, so that the core current is Ut ln 8 over that resistor. The core reads 13.95 uA at ss_cold, 20.43 at tt, 17.65 at ff_cold, 22.03 at ss_hot, 26.87 at ss_hot_fastrc and 27.55 at ff, 85 C (+58% from ss_cold to ss_hot, +56% from ff_cold to ff, 85 C, against +54% for the temperature). At ss_cold the Nx=8 device's base-collector junction is forward by 0.27 V and carries no current of note: its base current is 0.020 uA against 14.41 uA of collector current. Two npn stages (1 mA a side at Nx=2 on 78 ohm, 0.8 mA a side on 97 ohm, three times 1/gm each) drive centre-tapped tanks at a loaded Q of about 2, the second one on the gates of a 12/0.4 um pair against a 24/0.4 um replica with 3.3 kohm loads. With the earlier design's 75 fF output filter these loads settled in 2.3 to 2.9 ns, so the filter capacitors were left out. The RF tails mirror a 2 A/m, 1 um long diode: at ss_cold they sit at 0.19 V and carry 15% less than the diode's ratio (22% less at 4 A/m and 0.3 um). The detector bench at the five corners on commit 4279da9 gave an RF gain of 16.78 (ss_hot) to 18.55 dB (ff_cold), a square-law error of -5.9% (ss_hot) to -8.1% (ff_cold), a floor of 0.42 mV at ss_hot, settling of 0.85 to 1.06 ns, 2.52 to 5.10 mA and a noise ratio of 7.7 (ss_hot) to 23.1. At the crossings it drew 5.72 mA at ff_hot with -10.7% of square law, and ff_hot_slowrc had 15.95 dB of gain and a floor of 0.09 mV. The first tank peaked at 18 GHz with the worst-case npn, so the npn corner alone moved the first stage's gain by 1.3 dB, and the pair's 2 I/gm on its PTAT tail doubles from -40 to 85 C (gm/ID 21.3 at ss_cold, 10.7 at ff, 85 C).
+
+Detector with a PTAT bias: attempt 2
+------------------------------------
+
+The first tank was centred (2.2 nH), the RF tails and their diode were given one source switch on en, and an NMOS gate on each input, whose channel is tied to en, was added to hold the input load. Off, the switch cut the detector's current at ff, 85 C from 16.9 to 1.0 uA, and the input load per side reads 25.4 to 31.2 fF on and 28.2 to 29.1 fF off (ngspice on the detector alone at tt, ss_cold, ss_hot, ff_cold and ff, 85 C), against 22.5 fF on and 8.5 fF off without the gates. A replica built of two stacked devices of four times the area (commit 4436984) lowered the output noise only from 53 to 50 uV and settled in 1.36 to 1.88 ns, so it was dropped. The detector bench on commit f21af82 gave an RF gain of 16.62 to 18.01 dB, -5.9% (ss_hot) to -7.4% (ff_cold) of square law, a floor of 0.42 mV at ss_hot, settling of 0.85 to 1.06 ns, 2.51 to 5.08 mA, a noise ratio of 7.7 to 20.4, and -10.0% at 5.70 mA at ff, 85 C, 1.26 V. Driven alone at its gates with 146 mV peak differential at tt, the pair with a replica of twice its width reads -7.0% of square law, against -3.9% with a replica of four times its width. The RF stages add about -1.2% at the largest reading.
+
+Detector with a PTAT bias: attempt 3
+------------------------------------
+
+The replica was made four times the pair's width, with the tail raised by 1.4 and the loads lowered to 2.4 kohm (commit 479c358). The detector bench with its mismatch samples on that commit gave -4.6% of square law at tt, -2.9% at ss_hot and -3.8% at ss_hot_fastrc, but -7.1% at ss_cold, -7.4% at ff_cold and -6.3% at ff, 85 C, 1.26 V. The floor was 0.37 mV at ss_hot and 0.41 mV at ss_hot_fastrc against 0.5 mV, and the noise ratio 9.7 to 24.6 against 30. Settling (0.72 to 0.93 ns), the current (2.58 to 5.20 mA, 5.84 mA at ff, 85 C) and the RF gain over the five corners (16.69 to 18.08 dB) were met. Over the crossings the gain reached 18.45 dB at ff_hot, 1.76 dB above ss_cold, and the law read -8.1% at ss_cold_fastrc. In the 30 mismatch samples the law stayed between -8.6 and -4.3% (22 outside), the floor between 0.42 and 0.81 mV (8 below 0.5 mV), and the dark reading between -26.1 and -6.3 mV. Loads of 3.2 kohm on the same tree raised the floor at ss_hot to 0.45 mV, but the pair's drain then came within tens of millivolts of its saturation voltage at ff, 85 C, where the law fell to -14.8%.
+
+The design stops there. The RF gain is a resistor ratio and flat, while the pair's 2 I/gm rises with temperature (gm/ID 22.5 at ss_cold, 16.7 at tt, 14.3 at ss_hot and 13.2 at ff, 85 C), so the square of swing over overdrive spreads by about 2.5 from -40 to 85 C. The square-law error is largest at -40 C and the reading smallest at 85 C, and at about -6% of square law for each millivolt of the small reading no pair size holds both the 5% law at -40 C and the 0.5 mV floor at 85 C. The output noise at dark (29.5 to 37.7 uV) comes from the pair and its tail together: a pair of four times the area with an ideal tail reads 19.5 uV against 50 uV on the same .noise run.
