@@ -40,7 +40,7 @@ xcvr vr ns cap_cmim w=10u l=10u
 * The rf tails and their diode share one source switch. Off, it stacks with the
 * tails and cuts their leakage, about 16 uA at ff, 85 C without it; on, it
 * drops the same few millivolts under the diode as under the tails.
-xsw ns en vss vss sg13_lv_nmos w=400u l=0.13u ng=100 ; about 1.5 ohm: 6 mV at ff, 85 C
+xsw ns en vss vss sg13_lv_nmos w=400u l=0.13u ng=100 ; about 1.7 ohm: 9 mV at ff, 85 C
 xp4 vb np vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; two xp1: 40 uA
 xd0 vb vb vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ; 5 A/m, unit of the pair tail
 xcvb vb vss cap_cmim w=10u l=10u
@@ -94,7 +94,7 @@ xrlr1 rep vdd vss rppd w=1u l=4.45u ; 1.2 kohm, two in parallel for four times t
 xrlr2 rep vdd vss rppd w=1u l=4.45u
 
 * outputs
-* No filter capacitor: with 3.3 kohm loads the route's own capacitance sets the
+* No filter capacitor: with 2.4 kohm loads the route's own capacitance sets the
 * settling, and the readings are averaged over whole periods.
 xfo rep out vss rppd w=1u l=2u ; 580 ohm
 xfr sig ref vss rppd w=1u l=2u

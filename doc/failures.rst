@@ -335,3 +335,8 @@ Detector with a PTAT bias: attempt 3
 The replica was made four times the pair's width, with the tail raised by 1.4 and the loads lowered to 2.4 kohm (commit 479c358). The detector bench with its mismatch samples on that commit gave -4.6% of square law at tt, -2.9% at ss_hot and -3.8% at ss_hot_fastrc, but -7.1% at ss_cold, -7.4% at ff_cold and -6.3% at ff, 85 C, 1.26 V. The floor was 0.37 mV at ss_hot and 0.41 mV at ss_hot_fastrc against 0.5 mV, and the noise ratio 9.7 to 24.6 against 30. Settling (0.72 to 0.93 ns), the current (2.58 to 5.20 mA, 5.84 mA at ff, 85 C) and the RF gain over the five corners (16.69 to 18.08 dB) were met. Over the crossings the gain reached 18.45 dB at ff_hot, 1.76 dB above ss_cold, and the law read -8.1% at ss_cold_fastrc. In the 30 mismatch samples the law stayed between -8.6 and -4.3% (22 outside), the floor between 0.42 and 0.81 mV (8 below 0.5 mV), and the dark reading between -26.1 and -6.3 mV. Loads of 3.2 kohm on the same tree raised the floor at ss_hot to 0.45 mV, but the pair's drain then came within tens of millivolts of its saturation voltage at ff, 85 C, where the law fell to -14.8%.
 
 The design stops there. The RF gain is a resistor ratio and flat, while the pair's 2 I/gm rises with temperature (gm/ID 22.5 at ss_cold, 16.7 at tt, 14.3 at ss_hot and 13.2 at ff, 85 C), so the square of swing over overdrive spreads by about 2.5 from -40 to 85 C. The square-law error is largest at -40 C and the reading smallest at 85 C, and every pair tried alone at its gates (lengths of 0.2 to 1.2 um at the same gate area, replicas of 1 to 16 times its width, tails of 0.5 to 5.7 times) lost about 6% of square law or more for each millivolt of the small reading, so none holds both the 5% law at -40 C and the 0.5 mV floor at 85 C. The output noise at dark (29.5 to 37.7 uV) comes from the pair and its tail together: a pair of four times the area with an ideal tail reads 19.5 uV against 50 uV on the same .noise run.
+
+Detector operating point at -40 C
+---------------------------------
+
+With the PTAT core and its mirrors, the detector's operating point goes through ngspice's gmin stepping at ss_cold and ff_cold as well as at the hot corners, and the whole circuit's does so in the ten operating points of the testmode bench's .sp step at ff_cold; at tt it solves directly. At ss_cold the first Newton step prints the self-heating NaN, but with selft=0 on every npn13G2 of the detector the operating point still needs gmin stepping, so the cause is the core's two stable states and the wide RF mirrors from the zero start, not the self-heating alone. Gmin stepping ends on a conducting operating point (core current 13.95 uA at ss_cold against 20.43 uA at tt, about what -40 C and the slow rppd corner give for Ut ln 8 over the core resistor), and no run of the detector bench (five corners, 30 mismatch samples and ff at 85 C, commit 479c358) or of the testmode bench at tt and ff_cold reached the transient fallback. The detector and detector-law benches say so in a comment.
