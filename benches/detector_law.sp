@@ -29,10 +29,11 @@ bn sn 0 v = {vdd} - v(rf) / 2
 rp sp inp 45
 rn sn inn 45
 
-* The operating point goes through gmin stepping at every corner but tt. From
-* the zero start Newton does not settle the ptat core and the rf mirrors within
-* itl1, with or without the npn self-heating, and gmin stepping ends on the
-* operating point; no run reaches the transient fallback.
+* The operating point goes through gmin stepping at most corners, crossings and
+* mismatch samples (tt without mismatch solves directly). From the zero start
+* Newton does not settle the ptat core and the rf mirrors within itl1, with or
+* without the npn self-heating, and gmin stepping ends on the operating point;
+* no run reaches the transient fallback.
 xdet inp inn vdet vdd_det out ref vdd_det 0 detector
 
 * route to the test pins

@@ -339,4 +339,4 @@ The design stops there. The RF gain is a resistor ratio and flat, while the pair
 Detector operating point at -40 C
 ---------------------------------
 
-With the PTAT core and its mirrors, the detector's operating point goes through ngspice's gmin stepping at ss_cold and ff_cold as well as at the hot corners, and the whole circuit's does so in the ten operating points of the testmode bench's .sp step at ff_cold; at tt it solves directly. At ss_cold the first Newton step prints the self-heating NaN, but with selft=0 on every npn13G2 of the detector the operating point still needs gmin stepping, so the cause is the core's two stable states and the wide RF mirrors from the zero start, not the self-heating alone. Gmin stepping ends on a conducting operating point (core current 13.95 uA at ss_cold against 20.43 uA at tt, about what -40 C and the slow rppd corner give for Ut ln 8 over the core resistor), and no run of the detector bench (five corners, 30 mismatch samples and ff at 85 C, commit 479c358) or of the testmode bench at tt and ff_cold reached the transient fallback. The detector and detector-law benches say so in a comment.
+With the PTAT core and its mirrors, the detector's operating point goes through ngspice's gmin stepping at ss_cold and ff_cold as well as at the hot corners, at every crossing (sf and fs included) and in 4 of the 10 mismatch samples at tt, and the whole circuit's does so in the ten operating points of the testmode bench's .sp step at ff_cold; at tt it solves directly. At ss_cold the first Newton step prints the self-heating NaN, but with selft=0 on every npn13G2 of the detector the operating point still needs gmin stepping, so the cause is the core's two stable states and the wide RF mirrors from the zero start, not the self-heating alone. Gmin stepping ends on a conducting operating point (core current 13.95 uA at ss_cold against 20.43 uA at tt, about what -40 C and the slow rppd corner give for Ut ln 8 over the core resistor), and no run of the detector bench (five corners, 30 mismatch samples and ff at 85 C, commit 479c358) or of the testmode bench at tt and ff_cold reached the transient fallback. The detector and detector-law benches say so in a comment.
