@@ -1,4 +1,4 @@
-THIPS power: the idle circuit in normal mode, code 0, clock stopped
+THIPS power: the idle circuit in normal mode and in test mode, code 0, clock stopped
 .include ../cells/thips.sp
 .include ctrl_cosim.sp
 
@@ -27,7 +27,14 @@ vclk clk 0 0
 
 xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
-+ det_out det_ref vdd vss thips
++ det_out det_ref test vdd vss thips
+
+* det_en starts at its normal-mode level. From zero it passes mid-rail in
+* Newton's first steps, the npn13G2 self-heating reads NaN and the operating
+* point falls back to gmin stepping, even at tt. The test-mode run starts from
+* the same level against det_en high and steps gmin at ff_cold, and above about
+* 65 C both runs step gmin at any det_en.
+.nodeset v(xdut.det_en)=0
 
 .save v(vdd) i(vdd) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @r.xdut.xload.xlp.r1[i] @r.xdut.xload.xln.r1[i]
 .tran 10p 40n
@@ -43,4 +50,13 @@ let supply_mw = -1000*supply_current*supply_level
 let bias_current_ua = 1e6*abs(bias_current)
 let path_current_ma = -1000*(path_p + path_n)
 print supply_mw bias_current_ua path_current_ma
+
+* test mode: test high from the operating point, so det_en holds there
+alter vtest dc = $&supply_level
+tran 10p 40n
+meas tran supply_test_current avg i(vdd) from=30n to=40n
+meas tran supply_test_level avg v(vdd) from=30n to=40n
+let supply_test_mw = -1000*supply_test_current*supply_test_level
+let testmode_supply_ma = -1000*supply_test_current
+print supply_test_mw testmode_supply_ma
 .endc

@@ -48,11 +48,18 @@ vcorep corep outp 0
 vcoren coren outn 0
 xload outp outn rfout_p rfout_n supply load
 xbias vbuf vdet supply vss bias
-xdetector outp outn vdet det_out det_ref supply vss detector
-xdrivers {GATES}
+xdetector outp outn vdet det_en det_out det_ref supply vss detector
+xdrivers {GATES} test
 + {GATES_I}
 + {GATES_Q}
-+ supply vss drivers
++ det_en supply vss drivers
+* normal mode: test low, the detector off
+vtest test 0 0
+* det_en starts at its level. From zero it passes mid-rail in Newton's first
+* steps, the npn13G2 self-heating reads NaN and the operating point falls back
+* to gmin stepping, even at tt. Above about 65 C they read NaN at any det_en,
+* so the hot corners still need gmin stepping.
+.nodeset v(det_en)=0
 rdo det_out 0 1meg
 rdr det_ref 0 1meg
 """
@@ -195,7 +202,8 @@ bp sp 0 v = {output_dc:.6f} + v(rf) / 2
 bn sn 0 v = {output_dc:.6f} - v(rf) / 2
 rp sp inp 30
 rn sn inn 30
-xdet inp inn vdet out ref supply 0 detector
+* en tied to the supply, as in test mode
+xdet inp inn vdet supply out ref supply 0 detector
 cout out 0 20f
 cref ref 0 20f
 
@@ -244,9 +252,11 @@ rdr det_ref 0 1meg
 
 
 def transistor_deck():
-    dut = f"""xdut rfin_p rfin_n rfout_p rfout_n
+    dut = f"""vtest test 0 0
+.nodeset v(xdut.det_en)=0
+xdut rfin_p rfin_n rfout_p rfout_n
 + {GATES}
-+ det_out det_ref vdd vss thips"""
++ det_out det_ref test vdd vss thips"""
     return sp_deck("the transistors over the 32 states", dut, f".include {ROOT / 'cells' / 'thips.sp'}")
 
 

@@ -35,8 +35,12 @@ LATENCY_LINE = "xdut.gi34"
 
 DUT = """xdut rfin_p rfin_n rfout_p rfout_n
 + {gates}
-+ det_out det_ref vdd vss thips
++ det_out det_ref test vdd vss thips
 """.format(gates=" ".join(f"g{k}" for k in range(40)))
+
+# det_en starts at its level. From zero it passes mid-rail in Newton's first steps, the
+# npn13G2 self-heating reads NaN and the operating point falls back to gmin stepping, even at tt.
+DET_EN_HIGH = ".nodeset v(xdut.det_en)={vdd}"
 
 
 def header(folder):
@@ -56,6 +60,9 @@ def ac_deck(folder):
 {header(folder)}
 .include {ROOT / 'benches' / 'gate_sources.sp'}
 {spice.PORTS}
+* test high, the detector on, as in the pass
+vtest test 0 {{vdd}}
+{DET_EN_HIGH}
 {DUT}
 
 .control
@@ -108,6 +115,7 @@ def transient_deck(folder, stop):
 {header(folder)}
 {cosim()}
 {pass_sources(amplitude, STRIDE)}
+{DET_EN_HIGH}
 {DUT}
 * the p1db bench's integration settings, which also hold the detector's tuned
 * stages within 0.15 dB; with d_cosim in the run ngspice otherwise takes trtol 1
