@@ -100,12 +100,19 @@ let rf_gain_tran_ac_db = rf_gain_db - rf_gain_ac_db
 let pair_swing_mv = sqrt(2) * gates_high * 1e3
 
 * settling of one-period averages to 0.1% of the step, up and down
+* Each window's average is taken from the running integral found at its two
+* ends, because meas avg drops the part steps at a window's ends: with the
+* pair's mismatch the fundamental reaches the outputs at tens of millivolts,
+* and that error alone would exceed the tolerance.
 let tolerance = abs(high - low) * 1e-3
+let running = integ(reading)
 let last = tlarge
 let t = tlarge + period
 while t < tback - guard
   let a = t - period
-  meas tran window avg reading from=$&a to=$&t
+  meas tran area_from find running at=$&a
+  meas tran area_to find running at=$&t
+  let window = (area_to - area_from) / period
   if abs(window - high) > tolerance
     let last = t
   end
@@ -116,7 +123,9 @@ let last = tback
 let t = tback + period
 while t < tstop - guard
   let a = t - period
-  meas tran window avg reading from=$&a to=$&t
+  meas tran area_from find running at=$&a
+  meas tran area_to find running at=$&t
+  let window = (area_to - area_from) / period
   if abs(window - back) > tolerance
     let last = t
   end

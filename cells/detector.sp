@@ -41,7 +41,11 @@ xcvr vr ns cap_cmim w=10u l=10u
 * tails and cuts their leakage, about 16 uA at ff, 85 C without it; on, it
 * drops the same few millivolts under the diode as under the tails.
 xsw ns en vss vss sg13_lv_nmos w=400u l=0.13u ng=100 ; about 1.7 ohm: 9 mV at ff, 85 C
-xp4 vb np vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; two xp1: 40 uA
+* The pair's tail comes from vdd through a resistor, not from the ptat core, so
+* that it does not fall at -40 C: the pair then compresses less at -40 C and has
+* the higher gm/I at 85 C, where the floor is smallest.
+xp4 nvb enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; switch, off with en low
+xrb nvb vb vss rppd w=1u l=61u ; 17.5 kohm: 40 uA at tt, 0.65 V across
 xd0 vb vb vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ; 5 A/m, unit of the pair tail
 xcvb vb vss cap_cmim w=10u l=10u
 
@@ -63,8 +67,8 @@ xe1n e1n t1 vss rppd w=3u l=0.63u
 xt1 t1 vr ns vss sg13_lv_nmos w=1000u l=1u ng=500 ; 25 xd1: 2 mA
 xl1p d1p vdd inductor l=2.2n q=17 ; centre-tapped at vdd, tunes the stage 2 bases
 xl1n d1n vdd inductor l=2.2n q=17
-xr1p d1p vdd vss rppd w=1u l=2.4u ; 690 ohm, loaded Q about 2
-xr1n d1n vdd vss rppd w=1u l=2.4u
+xr1p d1p vdd vss rppd w=1u l=3.5u ; 1 kohm, loaded Q about 2.8
+xr1n d1n vdd vss rppd w=1u l=3.5u
 
 * rf stage 2, into the pair gates
 * 1/gm is xrp / (40 ln 8), 32 ohm at tt; xe2 is three times that.
@@ -73,10 +77,10 @@ xq2n gp d1n e2n vss npn13G2 Nx=2
 xe2p e2p t2 vss rppd w=3u l=0.85u ; 97 ohm
 xe2n e2n t2 vss rppd w=3u l=0.85u
 xt2 t2 vr ns vss sg13_lv_nmos w=800u l=1u ng=400 ; twenty xd1: 1.6 mA
-xl2p gp vdd inductor l=1.15n q=17 ; centre-tapped at vdd, tunes the pair gates
-xl2n gn vdd inductor l=1.15n q=17
-xr2p gp vdd vss rppd w=2u l=2u ; 295 ohm, loaded Q about 2
-xr2n gn vdd vss rppd w=2u l=2u
+xl2p gp vdd inductor l=0.96n q=17 ; centre-tapped at vdd, tunes the pair gates (44 fF each)
+xl2n gn vdd inductor l=0.96n q=17
+xr2p gp vdd vss rppd w=2u l=3.4u ; 500 ohm, loaded Q about 2.8
+xr2n gn vdd vss rppd w=2u l=3.4u
 
 * square-law pair and replica on one tail
 * The replica gates sit at vdd like the pair gates, whose dc comes through the
@@ -84,12 +88,12 @@ xr2n gn vdd vss rppd w=2u l=2u
 * pair's share of the tail moves less at the largest reading (twice gave -7% of
 * square law at 146 mV on the gates at tt, four times -3%), and its loads are a
 * quarter of the pair's, so that the tail's own noise cancels between out and ref.
-xsp sig gp s vss sg13_lv_nmos w=12u l=0.4u ng=3 ; 33 uA at tt
-xsn sig gn s vss sg13_lv_nmos w=12u l=0.4u ng=3 ; as xsp
-xsrp rep vdd s vss sg13_lv_nmos w=48u l=0.4u ng=12 ; four xsp
-xsrn rep vdd s vss sg13_lv_nmos w=48u l=0.4u ng=12 ; four xsn
-xts s vb vss vss sg13_lv_nmos w=56u l=0.5u ng=28 ; seven xd0: 0.35 mA at tt, 35 uA in each pair device
-xrls sig vdd vss rppd w=1u l=8.9u ; 2.4 kohm, 0.17 V drop at tt
+xsp sig gp s vss sg13_lv_nmos w=10.8u l=0.72u ng=3 ; 7.8 um2 against flicker; long, so that its law expands where short ones compress
+xsn sig gn s vss sg13_lv_nmos w=10.8u l=0.72u ng=3 ; as xsp
+xsrp rep vdd s vss sg13_lv_nmos w=43.2u l=0.72u ng=12 ; four xsp
+xsrn rep vdd s vss sg13_lv_nmos w=43.2u l=0.72u ng=12 ; four xsn
+xts s vb vss vss sg13_lv_nmos w=28u l=0.5u ng=14 ; 3.5 xd0: about 0.17 mA at tt, 17 uA in each pair device
+xrls sig vdd vss rppd w=1u l=8.9u ; 2.4 kohm, 80 mV drop at tt
 xrlr1 rep vdd vss rppd w=1u l=4.45u ; 1.2 kohm, two in parallel for four times the current
 xrlr2 rep vdd vss rppd w=1u l=4.45u
 
