@@ -45,7 +45,7 @@ xsw ns en vss vss sg13_lv_nmos w=400u l=0.13u ng=100 ; about 1.7 ohm: 9 mV at ff
 * that it does not fall at -40 C: the pair then compresses less at -40 C and has
 * the higher gm/I at 85 C, where the floor is smallest.
 xp4 nvb enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; switch, off with en low
-xrb nvb vb vss rppd w=1u l=61u ; 17.5 kohm: 40 uA at tt, 0.65 V across
+xrb nvb vb vss rppd w=1u l=52u ; 15 kohm: 43 uA at tt
 xd0 vb vb vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ; 5 A/m, unit of the pair tail
 xcvb vb vss cap_cmim w=10u l=10u
 
@@ -65,8 +65,8 @@ xq1n d1p inn e1n vss npn13G2 Nx=2
 xe1p e1p t1 vss rppd w=3u l=0.63u ; 78 ohm
 xe1n e1n t1 vss rppd w=3u l=0.63u
 xt1 t1 vr ns vss sg13_lv_nmos w=1000u l=1u ng=500 ; 25 xd1: 2 mA
-xl1p d1p vdd inductor l=2.2n q=17 ; centre-tapped at vdd, tunes the stage 2 bases
-xl1n d1n vdd inductor l=2.2n q=17
+xl1p d1p vdd inductor l=1.8n q=17 ; centre-tapped at vdd, tunes the stage 2 bases; 2.2 nH spread the gain 0.8 dB more over the npn corners
+xl1n d1n vdd inductor l=1.8n q=17
 xr1p d1p vdd vss rppd w=1u l=3.5u ; 1 kohm, loaded Q about 2.8
 xr1n d1n vdd vss rppd w=1u l=3.5u
 
@@ -77,8 +77,8 @@ xq2n gp d1n e2n vss npn13G2 Nx=2
 xe2p e2p t2 vss rppd w=3u l=0.85u ; 97 ohm
 xe2n e2n t2 vss rppd w=3u l=0.85u
 xt2 t2 vr ns vss sg13_lv_nmos w=800u l=1u ng=400 ; twenty xd1: 1.6 mA
-xl2p gp vdd inductor l=0.96n q=17 ; centre-tapped at vdd, tunes the pair gates (44 fF each)
-xl2n gn vdd inductor l=0.96n q=17
+xl2p gp vdd inductor l=0.94n q=17 ; centre-tapped at vdd, tunes the pair gates (44 fF each)
+xl2n gn vdd inductor l=0.94n q=17
 xr2p gp vdd vss rppd w=2u l=3.4u ; 500 ohm, loaded Q about 2.8
 xr2n gn vdd vss rppd w=2u l=3.4u
 
@@ -92,10 +92,10 @@ xsp sig gp s vss sg13_lv_nmos w=10.8u l=0.72u ng=3 ; 7.8 um2 against flicker; lo
 xsn sig gn s vss sg13_lv_nmos w=10.8u l=0.72u ng=3 ; as xsp
 xsrp rep vdd s vss sg13_lv_nmos w=43.2u l=0.72u ng=12 ; four xsp
 xsrn rep vdd s vss sg13_lv_nmos w=43.2u l=0.72u ng=12 ; four xsn
-xts s vb vss vss sg13_lv_nmos w=28u l=0.5u ng=14 ; 3.5 xd0: about 0.17 mA at tt, 17 uA in each pair device
-xrls sig vdd vss rppd w=1u l=8.9u ; 2.4 kohm, 80 mV drop at tt
-xrlr1 rep vdd vss rppd w=1u l=4.45u ; 1.2 kohm, two in parallel for four times the current
-xrlr2 rep vdd vss rppd w=1u l=4.45u
+xts s vb vss vss sg13_lv_nmos w=28u l=0.5u ng=14 ; 3.5 xd0: about 0.19 mA at tt, 19 uA in each pair device
+xrls sig vdd vss rppd w=1u l=11.1u ; 3 kohm, 0.11 V drop at tt
+xrlr1 rep vdd vss rppd w=1u l=5.55u ; 1.5 kohm, two in parallel for four times the current
+xrlr2 rep vdd vss rppd w=1u l=5.55u
 
 * outputs
 * No filter capacitor: with 2.4 kohm loads the route's own capacitance sets the
