@@ -67,7 +67,7 @@ xe1n e1n t1 vss rppd w=3u l=0.63u
 xt1 t1 vr ns vss sg13_lv_nmos w=1000u l=1u ng=500 ; 25 xd1: 2 mA
 xl1p d1p vdd inductor l=1.8n q=17 ; centre-tapped at vdd, tunes the stage 2 bases; 2.2 nH spread the gain 0.8 dB more over the npn corners
 xl1n d1n vdd inductor l=1.8n q=17
-xr1p d1p vdd vss rppd w=1u l=3.5u ; 1 kohm, loaded Q about 2.8
+xr1p d1p vdd vss rppd w=1u l=3.5u ; 1 kohm, loaded Q about 3 for the gain the floor needs
 xr1n d1n vdd vss rppd w=1u l=3.5u
 
 * rf stage 2, into the pair gates
@@ -79,7 +79,7 @@ xe2n e2n t2 vss rppd w=3u l=0.85u
 xt2 t2 vr ns vss sg13_lv_nmos w=800u l=1u ng=400 ; twenty xd1: 1.6 mA
 xl2p gp vdd inductor l=0.94n q=17 ; centre-tapped at vdd, tunes the pair gates (44 fF each)
 xl2n gn vdd inductor l=0.94n q=17
-xr2p gp vdd vss rppd w=2u l=3.4u ; 500 ohm, loaded Q about 2.8
+xr2p gp vdd vss rppd w=2u l=3.4u ; 500 ohm, loaded Q about 3
 xr2n gn vdd vss rppd w=2u l=3.4u
 
 * square-law pair and replica on one tail
