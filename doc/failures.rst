@@ -355,3 +355,29 @@ Model bench with the detector's enable
 --------------------------------------
 
 The model bench at tt stopped with "incomplete or empty netlist" in its run of the detector alone (commit a1571d8), whose instance still had the detector's port list from before en. The instance now ties en to the detector's supply, as the detector bench does, and the bench reads 0.569 degrees RMS of model phase at tt (commit f951ddb).
+
+Detector with a PTAT bias: floor and noise
+------------------------------------------
+
+The detector of commit 479c358 read a floor of 0.37 mV at ss_hot and 0.41 mV at ss_hot_fastrc against the 0.5 mV row, and a noise ratio of 9.7 to 24.6 against 30 (29.3 in the testmode bench at tt). A .noise run of the detector bench at tt with the contribution of each device put 74% of the output noise power (34.4 uV, 1 Hz to 10 kHz) in the pair's flicker noise, 19% in the replica's and 5% in the PTAT mirror's diode, so the ratio could only rise with the swing on the pair's gates and the pair's gate area. The swing runs into the square law at -40 C. Loads of about 1 kohm and 400 ohm on the two tanks alone gave 4.9 dB more RF gain, a floor of 1.04 mV and a noise ratio of 27.5 at ss_hot, and -18.1% of square law at ss_cold. A pair of 10.8/0.72 um on the same current read a law of +5.7% at ss_cold, so the longer channel expands where the 0.4 um pair compressed. With the PTAT tail the pair's current still fell by a third from tt to ss_cold, and at half that current and with the tanks' higher loads its law went to -20.3% at ss_cold.
+
+The pair is now 10.8/0.72 um (7.8 um2 a device against 4.8 um2) against a replica of 43.2/0.72 um, with 3 kohm and 1.5 kohm loads. Its tail takes its reference from vdd through a 15 kohm rppd and a PMOS switch on en instead of the PTAT mirror, about 43 uA at tt, so that the pair's current no longer falls at -40 C. The two tanks have 1 kohm and 500 ohm shunts (loaded Q about 3) on 1.8 and 0.94 nH. Among the values tried (2.2 nH for the first tank, 0.88 to 0.96 nH for the second), these gave the smallest spread of RF gain that kept the law at ss_cold within about 11%. The detector bench with its mismatch samples (signoff sim of the detector bench at the five corners with -j 2, commit 5d68fe6, whose netlist is that of commit 4636fa4) gave:
+
+=====================  ==================  =====================
+Figure                 Five corners        30 mismatch samples
+=====================  ==================  =====================
+Floor                  0.77 to 1.22 mV     0.80 to 1.33 mV
+Noise ratio            36.2 to 55.3        34.1 to 58.9
+Square law             -10.8 to +4.4%      -17.1 to +6.5%
+Settling               0.87 to 1.31 ns     0.92 to 1.16 ns
+Current                2.53 to 4.99 mA     2.23 to 4.23 mA
+RF gain                20.84 to 22.49 dB   19.53 to 21.93 dB
+Dark                   -14.9 to -8.9 mV    -17.4 to -6.8 mV
+=====================  ==================  =====================
+
+The lowest floor and noise ratio are at ss_hot (0.77 mV, 36.2), and the law is -0.6% at tt. At ff, 85 C and 1.26 V with fast passives the detector draws 5.67 mA and reads a floor of 0.77 mV, a noise ratio of 33.0 and -2.1% of square law. The testmode bench recovered the phases within 0.82 degrees RMS at tt with a noise ratio of 80.5, and within 0.73 degrees at ss_hot with 40.6. The startup bench read an off current of 0.018 uA and a start of 3.1 ns at tt, and 0.87 uA and 553 ns at ff, 85 C, 1.26 V (commit 4636fa4). At that crossing the pair's drain sits 65 mV above its saturation voltage at dark, with a dark reading of -16.2 mV. The crossings (signoff sim of the detector bench on the crossings' configuration, commit 4636fa4) read a floor of 0.62 to 1.17 mV, the lowest at ff_hot_slowrc, where the noise ratio is 27.2. The law reads +20.1% at ff_cold_slowrc and -17.7% at ss_cold_fastrc, and the RF gain runs from 19.65 dB (ff_cold_slowrc) to 22.49 dB. Three figures stay open. The law at those two crossings and in one sample at ss_cold (-17.1%) lies outside the 15% that the test mode's inversion of the measured law can take. The RF gain spreads 1.64 dB over the five corners against 1.5 dB, because the npn corner alone moves it by 0.8 dB at ss, 85 C (the bipolar models' fast against slow corner, in a small-signal run of the detector before its last retuning), and the tanks at a loaded Q of about 3 respond to it more than those at 2 did. The row detector_rf_gain is set to 21.0 to 22.5 dB, which ss_cold misses by 0.16 dB.
+
+Detector settling with the fundamental at its outputs
+-----------------------------------------------------
+
+With the detector above before its last retuning (tree of commit db0ab87 with the bench before that commit), the detector bench's settling read 3.9 ns, the end of its window, in 5 of the 10 mismatch samples at tt, and 1.03 to 1.21 ns in the others. In sample 10 the pair's mismatch leaves the 19.5 GHz fundamental on out minus ref at about 20 mV. ngspice's meas avg leaves out the part steps at the ends of a one-period window, which moved each window's average by up to 90 uV against a tolerance of 70 uV (0.1% of the step). The same waveform integrated over exact periods settles to within 6 uV 1.5 ns after the step. Filter capacitors of 38 and 150 fF on the pair's and replica's drains halved that error but slowed the settling at tt from 1.18 to 1.52 ns, so they were not kept. The bench now takes each window's average from the running integral at the window's two ends, and sample 10 reads 1.12 ns (commit db0ab87). On the final tree no sample settles later than 1.16 ns.
