@@ -98,7 +98,7 @@ xrlr1 rep vdd vss rppd w=1u l=5.55u ; 1.5 kohm, two in parallel for four times t
 xrlr2 rep vdd vss rppd w=1u l=5.55u
 
 * outputs
-* No filter capacitor: with 2.4 kohm loads the route's own capacitance sets the
+* No filter capacitor: with 3 kohm loads the route's own capacitance sets the
 * settling, and the readings are averaged over whole periods.
 xfo rep out vss rppd w=1u l=2u ; 580 ohm
 xfr sig ref vss rppd w=1u l=2u
