@@ -29,7 +29,7 @@ rp cm inp 30
 rn cm inn 30
 xdet inp inn vdet en out ref vdd_det 0 detector
 
-.save @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xbias.xn1.nsg13_lv_nmos[ids] @n.xdet.xn1.nsg13_lv_nmos[ids] i(vdd)
+.save @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xbias.xn1.nsg13_lv_nmos[ids] @n.xdet.xp1.nsg13_lv_pmos[ids] i(vdd)
 .save i(vdetector) v(out) v(ref)
 
 .control
@@ -55,7 +55,7 @@ let bias_supply_ua = $bias_supply_ua
 let error = abs(iref - $op_current) / $op_current
 let final = length(iref) - 1
 let ref_current_ua = iref[final] * 1e6
-let detector_core = @n.xdet.xn1.nsg13_lv_nmos[ids]
+let detector_core = @n.xdet.xp1.nsg13_lv_pmos[ids]
 let detector_core_ua = detector_core[final] * 1e6
 
 * the reference also takes current through xrb, so a dead core shows only in its own current

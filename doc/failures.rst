@@ -319,6 +319,28 @@ Test-mode pass at the ff hot crossing with the tank
 
 At ff, 85 C and 1.26 V with fast passives (corner ff_hot of the crossings' configuration, schematic arrays), the testmode pass with the tuned load stopped with "Timestep too small" at the start of a clock edge: at 27.975 ns in the detector's third-stage npn (xq3n) with the cut detector (commit 1a5901c), and at 19.975 ns in the same device with the detector before the cut. The tree before the tank (commit 34d6a5a) runs the same pass to its end there and recovers the phases within 7.24 degrees RMS, so the stop came with the tank and is still open. The detector bench at ff_hot reads -27.7% of square law, 1.95 ns of settling and 7.67 mA with the cut (-25.3%, 1.93 ns and 7.67 mA before, at the old levels).
 
+Detector with a PTAT bias: attempt 1
+------------------------------------
+
+The detector was rebuilt on a PTAT core: a unit npn13G2 as a diode and an Nx=8 device with a 2.69 kohm rppd emitter resistor under a PMOS mirror, so that the core current is Ut ln 8 over that resistor. The core reads 13.95 uA at ss_cold, 20.43 at tt, 17.65 at ff_cold, 22.03 at ss_hot, 26.87 at ss_hot_fastrc and 27.55 at ff, 85 C (+58% from ss_cold to ss_hot, +56% from ff_cold to ff, 85 C, against +54% for the temperature). At ss_cold the Nx=8 device's base-collector junction is forward by 0.27 V and carries no current of note: its base current is 0.020 uA against 14.41 uA of collector current. Two npn stages (1 mA a side at Nx=2 on 78 ohm, 0.8 mA a side on 97 ohm, three times 1/gm each) drive centre-tapped tanks at a loaded Q of about 2, the second one on the gates of a 12/0.4 um pair against a 24/0.4 um replica with 3.3 kohm loads. With the earlier design's 75 fF output filter these loads settled in 2.3 to 2.9 ns, so the filter capacitors were left out. The RF tails mirror a 2 A/m, 1 um long diode: at ss_cold they sit at 0.19 V and carry 15% less than the diode's ratio (22% less at 4 A/m and 0.3 um). The detector bench at the five corners on commit 4279da9 gave an RF gain of 16.78 (ss_hot) to 18.55 dB (ff_cold), a square-law error of -5.9% (ss_hot) to -8.1% (ff_cold), a floor of 0.42 mV at ss_hot, settling of 0.85 to 1.06 ns, 2.52 to 5.10 mA and a noise ratio of 7.7 (ss_hot) to 23.1. At the crossings it drew 5.72 mA at ff_hot with -10.7% of square law, and ff_hot_slowrc had 15.95 dB of gain and a floor of 0.09 mV. The first tank peaked at 18 GHz with the worst-case npn, so the npn corner alone moved the first stage's gain by 1.3 dB, and the pair's 2 I/gm on its PTAT tail doubles from -40 to 85 C (gm/ID 21.3 at ss_cold, 10.7 at ff, 85 C).
+
+Detector with a PTAT bias: attempt 2
+------------------------------------
+
+The first tank was centred (2.2 nH), the RF tails and their diode were given one source switch on en, and an NMOS gate on each input, whose channel is tied to en, was added to hold the input load. Off, the switch cut the detector's current at ff, 85 C from 16.9 to 1.0 uA, and the input load per side reads 25.4 to 31.2 fF on and 28.2 to 29.1 fF off (ngspice on the detector alone at tt, ss_cold, ss_hot, ff_cold and ff, 85 C), against 22.5 fF on and 8.5 fF off without the gates. A replica built of two stacked devices of four times the area (commit 4436984) lowered the output noise only from 53 to 50 uV and settled in 1.36 to 1.88 ns, so it was dropped. The detector bench on commit f21af82 gave an RF gain of 16.62 to 18.01 dB, -5.9% (ss_hot) to -7.4% (ff_cold) of square law, a floor of 0.42 mV at ss_hot, settling of 0.85 to 1.06 ns, 2.51 to 5.08 mA, a noise ratio of 7.7 to 20.4, and -10.0% at 5.70 mA at ff, 85 C, 1.26 V. Driven alone at its gates with 146 mV peak differential at tt, the pair with a replica of twice its width reads -7.0% of square law, against -3.9% with a replica of four times its width. The RF stages add about -1.2% at the largest reading.
+
+Detector with a PTAT bias: attempt 3
+------------------------------------
+
+The replica was made four times the pair's width, with the tail raised by 1.4 and the loads lowered to 2.4 kohm (commit 479c358). The detector bench with its mismatch samples on that commit gave -4.6% of square law at tt, -2.9% at ss_hot and -3.8% at ss_hot_fastrc, but -7.1% at ss_cold, -7.4% at ff_cold and -6.3% at ff, 85 C, 1.26 V. The floor was 0.37 mV at ss_hot and 0.41 mV at ss_hot_fastrc against 0.5 mV, and the noise ratio 9.7 to 24.6 against 30. Settling (0.72 to 0.93 ns), the current (2.58 to 5.20 mA, 5.84 mA at ff, 85 C) and the RF gain over the five corners (16.69 to 18.08 dB) were met. Over the crossings the gain reached 18.45 dB at ff_hot, 1.76 dB above ss_cold, and the law read -8.1% at ss_cold_fastrc. In the 30 mismatch samples the law stayed between -8.6 and -4.3% (22 outside), the floor between 0.42 and 0.81 mV (8 below 0.5 mV), and the dark reading between -26.1 and -6.3 mV. Loads of 3.2 kohm on the same tree raised the floor at ss_hot to 0.45 mV, but the pair's drain then came within tens of millivolts of its saturation voltage at ff, 85 C, where the law fell to -14.8%.
+
+The design stops there. The RF gain is a resistor ratio and flat, while the pair's 2 I/gm rises with temperature (gm/ID 22.5 at ss_cold, 16.7 at tt, 14.3 at ss_hot and 13.2 at ff, 85 C), so the square of swing over overdrive spreads by about 2.5 from -40 to 85 C. The square-law error is largest at -40 C and the reading smallest at 85 C, and every pair tried alone at its gates (lengths of 0.2 to 1.2 um at the same gate area, replicas of 1 to 16 times its width, tails of 0.5 to 5.7 times) lost about 6% of square law or more for each millivolt of the small reading, so none holds both the 5% law at -40 C and the 0.5 mV floor at 85 C. The output noise at dark (29.5 to 37.7 uV) comes from the pair and its tail together: a pair of four times the area with an ideal tail reads 19.5 uV against 50 uV on the same .noise run.
+
+Detector operating point at -40 C
+---------------------------------
+
+With the PTAT core and its mirrors, the detector's operating point goes through ngspice's gmin stepping at ss_cold and ff_cold as well as at the hot corners, at every crossing (sf and fs included) and in 4 of the 10 mismatch samples at tt, and the whole circuit's does so in the ten operating points of the testmode bench's .sp step at ff_cold; at tt it solves directly. At ss_cold the first Newton step prints the self-heating NaN, but with selft=0 on every npn13G2 of the detector the operating point still needs gmin stepping, so the cause is the core's two stable states and the wide RF mirrors from the zero start, not the self-heating alone. Gmin stepping ends on a conducting operating point (core current 13.95 uA at ss_cold against 20.43 uA at tt, about what -40 C and the slow rppd corner give for Ut ln 8 over the core resistor), and no run of the detector bench (five corners, 30 mismatch samples and ff at 85 C, commit 479c358) or of the testmode bench at tt and ff_cold reached the transient fallback. The detector and detector-law benches say so in a comment.
+
 Gmin stepping with the detector off
 -----------------------------------
 
@@ -340,3 +362,29 @@ Longer trapezoidal steps in the testmode pass
 The testmode bench takes about 10 CPU minutes a corner, nearly all of it in its 91 ns transient. At tt that transient took 46227 accepted points and rejected none, 3.0 Newton iterations a point, 13.8 ms a point and 85% of its 637 s in device evaluation (signoff sim of the testmode bench at tt, commit 6e40141), so the 2 ps largest step held every step and the tolerances none. Trapezoidal integration lowers every resonance by about (ωh)²/12, 0.5% at 2 ps and 2% at 4 ps at 19.5 GHz, and the tanks of the path and of the detector lose gain with it. Against a 0.5 ps reference at tt (make testmode-convergence, commit 5e936bc), 3 ps recovered the phases within 1.76 degrees of the reference and read up to 7.9% low in 0.69 of the CPU of 2 ps, and 4 ps within 3.09 degrees and 15.5% low in 0.61. The 2 ps pass itself is 0.76 degrees and 3.1% away, and recovers 0.60 degrees RMS against the AC phases where the reference recovers 0.82. Over the first four readings the RF output fell by 0.25 to 0.39 dB from 2 to 4 ps (13 ns runs of the same deck), so most of the loss is in the path's tanks and not in the detector's. An abstol of 1 nA with a vntol of 10 uV left the iterations unchanged, and a reltol of 5e-3 saved 5% of the time. The pass keeps its 2 ps steps.
 
 A pass of 1 ps steps on the same circuit, outside that record, recovered the phases within 0.14 degrees of the reference and read within 0.55% of it, at 1.9 times the CPU of the 2 ps pass run beside it.
+
+Detector with a PTAT bias: floor and noise
+------------------------------------------
+
+The detector of commit 479c358 read a floor of 0.37 mV at ss_hot and 0.41 mV at ss_hot_fastrc against the 0.5 mV row, and a noise ratio of 9.7 to 24.6 against 30 (29.3 in the testmode bench at tt). A .noise run of the detector bench at tt with the contribution of each device put 74% of the output noise power (34.4 uV, 1 Hz to 10 kHz) in the pair's flicker noise, 19% in the replica's and 5% in the PTAT mirror's diode, so the ratio could only rise with the swing on the pair's gates and the pair's gate area. The swing runs into the square law at -40 C. Loads of about 1 kohm and 400 ohm on the two tanks alone gave 4.9 dB more RF gain, a floor of 1.04 mV and a noise ratio of 27.5 at ss_hot, and -18.1% of square law at ss_cold. A pair of 10.8/0.72 um on the same current read a law of +5.7% at ss_cold, so the longer channel expands where the 0.4 um pair compressed. With the PTAT tail the pair's current still fell by a third from tt to ss_cold, and at half that current and with the tanks' higher loads its law went to -20.3% at ss_cold.
+
+The pair is now 10.8/0.72 um (7.8 um2 a device against 4.8 um2) against a replica of 43.2/0.72 um, with 3 kohm and 1.5 kohm loads. Its tail takes its reference from vdd through a 15 kohm rppd and a PMOS switch on en instead of the PTAT mirror, about 43 uA at tt, so that the pair's current no longer falls at -40 C. The two tanks have 1 kohm and 500 ohm shunts (loaded Q about 3) on 1.8 and 0.94 nH. Among the values tried (2.2 nH for the first tank, 0.88 to 0.96 nH for the second), these gave the smallest spread of RF gain that kept the law at ss_cold within about 11%. The detector bench with its mismatch samples (signoff sim of the detector bench at the five corners with -j 2, commit 5d68fe6, whose netlist is that of commit 4636fa4) gave:
+
+=====================  ==================  =====================
+Figure                 Five corners        30 mismatch samples
+=====================  ==================  =====================
+Floor                  0.77 to 1.22 mV     0.80 to 1.33 mV
+Noise ratio            36.2 to 55.3        34.1 to 58.9
+Square law             -10.8 to +4.4%      -17.1 to +6.5%
+Settling               0.87 to 1.31 ns     0.92 to 1.16 ns
+Current                2.53 to 4.99 mA     2.23 to 4.23 mA
+RF gain                20.84 to 22.49 dB   19.53 to 21.93 dB
+Dark                   -14.9 to -8.9 mV    -17.4 to -6.8 mV
+=====================  ==================  =====================
+
+The lowest floor and noise ratio are at ss_hot (0.77 mV, 36.2), and the law is -0.6% at tt. At ff, 85 C and 1.26 V with fast passives the detector draws 5.67 mA and reads a floor of 0.77 mV, a noise ratio of 33.0 and -2.1% of square law. The testmode bench recovered the phases within 0.82 degrees RMS at tt with a noise ratio of 80.5, and within 0.73 degrees at ss_hot with 40.6. The startup bench read an off current of 0.018 uA and a start of 3.1 ns at tt, and 0.87 uA and 553 ns at ff, 85 C, 1.26 V (commit 4636fa4). At that crossing the pair's drain sits 65 mV above its saturation voltage at dark, with a dark reading of -16.2 mV. The crossings (signoff sim of the detector bench on the crossings' configuration, commit 4636fa4) read a floor of 0.62 to 1.17 mV, the lowest at ff_hot_slowrc, where the noise ratio is 27.2. The law reads +20.1% at ff_cold_slowrc and -17.7% at ss_cold_fastrc, and the RF gain runs from 19.65 dB (ff_cold_slowrc) to 22.49 dB. Three figures stay open. The law at those two crossings and in one sample at ss_cold (-17.1%) lies outside the 15% that the test mode's inversion of the measured law can take. The RF gain spreads 1.64 dB over the five corners against 1.5 dB, because the npn corner alone moves it by 0.8 dB at ss, 85 C (the bipolar models' fast against slow corner, in a small-signal run of the detector before its last retuning), and the tanks at a loaded Q of about 3 respond to it more than those at 2 did. The row detector_rf_gain is set to 21.0 to 22.5 dB, which ss_cold misses by 0.16 dB.
+
+Detector settling with the fundamental at its outputs
+-----------------------------------------------------
+
+With the detector above before its last retuning (tree of commit db0ab87 with the bench before that commit), the detector bench's settling read 3.9 ns, the end of its window, in 5 of the 10 mismatch samples at tt, and 1.03 to 1.21 ns in the others. In sample 10 the pair's mismatch leaves the 19.5 GHz fundamental on out minus ref at about 20 mV. ngspice's meas avg leaves out the part steps at the ends of a one-period window, which moved each window's average by up to 90 uV against a tolerance of 70 uV (0.1% of the step). The same waveform integrated over exact periods settles to within 6 uV 1.5 ns after the step. Filter capacitors of 38 and 150 fF on the pair's and replica's drains halved that error but slowed the settling at tt from 1.18 to 1.52 ns, so they were not kept. The bench now takes each window's average from the running integral at the window's two ends, and sample 10 reads 1.12 ns (commit db0ab87). On the final tree no sample settles later than 1.16 ns.
