@@ -23,8 +23,8 @@ xbuf2 vload g2 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
 xbuf3 vload g3 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
 xbuf4 vload g4 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
 
-* detector on vdet, inputs at the core output level
-bcm cm 0 v = max(v(vload) - 0.3, 0)
+* detector, inputs at the core outputs' level: vdd through the load's inductors
+bcm cm 0 v = v(vload)
 rp cm inp 30
 rn cm inn 30
 xdet inp inn vdet en out ref vdd_det 0 detector

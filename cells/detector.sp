@@ -11,7 +11,7 @@ xi2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xo1 np en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; mirror gates to vdd
 xo2 qb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; core bases to ground
 xo3 vr enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; rf tails off
-xo4 kick enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; start-up held off
+xo4 sense en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; start-up held off
 xo5 vb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; pair tail off
 
 * ptat core
@@ -27,11 +27,14 @@ xp1 qb np vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ; 20 uA, long against the drain v
 xp2 np np vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ; copy of xp1
 
 * start-up
-* kick sits near vdd while qb is dead, and xk3 then draws current from the
-* pmos diode into qb. Once qb is a vbe up, xk2 pulls kick to ground.
-xk1 kick enb vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 ; weak pull-up of about 1 uA, off with en low
-xk2 kick qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; sinks tens of uA against xk1
-xk3 np kick qb vss sg13_lv_nmos w=1u l=0.13u ng=1 ; kick device, off in the conducting state
+* The start-up senses the core's current, not a voltage on it: a mirror copy
+* feeds sense against a weak sink, and while the copy carries less than the
+* sink, xs3 pours current into the diode. A start-up that watched qb let go at
+* an nmos threshold, below the npn's conduction, and left the core dead at ss,
+* -40 C.
+xs1 sense np vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ; copy of xp1: 14 to 28 uA once the core runs
+xs2 sense en vss vss sg13_lv_nmos w=0.3u l=10u ng=1 ; weak sink of a few uA, off with en low
+xs3 qb sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; kick device, off once sense is up
 
 * tail references
 xp3 vr np vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; four xp1: 80 uA

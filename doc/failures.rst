@@ -388,3 +388,8 @@ Detector settling with the fundamental at its outputs
 -----------------------------------------------------
 
 With the detector above before its last retuning (tree of commit db0ab87 with the bench before that commit), the detector bench's settling read 3.9 ns, the end of its window, in 5 of the 10 mismatch samples at tt, and 1.03 to 1.21 ns in the others. In sample 10 the pair's mismatch leaves the 19.5 GHz fundamental on out minus ref at about 20 mV. ngspice's meas avg leaves out the part steps at the ends of a one-period window, which moved each window's average by up to 90 uV against a tolerance of 70 uV (0.1% of the step). The same waveform integrated over exact periods settles to within 6 uV 1.5 ns after the step. Filter capacitors of 38 and 150 fF on the pair's and replica's drains halved that error but slowed the settling at tt from 1.18 to 1.52 ns, so they were not kept. The bench now takes each window's average from the running integral at the window's two ends, and sample 10 reads 1.12 ns (commit db0ab87). On the final tree no sample settles later than 1.16 ns.
+
+Detector core left dead by its start-up
+---------------------------------------
+
+The PTAT core's first start-up watched qb: a weak pull-up held a kick node high until an nmos on qb pulled it down, and the kick device poured current from the pmos diode into qb meanwhile. The nmos let go once qb reached its threshold, below the npn's conduction, and the startup bench (signoff sim at tt, ss_cold and ff_cold on commit f93329d, with the inputs at the supply) read the core at 0.0001 uA at ss_cold after both supply ramps and 0.0016 uA at ff_cold after the 100 ns ramp (row detector_startup_current). From en rising the detector settled within 3 to 7 ns, but on 0.21 to 0.36 mA, the pair's tail alone, and row detector_start passed because it compares the supply current with its own final value. The start-up now senses the core's current: a copy of the mirror feeds a node against a weak sink, and while the copy carries less than the sink a pmos pours current into the diode. The core then reads 13.95 to 20.43 uA after every ramp, and from en rising the detector reaches 2.53 to 4.01 mA within 80 to 100 ns at tt, ss_cold and ff_cold, and 4.37 to 5.68 mA within 79 to 90 ns at the crossings ff_hot, ff_hot_slowrc and ss_cold_fastrc (signoff sim of the startup bench on both configurations). Row detector_on_current holds the final current so that a dead core fails.
