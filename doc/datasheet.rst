@@ -17,10 +17,11 @@ Block diagram
                 | qaf  |    +--------+          | I array + ref_i  |      |      | L||R |
                 |      |--->| buf_q  |--------->| Q array + ref_q  |      |      +------+
                 +------+    +--------+          +------------------+      +--> detector --> det_out, det_ref
-                   ^ vbuf qp,qn     dqp,dqn           ^ 80 gate lines
-                +------+                        +-----------+  g[39:0]  +------+
-                | bias |--> vdet                |  drivers  |<----------| ctrl |<-- phase[4:0], test, stride[1:0], clk, rst_n
-                +------+                        +-----------+           +------+--> state[4:0], reading[2:0], done
+                   ^ vbuf qp,qn     dqp,dqn           ^ 80 gate lines           ^ det_en
+                +------+                        +-----------+-----------------------+
+                | bias |                        |  drivers  |<-- g[39:0] --+------+ |<-- test
+                +------+                        +-----------+              | ctrl |<-- phase[4:0], test, stride[1:0], clk, rst_n
+                                                                           +------+--> state[4:0], reading[2:0], done
 
 Each steering array has 15 magnitude units and 4 reference units on each buffer drain. A unit is four NMOS switches, one from each buffer drain to each output, with exactly one switch on per drain. A unit is plus, minus, or cancelled into outp or into outn. The reference units of the I buffer (ref_i) and of the Q buffer (ref_q) stay cancelled except in the test-mode readings that use them.
 

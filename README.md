@@ -10,10 +10,11 @@ A test mode adds a fixed reference vector to the output and steps the states, so
              | qaf  |    +--------+          | I array + ref_i  |      |      | L||R |
              |      |--->| buf_q  |--------->| Q array + ref_q  |      |      +------+
              +------+    +--------+          +------------------+      +--> detector --> det_out, det_ref
-                ^ vbuf qp,qn     dqp,dqn           ^ 80 gate lines
-             +------+                        +-----------+  g[39:0]  +------+
-             | bias |--> vdet                |  drivers  |<----------| ctrl |<-- phase[4:0], test, stride[1:0], clk, rst_n
-             +------+                        +-----------+           +------+--> state[4:0], reading[2:0], done
+                ^ vbuf qp,qn     dqp,dqn           ^ 80 gate lines           ^ det_en
+             +------+                        +-----------+-----------------------+
+             | bias |                        |  drivers  |<-- g[39:0] --+------+ |<-- test
+             +------+                        +-----------+              | ctrl |<-- phase[4:0], test, stride[1:0], clk, rst_n
+                                                                        +------+--> state[4:0], reading[2:0], done
 ```
 
 The datasheet (doc/datasheet.rst) is the reference manual: pins, electrical characteristics at the five corners, curves, the path gain, the detector and the test mode, the Verilog-A model, the layouts, runs outside CI, CI time and the open items. doc/design_review.rst keeps the design review's faults and their covers, and doc/failures.rst the design failures with their causes and fixes.
