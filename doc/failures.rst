@@ -393,3 +393,8 @@ Detector core left dead by its start-up
 ---------------------------------------
 
 The PTAT core's first start-up watched qb: a weak pull-up held a kick node high until an nmos on qb pulled it down, and the kick device poured current from the pmos diode into qb meanwhile. The nmos let go once qb reached its threshold, below the npn's conduction, and the startup bench (signoff sim at tt, ss_cold and ff_cold on commit f93329d, with the inputs at the supply) read the core at 0.0001 uA at ss_cold after both supply ramps and 0.0016 uA at ff_cold after the 100 ns ramp (row detector_startup_current). From en rising the detector settled within 3 to 7 ns, but on 0.21 to 0.36 mA, the pair's tail alone, and row detector_start passed because it compares the supply current with its own final value. The start-up now senses the core's current: a copy of the mirror feeds a node against a weak sink, and while the copy carries less than the sink a pmos pours current into the diode. The core then reads 13.95 to 20.43 uA after every ramp, and from en rising the detector reaches 2.53 to 4.01 mA within 80 to 100 ns at tt, ss_cold and ff_cold, and 4.37 to 5.68 mA within 79 to 90 ns at the crossings ff_hot, ff_hot_slowrc and ss_cold_fastrc (signoff sim of the startup bench on both configurations). Row detector_on_current holds the final current so that a dead core fails.
+
+Detector law from readings in unit ratios
+-----------------------------------------
+
+The test-mode recovery first fitted the detector's law from three readings of state 0 that put the I array at 4, 15 and 19 units (ref_i alone, the shifter alone, both in phase), taking their powers to stand in the exact ratios 16 : 225 : 361. Without mismatch it helped where the law departs most (0.56 to 0.32 degrees RMS at ff_cold, testmode bench on the detector of commit 479c358), but on five fixed-seed mismatch samples at each of tt and ff_cold it recovered the phases within 0.79 to 3.22 degrees RMS against 0.81 to 1.93 degrees for the recovery that assumes a square law (make testmode-mismatch at commit 97c33c1). The switches' mismatch moves each unit's share of its buffer drain's current by a few percent, so ref_i and the shifter are not 4 and 15 units, and the fit took that error for a law of up to 27% at 19 units. The law is now measured without any ratio of the units: under a square law a state's cosine against ref_i and its cosine against ref_q, with the measured angle between the references, always give a point on the unit circle, so the recovery chooses the law r = u + a u^2 that puts every state's point closest to it. On the readings of the same ten runs this gives 0.74 to 1.76 degrees RMS, and 0.61 degrees at ff, 85 C, 1.26 V against 0.51 for the square law (thips/testmode.py applied to the runs' readings).

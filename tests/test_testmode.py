@@ -95,39 +95,44 @@ def test_inverted_q_path_reads_as_its_mirror_image():
     assert np.all(np.diff(np.unwrap(np.radians(recovered))) > 0)
 
 
-def test_law_units_are_those_of_state_0_and_ref_i():
-    assert testmode.law_units() == (4, 15, 19)
+def test_square_law_inverts_to_the_reading_itself():
+    assert testmode.invert_law([0.5, 2.0], 0.0) == pytest.approx([0.5, 2.0])
 
 
-def test_fitted_law_has_the_departure_it_was_made_with():
-    p = np.array([16.0, 225.0, 361.0])
-    k, m = testmode.fit_law(*(3e-3 * p - 1e-6 * p ** 2))
-    assert k == pytest.approx(3e-3, rel=1e-9)
-    assert m == pytest.approx(-1e-6, rel=1e-9)
-    assert testmode.law_departure_pct(k, m) == pytest.approx(-100 * 1e-6 * 361 / 3e-3, rel=1e-9)
-    assert testmode.invert_law(3e-3 * 100 - 1e-6 * 100 ** 2, k, m) == pytest.approx(100.0, rel=1e-9)
-
-
-def test_square_law_inverts_to_the_reading_over_its_gain():
-    assert testmode.invert_law([0.5, 2.0], 2.0, 0.0) == pytest.approx([0.25, 1.0])
+def test_inverted_law_gives_back_the_power():
+    power = np.array([0.1, 1.0, 3.0])
+    assert testmode.invert_law(power + 0.05 * power ** 2, 0.05) == pytest.approx(power, rel=1e-12)
 
 
 def test_a_reading_beyond_the_laws_peak_is_refused():
     with pytest.raises(ValueError):
-        testmode.invert_law(1.0, 1.0, -1.0)
+        testmode.invert_law(1.0, -1.0)
 
 
-@pytest.mark.parametrize("law", [-0.12, 0.08])
-def test_the_fitted_law_removes_a_compressed_or_expanded_detector(law):
+@pytest.mark.parametrize("law", [-0.12, 0.0, 0.08, 0.2])
+def test_the_measured_law_removes_a_compressed_or_expanded_detector(law):
     sequence = pass_readings(PHASES, law=law)
-    square, _ = testmode.recover(*testmode.split_pass(sequence), law=False)
+    dark, references, states = testmode.split_pass(sequence)
+    fitted, _ = testmode.recover(dark, references, states)
+    assert testmode.error_rms(fitted, PHASES) == pytest.approx(0.0, abs=0.01)
+    departure = testmode.law_departure_pct(dark, states, testmode.fit_law(dark, references, states))
+    largest = max(abs(15 * np.exp(1j * math.radians(p)) + 4 * 1.1 * np.exp(1j * math.radians(BETA))) ** 2
+                  for p in PHASES)
+    assert departure == pytest.approx(100 * law * largest / 19 ** 2, abs=0.2)
+    if law:
+        square, _ = testmode.recover(dark, references, states, law=False)
+        assert testmode.error_rms(square, PHASES) > 0.3
+
+
+def test_the_law_needs_no_ratio_of_the_units():
+    # references and states off their code-table sizes, as unit mismatch leaves them
+    sequence = pass_readings(PHASES, shifter=14.2, reference=4.3, law=0.15)
     fitted, _ = testmode.recover(*testmode.split_pass(sequence))
-    assert testmode.error_rms(square, PHASES) > 0.3
-    assert testmode.error_rms(fitted, PHASES) == pytest.approx(0.0, abs=1e-6)
+    assert testmode.error_rms(fitted, PHASES) == pytest.approx(0.0, abs=0.01)
 
 
-def test_a_pass_whose_law_readings_are_dark_fails():
+def test_a_pass_without_a_geometry_fails():
     sequence = pass_readings(PHASES)
-    sequence[2] = sequence[0] - 1e-3
+    sequence[1] = sequence[0] + 1e-9
     with pytest.raises(ValueError):
         testmode.recover(*testmode.split_pass(sequence))

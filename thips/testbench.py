@@ -226,7 +226,8 @@ def main():
         print(f"state {code:2d}: recovered {found:8.2f} deg, ac {expected:8.2f} deg")
     print(f"reference_angle_deg = {beta:.3f}")
     # the detector's law as the pass measures it, and the recovery that assumes a square law
-    print(f"pass_law_pct = {testmode.law_departure_pct(*testmode.pass_law(dark, states)):.3f}")
+    law = testmode.fit_law(dark, references, states)
+    print(f"pass_law_pct = {testmode.law_departure_pct(dark, states, law):.3f}")
     square, _ = testmode.recover(dark, references, states, law=False)
     print(f"phase_error_square_law_rms_deg = {testmode.error_rms(square, ac_phases):.4f}")
     print(f"phase_error_rms_deg = {testmode.error_rms(recovered, ac_phases):.4f}")

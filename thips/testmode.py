@@ -33,72 +33,93 @@ def reference_angle_deg(ref_i, ref_q, both):
     return math.degrees(math.acos(value))
 
 
-def law_units():
-    """Amplitudes of the I array in units in three readings of state 0: ref_i alone, the shifter alone,
-    and both together. Every unit is alike and both come from the I buffer's drains, so the three
-    stand in exact ratios and the last is the sum of the first two."""
-    shifter, q = codetable.weights(0)
-    if q != 0:
-        raise ValueError("state 0 is not on the I axis")
-    reference = sum(codetable.HALF_GROUP_UNITS[h] for h in codetable.REFERENCE_HALF_GROUPS)
-    return reference, shifter, shifter + reference
+# bounds of the law's shape, a r_max: -0.24 keeps the inversion real, 1 is a reading
+# twice the square law's at its largest
+LAW_SHAPE_BOUNDS = (-0.24, 1.0)
+LAW_GRID = 125
+LAW_REFINEMENTS = 60
 
 
-def fit_law(ref_i, shifter, with_i):
-    """(k, m) of the reading law r = k p + m p^2, p the power in units squared, by least squares on
-    r / p = k + m p over the three readings of law_units."""
-    p = np.array(law_units(), dtype=float) ** 2
-    r = np.array([ref_i, shifter, with_i], dtype=float)
-    if not np.all(np.isfinite(r)) or np.any(r <= 0):
-        raise ValueError("the law readings must be finite and above dark")
-    m, k = np.polyfit(p, r / p, 1)
-    if k <= 0:
-        raise ValueError(f"the fitted law has a gain of {k:.3g}, not above zero")
-    return k, m
-
-
-def invert_law(readings, k, m):
-    """Power in units squared of each reading under r = k p + m p^2, on the branch that meets
-    zero at zero."""
+def invert_law(readings, a):
+    """Power, in the units of the readings, of each reading under r = u + a u^2, on the branch that
+    meets zero at zero."""
     readings = np.asarray(readings, dtype=float)
-    discriminant = k * k + 4 * m * readings
+    discriminant = 1 + 4 * a * readings
     if np.any(discriminant <= 0):
-        raise ValueError("a reading lies beyond the fitted law's largest value")
-    return 2 * readings / (k + np.sqrt(discriminant))
+        raise ValueError("a reading lies beyond the law's largest value")
+    return 2 * readings / (1 + np.sqrt(discriminant))
 
 
-def pass_law(dark, states):
-    """(k, m) of the reading law from a pass: state 0's shifter and shifter+ref_i readings, and ref_i
-    averaged over the states."""
-    shifter, ref_i, with_i, _, _ = powers(states, dark).T
-    return fit_law(ref_i.mean(), shifter[0], with_i[0])
+def geometry(shifter, ref_i, with_i, ref_q, with_q, both):
+    """c_i, the sine against ref_i that c_q and beta give, and beta in radians, from powers."""
+    beta = math.radians(reference_angle_deg(ref_i.mean(), ref_q.mean(), both))
+    c_i = cosine(with_i, shifter, ref_i)
+    c_q = cosine(with_q, shifter, ref_q)
+    return c_i, (c_q - c_i * math.cos(beta)) / math.sin(beta), beta
 
 
-def law_departure_pct(k, m):
-    """Departure of the fitted law from the square law at the largest law reading, in %."""
-    return 100 * m * law_units()[2] ** 2 / k
+def circle_residual(dark, references, states, a):
+    """Sum over the states of (|(c_i, s_i)| - 1)^2 with every reading taken through the law a."""
+    readings = [invert_law(values, a) for values in powers(states, dark).T]
+    both = invert_law(powers([references], dark)[0], a)
+    c_i, s_i, _ = geometry(*readings, both)
+    return float(np.sum((np.hypot(c_i, s_i) - 1) ** 2))
+
+
+def fit_law(dark, references, states):
+    """The shape a of the law r = u + a u^2 that puts every state's two cosines on the unit circle.
+
+    Under a square law the cosine of a state against ref_i and the one against ref_q, with the
+    measured angle between the references, give a point on the unit circle whatever the vectors
+    are, so the law is measured without assuming any ratio of the arrays' units. A grid over
+    a r_max, then golden-section steps about its best point.
+    """
+    largest = float(np.max(powers(states, dark)))
+
+    def cost(shape):
+        try:
+            return circle_residual(dark, references, states, shape / largest)
+        except ValueError:
+            return math.inf
+
+    low, high = LAW_SHAPE_BOUNDS
+    grid = np.linspace(low, high, LAW_GRID)
+    costs = [cost(shape) for shape in grid]
+    best = int(np.argmin(costs))
+    if not math.isfinite(costs[best]):
+        raise ValueError("no law within its bounds gives the readings a geometry")
+    left, right = grid[max(best - 1, 0)], grid[min(best + 1, LAW_GRID - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(LAW_REFINEMENTS):
+        inner_left = right - ratio * (right - left)
+        inner_right = left + ratio * (right - left)
+        if cost(inner_left) <= cost(inner_right):
+            right = inner_right
+        else:
+            left = inner_left
+    return (left + right) / 2 / largest
+
+
+def law_departure_pct(dark, states, a):
+    """Departure of the law a from the square law at the pass's largest reading, in %."""
+    largest = float(np.max(powers(states, dark)))
+    return 100 * (largest / invert_law(largest, a) - 1)
 
 
 def recover(dark, references, states, law=True):
     """Phases (degrees) of the states against ref_i, and the angle between the references.
 
-    states holds, for each state, the readings shifter, ref_i, shifter+ref_i, ref_q, shifter+ref_q,
-    the first of them state 0. With law, each reading is first taken through the detector's law as
-    fitted from state 0's shifter, ref_i (averaged over the states) and shifter+ref_i readings.
+    states holds, for each state, the readings shifter, ref_i, shifter+ref_i, ref_q, shifter+ref_q.
+    With law, every reading is first taken through the detector's law as fit_law measures it.
     """
     states = np.asarray(states, dtype=float)
     if states.ndim != 2 or states.shape[1] != 5 or len(states) == 0:
         raise ValueError("each state needs exactly five readings")
-    shifter, ref_i, with_i, ref_q, with_q = powers(states, dark).T
-    both = powers([references], dark)[0]
-    if law:
-        k, m = pass_law(dark, states)
-        shifter, ref_i, with_i, ref_q, with_q, both = (
-            invert_law(values, k, m) for values in (shifter, ref_i, with_i, ref_q, with_q, both))
-    beta = math.radians(reference_angle_deg(ref_i.mean(), ref_q.mean(), both))
-    c_i = cosine(with_i, shifter, ref_i)
-    c_q = cosine(with_q, shifter, ref_q)
-    phases = np.degrees(np.arctan2(codetable.Q_SENSE * (c_q - c_i * math.cos(beta)) / math.sin(beta), c_i))
+    a = fit_law(dark, references, states) if law else 0.0
+    readings = [invert_law(values, a) for values in powers(states, dark).T]
+    both = invert_law(powers([references], dark)[0], a)
+    c_i, s_i, beta = geometry(*readings, both)
+    phases = np.degrees(np.arctan2(codetable.Q_SENSE * s_i, c_i))
     return wrap(phases), math.degrees(beta)
 
 
