@@ -346,7 +346,7 @@ The clock period must be 2 ns or longer. The gate word changes 0.12 to 0.17 ns a
 Recovery
 ~~~~~~~~
 
-Each reading less the dark reading is first taken through the detector's law as the pass itself measures it. State 0, which every pass holds, lies on the I axis with 15 units, and ref_i is 4 units of the same array, so three of its readings put the I array at 4 units (ref_i alone, averaged over the states), 15 units (the shifter alone) and 19 units (both, in phase). Every unit is alike and all three come from the I buffer's drains, so their powers stand in the exact ratios 16 : 225 : 361, and a law r = k p + m p^2 in the unit power p is fitted to them by least squares on r/p = k + m p. Every reading is then mapped to its power on the branch of that law that meets zero at zero, p = 2r / (k + sqrt(k^2 + 4 m r)), and a reading beyond the law's peak is refused. The pass needs no reading of its own for this, so it keeps its length. The testmode bench prints the fitted law's departure from the square law at 19 units (pass_law_pct) and the error of the recovery that assumes a square law (phase_error_square_law_rms_deg) beside the row's figure.
+Each reading less the dark reading is taken through the detector's law, as the pass itself measures it, and then as the power of the vector sum at the outputs. The law is taken as r = u + a u^2, where r is the reading above dark and u the power in the same units, and each reading is mapped to u = 2r / (1 + sqrt(1 + 4 a r)). Under a square law (a = 0) a state's cosine against ref_i and its cosine against ref_q, with the measured angle between the references, always give a point on the unit circle, whatever the vectors' sizes. The recovery therefore chooses the a that puts every state's point closest to the circle (a grid over a times the largest reading from -0.24 to 1, then golden-section steps), and needs no reading of its own and no ratio of the arrays' units, which mismatch moves by a few percent. The testmode bench prints the measured law's departure from the square law at the pass's largest reading (pass_law_pct) and the error of the recovery that assumes a square law (phase_error_square_law_rms_deg) beside the row's figure.
 
 A power at or below zero is refused. For a state with powers P_s (shifter), P_i (ref_i), P_si (shifter and ref_i), P_q (ref_q) and P_sq (shifter and ref_q), the cosines of the state's angle against each reference are::
 
@@ -852,7 +852,7 @@ The 2 ps step bounds nearly every time point (45500 of 46227), no point is rejec
 Runs outside CI
 ---------------
 
-Make targets run what is too long for CI, and their results are recorded here, failures too. ``make crossings`` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), and ``make testmode-mismatch`` runs the testmode bench on five mismatch samples at tt (records/testmode_mismatch.toml). ``make model-records`` makes the model's records (see Verilog-A model). ``make noise-figure`` runs the noise bench at the five corners and writes records/noise_figure.txt, ``make noise-split`` writes each block's share of the output noise at tt (records/noise_split.txt), ``make transient-convergence`` writes the convergence run of Transient accuracy (records/transient_convergence.txt), and ``make detector-law`` runs the detector's law sweep (1 to 24 mV) at the five corners. Each record file names the target and the commit that made it, and what was simulated. ``make datasheet-plots RUN=... RUN_NAME=...`` draws the datasheet's curves in doc/ from the folders of a run and of the noise and law runs, and ``make datasheet-tables RUN=... RUN_NAME=...`` writes the tables of electrical characteristics (doc/datasheet_figures.rst) from a run's folder and records/noise_figure.txt.
+Make targets run what is too long for CI, and their results are recorded here, failures too. ``make crossings`` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), ``make testmode-mismatch`` runs the testmode bench on five fixed-seed mismatch samples at each of tt and ff_cold (records/testmode_mismatch.toml, record records/testmode_mismatch.txt), ``make testmode-crossing`` runs it at ff, 85 C, 1.26 V with fast passives (records/testmode_crossing.txt), and ``make testmode-convergence`` writes the pass's convergence run (records/testmode_convergence.txt, see Transient accuracy). A failed run is written into its record as failed. ``make model-records`` makes the model's records (see Verilog-A model). ``make noise-figure`` runs the noise bench at the five corners and writes records/noise_figure.txt, ``make noise-split`` writes each block's share of the output noise at tt (records/noise_split.txt), ``make transient-convergence`` writes the convergence run of Transient accuracy (records/transient_convergence.txt), and ``make detector-law`` runs the detector's law sweep (1 to 24 mV) at the five corners. Each record file names the target and the commit that made it, and what was simulated. ``make datasheet-plots RUN=... RUN_NAME=...`` draws the datasheet's curves in doc/ from the folders of a run and of the noise and law runs, and ``make datasheet-tables RUN=... RUN_NAME=...`` writes the tables of electrical characteristics (doc/datasheet_figures.rst) from a run's folder and records/noise_figure.txt.
 
 The crossings, from ``make crossings`` at commit 788887d, whose circuit is that of the CI run of commit ad48872 (records/crossings.toml, schematic arrays): ff at 85 C and 1.14 V with slow passives (ff_hot_slowrc), ff at 85 C and 1.26 V with fast passives (ff_hot, where the detector's current and gain are highest), ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
 
