@@ -854,7 +854,7 @@ Runs outside CI
 
 Make targets run what is too long for CI, and their results are recorded here, failures too. ``make crossings`` runs the vga, qaf, power, detector and startup benches at the crossings of the specification's ranges (records/crossings.toml), ``make testmode-mismatch`` runs the testmode bench on five fixed-seed mismatch samples at each of tt and ff_cold (records/testmode_mismatch.toml, record records/testmode_mismatch.txt), ``make testmode-crossing`` runs it at ff, 85 C, 1.26 V with fast passives (records/testmode_crossing.txt), and ``make testmode-convergence`` writes the pass's convergence run (records/testmode_convergence.txt, see Transient accuracy). A failed run is written into its record as failed. ``make model-records`` makes the model's records (see Verilog-A model). ``make noise-figure`` runs the noise bench at the five corners and writes records/noise_figure.txt, ``make noise-split`` writes each block's share of the output noise at tt (records/noise_split.txt), ``make transient-convergence`` writes the convergence run of Transient accuracy (records/transient_convergence.txt), and ``make detector-law`` runs the detector's law sweep (1 to 24 mV) at the five corners. Each record file names the target and the commit that made it, and what was simulated. ``make datasheet-plots RUN=... RUN_NAME=...`` draws the datasheet's curves in doc/ from the folders of a run and of the noise and law runs, and ``make datasheet-tables RUN=... RUN_NAME=...`` writes the tables of electrical characteristics (doc/datasheet_figures.rst) from a run's folder and records/noise_figure.txt.
 
-The crossings, from ``make crossings`` at commit 788887d, whose circuit is that of the CI run of commit ad48872 (records/crossings.toml, schematic arrays): ff at 85 C and 1.14 V with slow passives (ff_hot_slowrc), ff at 85 C and 1.26 V with fast passives (ff_hot, where the detector's current and gain are highest), ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
+The crossings, from ``make crossings`` at commit 1e24534 (records/crossings.toml, schematic arrays): ff at 85 C and 1.14 V with slow passives (ff_hot_slowrc), ff at 85 C and 1.26 V with fast passives (ff_hot, where the detector's current is highest), ss at -40 C and 1.14 V with fast passives, ff at -40 C and 1.26 V with slow passives, and sf and fs at 27 C and 1.2 V with typical passives.
 
 .. list-table::
    :header-rows: 1
@@ -872,7 +872,7 @@ The crossings, from ``make crossings`` at commit 788887d, whose circuit is that 
      - 0.34
      - 0.39
      - 0.34
-     - 0.36
+     - 0.35
      - 0.39
    * - vga: RMS gain error (dB)
      - 0.24
@@ -882,25 +882,25 @@ The crossings, from ``make crossings`` at commit 788887d, whose circuit is that 
      - 0.24
      - 0.24
    * - vga: smallest saturation margin at -20 dBm (mV)
-     - 216
-     - 257
-     - 145
-     - 302
-     - 206
-     - 236
+     - 216.3
+     - 257.3
+     - 144.5
+     - 302.2
+     - 205.5
+     - 236.2
    * - vga: smallest saturation margin at -12 dBm (mV)
-     - 159
-     - 198
-     - 87
-     - 243
-     - 148
-     - 177
+     - 158.6
+     - 197.8
+     - 86.8
+     - 242.9
+     - 147.5
+     - 177.2
    * - qaf: quadrature error (deg)
      - -4.12
      - 0.41
      - -1.75
      - -0.93
-     - 1.87
+     - 1.86
      - 0.80
    * - qaf: I/Q balance (dB)
      - -0.06
@@ -916,13 +916,20 @@ The crossings, from ``make crossings`` at commit 788887d, whose circuit is that 
      - -14.6
      - -18.2
      - -18.3
-   * - power: supply (mW)
-     - 15.4
-     - 24.0
-     - 10.9
-     - 15.3
-     - 14.6
-     - 15.7
+   * - power: supply in normal mode (mW)
+     - 9.1
+     - 14.3
+     - 7.1
+     - 10.2
+     - 8.9
+     - 9.8
+   * - power: supply in test mode (mA)
+     - 12.4
+     - 17.0
+     - 9.3
+     - 11.2
+     - 11.4
+     - 12.2
    * - power: bias reference (uA)
      - 79.7
      - 111.3
@@ -938,54 +945,54 @@ The crossings, from ``make crossings`` at commit 788887d, whose circuit is that 
      - 7.05
      - 7.74
    * - detector: reading above dark for 2.39 mV (mV)
-     - 0.86
-     - 1.24
-     - 1.22
-     - 1.44
-     - 1.79
-     - 1.75
-   * - detector: square law at 19.0 mV (%)
-     - -15.8
-     - -27.7
-     - -12.8
-     - +5.5
-     - -8.2
-     - -7.8
-   * - detector: settling (ns)
-     - 2.06
-     - 1.95
-     - 1.72
-     - 1.93
+     - 0.62
+     - 0.77
+     - 1.17
+     - 1.02
+     - 1.04
      - 0.98
-     - 1.67
+   * - detector: square law at 19.0 mV (%)
+     - 3.1
+     - -2.1
+     - -17.7
+     - 20.1
+     - -4.5
+     - 2.9
+   * - detector: settling (ns)
+     - 1.03
+     - 0.93
+     - 0.86
+     - 1.27
+     - 1.05
+     - 1.14
    * - detector: RF gain to the pair (dB)
-     - 21.2
-     - 24.2
-     - 20.7
-     - 20.7
-     - 22.8
-     - 22.8
+     - 20.48
+     - 21.96
+     - 21.34
+     - 19.65
+     - 21.86
+     - 21.43
    * - detector: reading over output noise
-     - 29.8
-     - 44.2
-     - 50.1
-     - 49.8
-     - 57.9
-     - 58.1
+     - 27.2
+     - 33.0
+     - 57.5
+     - 38.3
+     - 45.4
+     - 41.4
    * - detector: supply (mA)
-     - 5.53
-     - 7.67
-     - 3.31
-     - 4.01
-     - 4.69
-     - 4.89
+     - 4.37
+     - 5.68
+     - 3.09
+     - 3.07
+     - 3.96
+     - 4.06
    * - startup: settling after a 100 ns ramp (ns)
-     - 82
-     - 67
-     - 27
-     - 0
-     - 57
-     - 58
+     - 75.0
+     - 60.3
+     - 22.9
+     - 0.0
+     - 51.9
+     - 51.9
    * - startup: bias core current (uA)
      - 22.6
      - 32.0
@@ -993,15 +1000,29 @@ The crossings, from ``make crossings`` at commit 788887d, whose circuit is that 
      - 18.7
      - 20.9
      - 20.4
-   * - startup: detector reference current (uA)
-     - 14.9
-     - 19.1
-     - 10.2
-     - 10.5
-     - 13.2
-     - 13.3
+   * - startup: detector core current (uA)
+     - 22.3
+     - 27.5
+     - 17.0
+     - 14.5
+     - 20.5
+     - 20.4
+   * - startup: detector off (uA)
+     - 0.858
+     - 0.883
+     - 0.000
+     - 0.003
+     - 0.008
+     - 0.039
+   * - startup: detector start from en (ns)
+     - 90
+     - 79
+     - 89
+     - 89
+     - 86
+     - 86
 
-Every block works at every crossing: the arrays keep their current spread at picoamperes, the bias and the detector start, and the vga, qaf and floor figures stay inside their rows' limits. The detector misses at the crossings as at the corners, and worse: at ff_hot it draws 7.67 mA against the 6 mA of row detector_current and departs from the square law by -27.7%, and at ff_hot_slowrc its reading is 29.8 times its noise at the level of ss_cold. The supply power at ff_hot is 24.0 mW, against the specification's 24 mW, which holds at tt only (15.1 mW), with the detector on. The testmode bench at ff_hot stops with "timestep too small" with the tuned load (doc/failures.rst, "Test-mode pass at the ff hot crossing with the tank"); these items stand in signoff/pending (review_34).
+Every block works at every crossing: the arrays keep their current spread at picoamperes, the bias and the detector start from a supply ramp and from en, the detector draws under 1 uA off, and the vga, qaf, floor, settling and detector current figures stay inside their rows' limits. The detector's square law departs by -17.7% at ss_cold_fastrc and +20.1% at ff_cold_slowrc, and its RF gain runs from 19.65 dB (ff_cold_slowrc) to 21.96 dB (ff_hot), 2.3 dB apart against the 1.5 dB that row detector_rf_gain allows over the corners. At ff_hot_slowrc its reading at the level of ss_cold is 27.2 times its noise, below the 30 that row testmode_noise holds for the test mode's own smallest reading. The supply at ff_hot is 14.3 mW in normal mode and 17.0 mA in test mode, against the 24 mW and 15 mA that hold at tt. The testmode bench at ff_hot, from ``make testmode-crossing``, is given under Test mode.
 
 The testmode bench on five fixed-seed mismatch samples at tt, from ``make testmode-mismatch`` at commit eff56cd (schematic), met the testmode row in every sample:
 
