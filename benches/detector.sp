@@ -3,11 +3,11 @@ detector at the core outputs: dark, floor, square law, settling and output noise
 .include ../cells/detector.sp
 
 * Amplitudes are peak differential at the core outputs at -20 dBm, from the ac
-* bench's mean gain at the corners of lowest and highest path gain. small is a
-* reference alone at ss_cold (-13.97 dB): 4/15 of 8.95 mV. large is the largest
-* test-mode reading, shifter and reference in phase at ff_cold (-9.48 dB): 19/15
-* of 15.0 mV.
-.param small=2.39m large=19.0m freq=19.5g edge=20p
+* bench's mean gain at the corners of lowest and highest path gain in the CI run
+* of commit ac65fd8. small is a reference alone at ss_cold (-13.87 dB): 4/15 of
+* 9.05 mV. large is the largest test-mode reading, shifter and reference in phase
+* at ff_cold (-9.34 dB): 19/15 of 15.25 mV.
+.param small=2.41m large=19.3m freq=19.5g edge=20p
 .param tsmall=3n tlarge=6n tback=10n tstop=13n
 .csparam small={small} large={large} freq={freq} tsmall={tsmall} tlarge={tlarge} tback={tback} tstop={tstop}
 

@@ -3,7 +3,7 @@ detector law at the core outputs: reading above dark against the peak differenti
 .include ../cells/detector.sp
 
 * Ten levels of 3.5 ns from 1 to 24 mV peak differential, which span the
-* test-mode readings (2.39 mV for a reference alone at ss_cold, 19.0 mV for the
+* test-mode readings (about 2.4 mV for a reference alone at ss_cold, 19 mV for the
 * largest at ff_cold). Each is read over 20 periods that end 50 ps before the
 * next step, 2.4 ns after its own, past the detector's settling at every corner.
 .param freq=19.5g edge=20p first=3n dwell=3.5n

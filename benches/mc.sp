@@ -23,6 +23,12 @@ vtest test 0 0
 * so the hot corners still need gmin stepping.
 .nodeset v(xdut.det_en)=0
 
+* Straight to gmin stepping: with the detector's PTAT core and its first stage's
+* bases at vdd even while it is off, every sample at ss_cold fails Newton's 300
+* iterations at every word and then steps gmin anyway (doc/failures.rst, "Gmin
+* stepping of the mc samples with the PTAT detector").
+.option noopiter
+
 xdut rfin_p rfin_n rfout_p rfout_n
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39
 + det_out det_ref test vdd vss thips

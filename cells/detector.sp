@@ -34,7 +34,7 @@ xp2 np np vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ; copy of xp1
 * -40 C.
 xs1 sense np vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ; copy of xp1: 14 to 28 uA once the core runs
 xs2 sense en vss vss sg13_lv_nmos w=0.3u l=10u ng=1 ; weak sink of a few uA, off with en low
-xs3 qb sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; kick device, off once sense is up
+xs3 qb sense vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; kick device of some tens of uA, off once sense is up; a short one poured mA into the diode and stopped ngspice at 85 C
 
 * tail references
 xp3 vr np vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; four xp1: 80 uA

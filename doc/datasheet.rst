@@ -341,7 +341,7 @@ A pass therefore holds 2 + 5 x 32/s readings: 42 readings for stride 2 (8 states
 Timing
 ~~~~~~
 
-The clock period must be 2 ns or longer. The gate word changes 0.12 to 0.17 ns after the rising edge over the corners (clock_to_gate_ns of the testmode bench), and the detector then settles to 0.1% of an amplitude step in 1.11 to 1.63 ns (detector bench), both in the CI run of commit ad48872. The 1.5 ns allowed for settling is exceeded at ss_cold, and the item is open. Before the first edge of a pass the tester waits with test high for the detector to settle; the testmode bench holds test high from its operating point. The testmode bench runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
+The clock period must be 2 ns or longer. The gate word changes CLOCKFIG ns after the rising edge over the corners (clock_to_gate_ns of the testmode bench), and the detector then settles to 0.1% of an amplitude step in 0.87 to 1.31 ns (detector bench), both in the CI run of commit CIREF. The detector starts when test rises. Its supply current reaches its final value within 1% in STARTFIG ns at the corners and within 79 to 90 ns at the crossings (startup bench, from en rising with the supply up), so the tester must hold test high for 1 us before the first edge of a pass, the limit of row detector_start. The testmode bench holds test high from its operating point. It runs a pass at a 2 ns period with -20 dBm at the input and takes each reading as the mean of det_out - det_ref over nine whole RF periods (0.46 ns) that end 50 ps before the next rising edge. A tester reads det_out - det_ref before each rising edge. Only the 2 ns period has been simulated.
 
 Recovery
 ~~~~~~~~
@@ -368,7 +368,7 @@ Reading bandwidth and noise
 
 The detector output noise between det_out and det_ref is an estimate from .noise at the operating point, integrated from 1 Hz to 10 kHz with flicker noise included, since the devices are silent in the transient pass. It is 25.5 to 34.7 uV rms over the corners, against a smallest reading above dark of 0.87 to 6.20 mV, a ratio of at least 34.3 (row testmode_noise, at least 30, CI run of commit ad48872). The band stands for a tester's meter that integrates each reading for 50 us or longer and compares it with the dark reading of the same pass. Such a tester would hold clk between edges for as long as its meter needs, which has not been simulated. The recovered phase errors in the tables above come from noiseless transients, so they hold no noise.
 
-Under mismatch the dark reading stays between -16.2 and -0.8 mV (detector bench, 10 samples at each of ss_cold, tt and ff_cold, CI run of commit ad48872), and the pass subtracts it. The testmode bench on five mismatch samples at tt gave recovered phase errors of 0.53 to 1.67 degrees RMS with the first-cut resistive load (``make testmode-mismatch`` at commit eff56cd, schematic arrays); it has not been run with the tuned load.
+Under mismatch the pass subtracts the dark reading of its own. The testmode bench on five fixed-seed mismatch samples at each of tt and ff_cold (``make testmode-mismatch`` at commit 1e24534, records/testmode_mismatch.txt, vga_core extracted) recovered the phases within 0.74 to 1.41 degrees RMS at tt and 0.81 to 1.76 degrees at ff_cold, against 4. The law that the recovery measured in those samples departs from the square law by -0.4 to +13.2% at the pass's largest reading, and the recovery that assumes a square law gave 0.81 to 1.93 degrees on the same readings. At ff, 85 C and 1.26 V with fast passives (``make testmode-crossing`` at commit 1e24534, records/testmode_crossing.txt, schematic arrays) it recovered 0.61 degrees RMS.
 
 Limits of the test mode
 ~~~~~~~~~~~~~~~~~~~~~~~

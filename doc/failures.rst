@@ -398,3 +398,13 @@ Detector law from readings in unit ratios
 -----------------------------------------
 
 The test-mode recovery first fitted the detector's law from three readings of state 0 that put the I array at 4, 15 and 19 units (ref_i alone, the shifter alone, both in phase), taking their powers to stand in the exact ratios 16 : 225 : 361. Without mismatch it helped where the law departs most (0.56 to 0.32 degrees RMS at ff_cold, testmode bench on the detector of commit 479c358), but on five fixed-seed mismatch samples at each of tt and ff_cold it recovered the phases within 0.79 to 3.22 degrees RMS against 0.81 to 1.93 degrees for the recovery that assumes a square law (make testmode-mismatch at commit 97c33c1). The switches' mismatch moves each unit's share of its buffer drain's current by a few percent, so ref_i and the shifter are not 4 and 15 units, and the fit took that error for a law of up to 27% at 19 units. The law is now measured without any ratio of the units: under a square law a state's cosine against ref_i and its cosine against ref_q, with the measured angle between the references, always give a point on the unit circle, so the recovery chooses the law r = u + a u^2 that puts every state's point closest to it. On the readings of the same ten runs this gives 0.74 to 1.76 degrees RMS, and 0.61 degrees at ff, 85 C, 1.26 V against 0.51 for the square law (thips/testmode.py applied to the runs' readings).
+
+Gmin stepping of the mc samples with the PTAT detector
+------------------------------------------------------
+
+With the detector of the PTAT core merged, off in the mc deck, every one of the 40 samples at ss_cold failed Newton's 300 iterations at every word and then stepped gmin, and mc took 42.2 minutes summed over its runs in CI (CI run of commit ac65fd8) against 15.4 minutes before. The first stage's bases now sit at vdd through outp and outn even while the detector is off, and the core has two stable states. The mc deck again goes straight to gmin stepping (noopiter), which ends on the same operating point: three samples at ss_cold took 16 s each, in parallel (signoff sim of the mc bench with three samples).
+
+Detector start-up stopping ngspice at 85 C
+-------------------------------------------
+
+The start-up that senses the core's current first used a 1 by 0.13 um pmos as its kick device, which poured about a milliampere into the core's unit npn13G2 when en rose. At ss_hot_fastrc the startup bench then stopped with "Timestep too small" in that npn 0.5 ns after en rose, after both supply ramps, so none of its rows had a value there (CI run of commit ac65fd8). The kick device is now 1 by 1 um, some tens of microamperes. The startup bench meets every row at the five corners, with the detector reaching its final current 85 to 107 ns after en rises (signoff sim of the startup bench at the five corners).

@@ -96,7 +96,7 @@ def test_a_missed_row_says_so(tmp_path):
     write_run(tmp_path, law_at_ff_cold=-13.0)
     out = tmp_path / "figures.rst"
     datasheet.main([str(tmp_path), "run A", str(tmp_path / "noise.txt"), "noise run B", str(out)])
-    row = cells(out.read_text(), "Detector departure from square law at 19.0 mV peak differential")
+    row = cells(out.read_text(), "Detector departure from square law at 19.3 mV peak differential")
     assert row[:5] == ["-13.0", "0.4", "ff_cold", "-5 to 5, missed", "%"]
 
 
