@@ -119,11 +119,11 @@ The RF input is a 19.5 GHz tone from a 100 ohm differential source, and the outp
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, the figures come from the CI run of commit ad48872 (``.ci/run`` in a fresh clone, ``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows; "missed" marks a row that stands in signoff/pending (see Open items). The noise figure comes from ``make noise-figure`` at commit a62f4e4, whose signal path is that of the CI run with the detector before its gain cut. The noise bench at tt on the circuit of the CI run reads 17.57 dB for state 0 and 18.37 dB for the worst state, against the record's 17.59 and 18.39 dB (``signoff sim`` of the noise bench at commit 85bfd4e). The Source column gives what each row's bench simulated in that run, read from its netlist. ``make datasheet-tables`` writes these tables (thips/datasheet.py) from the run's folder and the noise record.
+Unless a row says otherwise, the figures come from the CI run of commit cb11915 (``.ci/run`` in a fresh clone, ``signoff run`` on signoff/thips.toml), and each is the least and the greatest over the five corners, with the corner of the worst value. The limits are those of the specification and of the project's own rows; "missed" marks a row that stands in signoff/pending (see Open items). The noise figure comes from ``make noise-figure`` on the circuit of that commit (records/noise_figure.txt, whose header reads cb11915-dirty because the tree held uncommitted changes to documents). The Source column gives what each row's bench simulated in that run, read from its netlist. ``make datasheet-tables`` writes these tables (thips/datasheet.py) from the run's folder and the noise record.
 
 .. include:: datasheet_figures.rst
 
-In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.45 to 1.23 degrees, the RMS gain error from 0.23 to 0.28 dB, and the mean gain from -14.54 to -13.31 dB with a sigma of 0.30 dB (CI run of commit ad48872). One sample of the 40 falls 0.04 dB under the -14.5 dB of row mean_gain, which is judged on the circuit without mismatch. The input P1dB is a lower bound at ss_cold and ff_cold, where the sweep ends at +10 dBm before 1 dB of compression.
+MCFIG
 
 Typical curves
 --------------
@@ -213,7 +213,7 @@ Noise figure
 
 The noise figure is an estimate from ngspice's .noise at the operating point of each of the 32 words (benches/noise.sp). The whole circuit is driven from a differential source of 100 ohm, held at 290 K whatever the corner, and loaded by 50 ohm on each output. The output loads are noiseless in the testbench, because their noise belongs to the next stage. The noise factor is the input-referred noise density, referred to the source EMF, over 4kTR of the source at 290 K. ``make noise-figure`` runs the bench at the five corners and writes records/noise_figure.txt.
 
-At 19.5 GHz the noise figure is 15.6 to 20.7 dB over the corners and states (``make noise-figure`` at commit a62f4e4, the circuit with the tuned output load), against 17.4 to 21.4 dB with the first-cut resistive load. At tt it is 17.6 dB for state 0 and 18.4 dB for the worst state, 27. ``make noise-split`` (records/noise_split.txt, commit 85bfd4e, the circuit of the CI run) gives each block's share of the output noise power of state 0 at tt and 19.5 GHz, from ngspice's contribution of each device: the steering switches 66.5%, the drivers 10.1%, the I buffer 8.5%, the load 7.5%, the QAF 3.7%, the detector 2.0% and the source resistors 1.8%. In the same split at commit cd589b3, with the detector before its gain cut, the load's 7.5% was 6.0% from the inductors' series resistance and 1.3% from the rppd across the outputs.
+At 19.5 GHz the noise figure is 15.6 to 20.6 dB over the corners and states (``make noise-figure`` on the circuit of commit cb11915), against 17.4 to 21.4 dB with the first-cut resistive load. At tt it is 17.5 dB for state 0 and 18.3 dB for the worst state, 27. ``make noise-split`` (records/noise_split.txt, commit 85bfd4e, with the detector before its PTAT design and on in every state) gives each block's share of the output noise power of state 0 at tt and 19.5 GHz, from ngspice's contribution of each device: the steering switches 66.5%, the drivers 10.1%, the I buffer 8.5%, the load 7.5%, the QAF 3.7%, the detector 2.0% and the source resistors 1.8%. In the same split at commit cd589b3, with the detector before its gain cut, the load's 7.5% was 6.0% from the inductors' series resistance and 1.3% from the rppd across the outputs.
 
 Detector
 --------
