@@ -123,7 +123,7 @@ Unless a row says otherwise, the figures come from the CI run of commit cb11915 
 
 .. include:: datasheet_figures.rst
 
-MCFIG
+In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.46 to 1.23 degrees, the RMS gain error from 0.23 to 0.28 dB, and the mean gain from -14.45 to -13.22 dB with a sigma of 0.30 dB (CI run of commit cb11915). The input P1dB is a lower bound at ss_cold, where the sweep ends at +10 dBm before 1 dB of compression.
 
 Typical curves
 --------------
@@ -157,7 +157,7 @@ The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-
 Path gain
 ---------
 
-Each output (outp, outn) is tuned at 19.5 GHz by a 0.25 nH inductor (Q 17, the lumped model of cells/inductor.sp) to vdd, which resonates the arrays' drains, the detector's input, the couplings and the wires, about 235 fF a side, and carries the DC, so the outputs sit at vdd. A 4.95 kohm rppd across the outputs defines the load when the port is open. The 100 ohm port, through the 2 pF couplings, is the main real part: at tt each output sees the port's 50.3 ohm in parallel with the tank's 431 ohm, the arrays' 503 ohm and the detector's 1.75 kohm. The load is common to every state, so it moves no RMS phase or gain error. The price is the output match: the outputs are a current source into the port, and the differential S22 is -3.6 to -4.2 dB at worst over 18 to 21 GHz and -3.9 to -4.5 dB at 19.5 GHz over the corners (ac bench, s22_worst_db and s22_19g5_db, CI run of commit ad48872).
+Each output (outp, outn) is tuned at 19.5 GHz by a 0.25 nH inductor (Q 17, the lumped model of cells/inductor.sp) to vdd, which resonates the arrays' drains, the detector's input, the couplings and the wires, about 235 fF a side, and carries the DC, so the outputs sit at vdd. A 4.95 kohm rppd across the outputs defines the load when the port is open. The 100 ohm port, through the 2 pF couplings, is the main real part: at tt each output sees the port's 50.3 ohm in parallel with the tank's 431 ohm, the arrays' 503 ohm and the detector's 1.75 kohm. The load is common to every state, so it moves no RMS phase or gain error. The price is the output match: the outputs are a current source into the port, and the differential S22 is -3.1 to -3.6 dB at worst over 18 to 21 GHz and -3.5 to -4.1 dB at 19.5 GHz over the corners (ac bench, s22_worst_db and s22_19g5_db, CI run of commit cb11915). The detector of the PTAT design loads each output with about 25 to 31 fF against 13 fF before, and the output tank was not re-centred for it; the mean gain moved from -11.37 to -11.24 dB at tt.
 
 The budget bench (benches/budget.sp) splits the gain of state 0 at 19.5 GHz into its stages from the operating point, AC node voltages and probe currents, and its stages add up to the deck's own Sdd21 (``signoff sim signoff/thips.toml budget`` at commit 680addf, whose path is that of the CI run):
 
@@ -213,7 +213,7 @@ Noise figure
 
 The noise figure is an estimate from ngspice's .noise at the operating point of each of the 32 words (benches/noise.sp). The whole circuit is driven from a differential source of 100 ohm, held at 290 K whatever the corner, and loaded by 50 ohm on each output. The output loads are noiseless in the testbench, because their noise belongs to the next stage. The noise factor is the input-referred noise density, referred to the source EMF, over 4kTR of the source at 290 K. ``make noise-figure`` runs the bench at the five corners and writes records/noise_figure.txt.
 
-At 19.5 GHz the noise figure is 15.6 to 20.6 dB over the corners and states (``make noise-figure`` on the circuit of commit cb11915), against 17.4 to 21.4 dB with the first-cut resistive load. At tt it is 17.5 dB for state 0 and 18.3 dB for the worst state, 27. ``make noise-split`` (records/noise_split.txt, commit 85bfd4e, with the detector before its PTAT design and on in every state) gives each block's share of the output noise power of state 0 at tt and 19.5 GHz, from ngspice's contribution of each device: the steering switches 66.5%, the drivers 10.1%, the I buffer 8.5%, the load 7.5%, the QAF 3.7%, the detector 2.0% and the source resistors 1.8%. In the same split at commit cd589b3, with the detector before its gain cut, the load's 7.5% was 6.0% from the inductors' series resistance and 1.3% from the rppd across the outputs.
+At 19.5 GHz the noise figure is 15.6 to 20.6 dB over the corners and states (``make noise-figure`` on the circuit of commit cb11915), against 17.4 to 21.4 dB with the first-cut resistive load. At tt it is 17.5 dB for state 0 and 18.3 dB for the worst state, 27. ``make noise-split`` (records/noise_split.txt, on the circuit of commit cb11915, the record's header reading a4de36d-dirty for changes to documents only) gives each block's share of the output noise power of state 0 at tt and 19.5 GHz, from ngspice's contribution of each device: the steering switches 67.1%, the drivers 10.2%, the I buffer 8.5%, the load 7.6%, the QAF 3.7%, the detector 1.1% (off) and the source resistors 1.8%. In the same split at commit cd589b3, with the detector before its gain cut, the load's 7.5% was 6.0% from the inductors' series resistance and 1.3% from the rppd across the outputs.
 
 Detector
 --------
