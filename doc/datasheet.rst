@@ -128,7 +128,7 @@ In the 40 mismatch samples at ss_cold the RMS phase error ran from 0.46 to 1.23 
 Typical curves
 --------------
 
-The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector_law benches, which run outside CI (``make noise-figure`` and ``make detector-law`` run them at the five corners). Each figure's title names its runs: the CI run of commit ad48872, ``make noise-figure`` at commit a62f4e4 (records/noise_figure.txt) and ``make detector-law`` at commit 788887d, whose circuits are that of the CI run (the noise record's detector before its gain cut). The ac, p1db and testmode curves have vga_core extracted, the detector law is the detector's schematic alone, and the noise figure is an estimate from .noise with vga_core extracted. The phase and gain error against frequency, from 17 to 22 GHz, come from the model, made before the tuned load (see Verilog-A model, Records from the model).
+The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-off run and of the noise and detector_law benches, which run outside CI (``make noise-figure`` and ``make detector-law`` run them at the five corners). Each figure's title names its runs: the CI run of commit cb11915, and ``make noise-figure`` (records/noise_figure.txt) and ``make detector-law`` on the circuit of that commit. The ac, p1db and testmode curves have vga_core extracted, the detector law is the detector's schematic alone, and the noise figure is an estimate from .noise with vga_core extracted. The phase and gain error against frequency, from 17 to 22 GHz, come from the model, made before the tuned load (see Verilog-A model, Records from the model).
 
 .. figure:: ac_states.png
 
@@ -144,7 +144,7 @@ The curves are drawn by ``make datasheet-plots`` from the run folders of a sign-
 
 .. figure:: detector_law.png
 
-   Detector reading above dark against the peak differential amplitude at the core outputs. The lines are the square law fitted to the levels up to 4 mV, and the right-hand plot gives each level's departure from it.
+   Detector reading above dark against the peak differential amplitude at the core outputs. The lines are the square law fitted to the levels up to 4 mV, and the right-hand plot gives each level's departure from it. The test-mode readings reach about 19 mV at ff_cold; at ss_cold and ss_hot_fastrc the law departs by about -11% and -10% there and by -21% and -17% at 24 mV, and the long pair expands by up to 6% at ff_cold.
 
 .. figure:: testmode_pass.png
 
