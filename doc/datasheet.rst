@@ -1190,6 +1190,8 @@ CI took 871 s (14.5 minutes) for the run of commit cb11915 on this machine's 8 c
 
 The build and the tests take the first minute and a half. The testmode transient is still the longest run, 40.4 minutes over its five runs against 49.3 in the CI run of commit c35aabb; it was not halved (see Transient accuracy and signoff/pending, testmode_cpu). With test low the detector is off in the normal-mode benches, but ngspice still steps gmin at the hot corners, where the npn13G2's self-heating reads NaN in Newton's first steps whatever its bias, and at ss_cold in the mc samples, where the detector's first stage has its bases at vdd and its core two stable states; the mc deck goes straight to gmin stepping for that reason, and each whole-circuit deck says why it may step gmin (doc/failures.rst, "Gmin stepping with the detector off" and "Gmin stepping of the mc samples with the PTAT detector"). Gmin stepping ends on the true operating point, and no run reached the transient fallback.
 
+The CI run of commit 700680e, whose circuit, benches and tests are those of commit cb11915 (the commits between them changed documents and records only), gave the same figures and verdicts in 698 s, with about 82 minutes summed over the benches (testmode 30.9, mc 11.1, ac 10.4, p1db 9.0, detector 8.0); the sum moves with the machine's load.
+
 The CI run of commit ac65fd8, the tree before the last fixes, summed about 149 minutes, with mc at 42.2 minutes when its samples first failed Newton's iterations before stepping gmin, and failed on the startup bench at ss_hot_fastrc (doc/failures.rst, "Detector start-up stopping ngspice at 85 C").
 
 Open items
