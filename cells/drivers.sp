@@ -183,7 +183,7 @@ xc39 gq39 g39 vdd vss sg13g2_inv_8
 
 * detector enable
 * The smallest buffer: it drives about 5 fF of the detector's en gates and the
-* route, and the detector's start takes microseconds, so its edge is not critical.
+* route, and the detector takes about 100 ns to start, so its edge is not critical.
 xen det_en test vdd vss sg13g2_buf_1
 xwen det_en vss cparasitic c=20f ; route from the driver row along the array to the detector
 .ends drivers
