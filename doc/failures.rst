@@ -408,3 +408,8 @@ Detector start-up stopping ngspice at 85 C
 -------------------------------------------
 
 The start-up that senses the core's current first used a 1 by 0.13 um pmos as its kick device, which poured about a milliampere into the core's unit npn13G2 when en rose. At ss_hot_fastrc the startup bench then stopped with "Timestep too small" in that npn 0.5 ns after en rose, after both supply ramps, so none of its rows had a value there (CI run of commit ac65fd8). The kick device is now 1 by 1 um, some tens of microamperes. The startup bench meets every row at the five corners, with the detector reaching its final current 85 to 107 ns after en rises (signoff sim of the startup bench at the five corners).
+
+vga bench left behind by the drivers' new ports
+-----------------------------------------------
+
+When the drivers gained their test input and det_en output, every instance of the whole circuit was given the test pin, but the vga bench instantiates the drivers alone and kept their old port list. ngspice refused it ("Too few parameters for subcircuit type drivers") at all six crossings of make crossings at commit 97c33c1, and CI would have failed the same way at every corner. The bench now holds the drivers' test input low and leaves det_en unloaded; the vga bench meets its rows at tt (signoff sim) and ran at every crossing of make crossings at commit 1e24534.
