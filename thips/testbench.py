@@ -4,6 +4,7 @@ Runs from the project's root as a signoff command bench, in $SIGNOFF_DIR, with t
 $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST.
 """
 
+import argparse
 import math
 import os
 import re
@@ -86,14 +87,21 @@ def cosim():
     return (ROOT / "benches" / "ctrl_cosim.sp").read_text().replace("$ROOT", str(ROOT))
 
 
-def pass_sources(amplitude, stride):
-    """The tone through 50 ohm, the 50 ohm loads, ctrl's inputs and its clock for one test-mode pass."""
+# the port's load in the pass: 50 ohm from each side to ground, or a floating 100 ohm across
+# it (a balun or a differential next stage), which terminates no common mode
+LOADS = {
+    "grounded": "rout_p rfout_p 0 50\nrout_n rfout_n 0 50",
+    "floating": "rout_d rfout_p rfout_n 100",
+}
+
+
+def pass_sources(amplitude, stride, load="grounded"):
+    """The tone through 50 ohm, the port's load, ctrl's inputs and its clock for one test-mode pass."""
     return f"""vsrc_p src_p 0 sin(0 {amplitude:.6e} {F0:g})
 vsrc_n src_n 0 sin(0 {-amplitude:.6e} {F0:g})
 rsrc_p src_p rfin_p 50
 rsrc_n src_n rfin_n 50
-rout_p rfout_p 0 50
-rout_n rfout_n 0 50
+{LOADS[load]}
 vphase4 phase4 0 0
 vphase3 phase3 0 0
 vphase2 phase2 0 0
@@ -116,14 +124,14 @@ def pass_stop(readings):
     return PASS_EDGE_S + PERIOD_S * (readings + 1)
 
 
-def transient_deck(folder, stop, options=None, max_step=None):
+def transient_deck(folder, stop, options=None, max_step=None, load="grounded"):
     options = TRANSIENT_OPTIONS if options is None else options
     max_step = TRANSIENT_MAX_STEP_S if max_step is None else max_step
     amplitude = math.sqrt(8 * 100 * 1e-3 * 10 ** (INPUT_DBM / 10)) / 2
-    return f"""THIPS testmode, one pass at {INPUT_DBM:g} dBm with ctrl in the run
+    return f"""THIPS testmode, one pass at {INPUT_DBM:g} dBm with ctrl in the run, the port {load}
 {header(folder)}
 {cosim()}
-{pass_sources(amplitude, STRIDE)}
+{pass_sources(amplitude, STRIDE, load)}
 {DET_EN_HIGH}
 {DUT}
 .option {options}
@@ -176,7 +184,11 @@ def readings(table):
             for index in range(READINGS)]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--load", choices=sorted(LOADS), default="grounded",
+                        help="the port's load in the pass; the AC phases are always the 50 ohm ports' Sdd21")
+    args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
@@ -185,7 +197,7 @@ def main():
     ac_phases = [math.degrees(np.angle(rf.sdd21(rf.read_sweep(folder / f"sp_{code}"), F0))) for code in CODES]
 
     stop = pass_stop(READINGS)
-    simulate(folder, "pass", transient_deck(folder, stop))
+    simulate(folder, "pass", transient_deck(folder, stop, load=args.load))
     table = np.loadtxt(folder / "pass.txt")
     times, clock, line, done = table[:, 0], table[:, 5], table[:, 7], table[:, 9]
     sequence = readings(table)
