@@ -67,7 +67,12 @@ xq1p d1n inp e1p vss npn13G2 Nx=2 ; 1 mA, 50 core units; two emitters for headro
 xq1n d1p inn e1n vss npn13G2 Nx=2
 xe1p e1p t1 vss rppd w=3u l=0.63u ; 78 ohm
 xe1n e1n t1 vss rppd w=3u l=0.63u
-xt1 t1 vr ns vss sg13_lv_nmos w=1000u l=1u ng=500 ; 25 xd1: 2 mA
+* Each side is a tuned-input, tuned-output stage, and wherever its tail is an
+* ac ground for the common mode, the base-collector capacitance gives outp and
+* outn a negative common-mode conductance. xlt lifts the tail's common-mode
+* impedance at 19.5 GHz and carries no differential current.
+xlt t1 t1d inductor l=1.5n q=17 ; input common-mode conductance positive from 15 to 25 GHz at every corner; 1 nH only just
+xt1 t1d vr ns vss sg13_lv_nmos w=1000u l=1u ng=500 ; 25 xd1: 2 mA
 xl1p d1p vdd inductor l=1.8n q=17 ; centre-tapped at vdd, tunes the stage 2 bases; 2.2 nH spread the gain 0.8 dB more over the npn corners
 xl1n d1n vdd inductor l=1.8n q=17
 xr1p d1p vdd vss rppd w=1u l=3.5u ; 1 kohm, loaded Q about 3 for the gain the floor needs

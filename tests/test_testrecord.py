@@ -48,3 +48,13 @@ def test_where_ngspice_stopped(tmp_path):
         'doAnalyses: TRAN:  Timestep too small; time = 2.7975e-08, timestep = 2.5e-24: trouble with node "q.xq3n#collector"\n')
     assert testrecord.outcome(tmp_path / "ff_hot") == (
         None, "testmode: ngspice failed on pass.sp: Timestep too small (see pass.log), at 27.975 ns on q.xq3n#collector")
+
+
+def test_other_figures_beside_the_error(tmp_path):
+    write(tmp_path, "tt", "dark_mv = -12.6\nphase_error_rms_deg = 0.34\n")
+    write(tmp_path, "ss_cold", "dark_mv = 232.4\ntestmode: ValueError: 31 reading(s) at or below the dark reading\n")
+    lines, failed = testrecord.table(tmp_path, ["tt", "ss_cold"], 0, ["dark_mv", "pass_law_pct"])
+    assert failed == 1
+    assert lines[0].split() == ["run", "phase_error_rms_deg", "dark_mv", "pass_law_pct"]
+    assert lines[1].split() == ["tt", "0.3400", "-12.6", "-"]
+    assert lines[2].endswith("printed                  232.4                      -")

@@ -34,7 +34,10 @@ SUMMARY = [
     ("mismatch", "Share of 40 mismatch samples at ss_cold with RMS phase error of 9 deg or less", "", 2),
     ("gain_spread", "Sigma of the mean gain, 40 mismatch samples at ss_cold", "dB", 2),
     ("testmode", "Test-mode phase at -20 dBm, 8 states, RMS error against the AC phase", "deg", 2),
+    ("testmode_floating", "Test-mode phase as above, into a floating 100 ohm", "deg", 2),
     ("testmode_noise", "Smallest test-mode reading above dark over the detector output noise (1 Hz to 10 kHz)", "", 1),
+    ("output_cm_conductance_open", "Net common-mode conductance of each output at its resonance, test high, port open", "mS", 2),
+    ("output_ring_open", "Output ring 3 to 4 ns after a kick against the first ns, test high, port open", "%", 3),
     ("startup", "Bias within 1% of its final current after a supply ramp of 100 ns or 10 us", "ns", 0),
     ("path_current", "Path supply current through the load, idle", "mA", 2),
     ("vga_headroom", "Smallest saturation margin with the signal present, steering arrays", "mV", 1),
@@ -70,6 +73,8 @@ BY_CORNER = [
     ("smallest_above_dark_mv", "Test mode: smallest reading above dark (mV)", 2),
     ("output_noise_uv", "Test mode: detector output noise, 1 Hz to 10 kHz (uV rms)", 1),
     ("testmode", "Test mode: recovered phase error (deg RMS)", 2),
+    ("testmode_floating", "Test mode into a floating 100 ohm: recovered phase error (deg RMS)", 2),
+    ("output_cm_conductance_open", "Test mode, port open: outputs' common-mode conductance (mS)", 2),
     ("clock_to_gate_ns", "Test mode: clock edge to gate word (ns)", 2),
 ]
 

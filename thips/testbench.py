@@ -87,11 +87,12 @@ def cosim():
     return (ROOT / "benches" / "ctrl_cosim.sp").read_text().replace("$ROOT", str(ROOT))
 
 
-# the port's load in the pass: 50 ohm from each side to ground, or a floating 100 ohm across
-# it (a balun or a differential next stage), which terminates no common mode
+# the port's load in the pass: 50 ohm from each side to ground, a floating 100 ohm across it
+# (a balun or a differential next stage), which terminates no common mode, or none
 LOADS = {
     "grounded": "rout_p rfout_p 0 50\nrout_n rfout_n 0 50",
     "floating": "rout_d rfout_p rfout_n 100",
+    "open": "* the port open",
 }
 
 

@@ -1,10 +1,11 @@
 """The testmode bench's recovered error in each run of a signoff sim, failed runs included.
 
-python3 -m thips.testrecord FOLDER --corners tt,ff_cold [--samples N]
+python3 -m thips.testrecord FOLDER --corners tt,ff_cold [--samples N] [--figures dark_mv,pass_law_pct]
 
 FOLDER is the bench's run folder (OUT/spec/testmode). Each corner's samples 1 to N are listed, or
 the corner's own run when N is 0 (signoff sim runs no nominal case with --samples), and a run that
-printed no error, or has no folder, is written as failed with its reason. The exit status is 1 when any run failed, after the table is printed.
+printed no error, or has no folder, is written as failed with its reason. --figures adds columns of
+other figures that the bench prints, and a run that printed one of them but not its error keeps it. The exit status is 1 when any run failed, after the table is printed.
 """
 
 import argparse
@@ -47,17 +48,25 @@ def outcome(folder):
     return None, reason
 
 
-def table(folder, corners, samples):
+def figure(folder, key):
+    """A figure that the run printed as "key = value", as text, or "-" where it printed none."""
+    log = Path(folder) / "command.log"
+    found = re.findall(rf"^{re.escape(key)} = (\S+)$", log.read_text(errors="replace"), re.M) if log.is_file() else []
+    return found[-1] if found else "-"
+
+
+def table(folder, corners, samples, figures=()):
     """Lines of the record and the count of failed runs."""
-    lines = ["run                   phase_error_rms_deg"]
+    lines = ["run                   phase_error_rms_deg" + "".join(f" {key:>22s}" for key in figures)]
     failed = 0
     for name in names(corners, samples):
         error, reason = outcome(Path(folder) / name)
+        others = "".join(f" {figure(Path(folder) / name, key):>22s}" for key in figures)
         if error is None:
             failed += 1
-            lines.append(f"{name:21s} failed: {reason}")
+            lines.append(f"{name:21s} failed: {reason}" + (f"; printed{others}" if figures else ""))
         else:
-            lines.append(f"{name:21s} {error:.4f}")
+            lines.append(f"{name:21s} {error:{19 if figures else 0}.4f}{others}")
     return lines, failed
 
 
@@ -66,8 +75,10 @@ def main():
     parser.add_argument("folder", type=Path)
     parser.add_argument("--corners", required=True)
     parser.add_argument("--samples", type=int, default=0)
+    parser.add_argument("--figures", default="", help="comma-separated figures printed beside the error")
     arguments = parser.parse_args()
-    lines, failed = table(arguments.folder, arguments.corners.split(","), arguments.samples)
+    figures = [key for key in arguments.figures.split(",") if key]
+    lines, failed = table(arguments.folder, arguments.corners.split(","), arguments.samples, figures)
     print("\n".join(lines))
     return 1 if failed else 0
 
