@@ -141,8 +141,7 @@ crossings: setup ctrl layout model
 
 # the testmode bench on fixed-seed mismatch samples at tt and ff_cold, and at the crossing
 # ff_hot with the port grounded and floating; every run goes into the record, a failed one as
-# failed, and the target fails after
-# writing it when any run failed
+# failed, and the target fails after writing it when any run failed
 # signoff sim takes 0 samples or 2 and more, and runs no nominal case beside them
 SAMPLES ?= 5
 MISMATCH_CORNERS ?= tt,ff_cold
