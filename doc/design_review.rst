@@ -182,3 +182,8 @@ The design of THIPS was read for faults at three points, each time by hand calcu
      - serious
      - The detector's gain made a resistor ratio and its pair's law set against the floor (row 25); that crossing kept as rows and as a run of its own.
      - rows detector_law_hot and detector_current_hot on the detector bench at ff_cold with the temperature at 85 C; make crossings (records/crossings.toml, ff_hot among six crossings); make testmode-crossing. -2.4% of square law and 5.68 mA at ff, 85 C, 1.26 V (CI run of commit cb11915), against -27.7% and 7.67 mA before; the testmode pass there runs and recovers 0.61 degrees RMS, against 4 (make testmode-crossing at commit 1e24534). The law at two other crossings and the noise ratio at ff_hot_slowrc stand in signoff/pending (detector_crossings).
+   * - 35
+     - With test high, the detector's first stage gives each output -2.2 to -2.7 mS of common-mode conductance, so a port with no common-mode return oscillates.
+     - serious
+     - 1.5 nH in that stage's tail.
+     - stability rows and testmode_floating at every corner.

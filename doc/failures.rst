@@ -413,3 +413,10 @@ vga bench left behind by the drivers' new ports
 -----------------------------------------------
 
 When the drivers gained their test input and det_en output, every instance of the whole circuit was given the test pin, but the vga bench instantiates the drivers alone and kept their old port list. ngspice refused it ("Too few parameters for subcircuit type drivers") at all six crossings of make crossings at commit 97c33c1, and CI would have failed the same way at every corner. The bench now holds the drivers' test input low and leaves det_en unloaded; the vga bench meets its rows at tt (signoff sim) and ran at every crossing of make crossings at commit 1e24534.
+
+Test mode oscillating into a port with no common-mode return
+------------------------------------------------------------
+
+With test high, the detector's first stage has its bases on outp and outn, its collectors on the 1.8 nH tanks and its emitters, through 78 ohm, on one tail that xt1's drain capacitance holds at an ac ground for the common mode. Each side is then a tuned-input, tuned-output stage, and its base-collector capacitance gave each input -2.2 to -2.7 mS of common-mode conductance at 19.5 GHz (ngspice on the detector alone at the five corners), which cancelled the outputs' own common-mode loss of 2.4 to 2.9 mS. The 4.95 kohm rppd across the outputs and the port damp only the differential mode, so only a ground return at the port damped the common mode, and every whole-circuit bench terminated rfout with 50 ohm from each side to ground. With the port open or loaded by a floating 100 ohm, the stability bench read a net common-mode conductance of -0.36 to -0.62 mS at the outputs' common-mode resonance near 20 GHz, and a swing at outp 3 to 4 ns after a kick of 236 to 281% of that of the first nanosecond (signoff sim at the five corners, commit a55b740). The testmode pass into a floating 100 ohm at tt read every one of its 42 readings between 189 and 242 mV, against a dark reading of -12.6 mV into the grounded port, and recovered no phase (make testmode-floating at commit a55b740).
+
+A 1.5 nH inductor now sits between the stage's emitter resistors and xt1. It lifts the tail's common-mode impedance at 19.5 GHz and carries no differential current. The stage's common-mode input conductance becomes +0.28 to +0.63 mS at 19.5 GHz and stays positive from 15 to 25 GHz at the five corners and at ff_hot, ss_cold_fastrc, ff_cold_slowrc and ff_hot_slowrc; 1 nH left it at +0.02 to +0.05 mS at the edges of that band, and 0.8 nH negative there. The detector's differential figures moved by no more than 0.04 dB of RF gain, 0.01 mV of floor and 0.22 points of square law at any corner. Of the listed misses, the law at ss_cold went from -11.4 to -11.43%, the law under mismatch from 12 to 12 samples outside 5% (-17.7 to -17.6% at the worst), and the RF gain's spread over the corners from 1.64 to 1.63 dB (signoff sim of the detector bench at the five corners with 30 mismatch samples on the tree of commit 7e8b1af, against the CI run of commit cb11915). The stability bench now reads 2.41 to 3.38 mS and rings of 0.03 to 0.04% at the five corners, with the port open or floating (signoff sim, commit 7e8b1af).
