@@ -79,19 +79,11 @@ let ring_outp_floating_pct = 100 * outp_last / outp_first
 let ring_gates_floating_pct = 100 * gates_last / gates_first
 print ring_outp_floating_pct ring_gates_floating_pct
 
-* 50 ohm from each side to ground
+* 50 ohm from each side to ground, for reference
 alter rout_d 1e12
 alter rout_p 50
 alter rout_n 50
 ac lin 1181 1e9 60e9
 wrdata cm_grounded v(xdut.outp) v(xdut.outn)
-tran 1p 4.1n 0 1p
-meas tran outp_first pp v(xdut.outp) from=0.1n to=1.1n
-meas tran outp_last pp v(xdut.outp) from=3.1n to=4.1n
-meas tran gates_first pp v(xdut.xdetector.gp) from=0.1n to=1.1n
-meas tran gates_last pp v(xdut.xdetector.gp) from=3.1n to=4.1n
-let ring_outp_grounded_pct = 100 * outp_last / outp_first
-let ring_gates_grounded_pct = 100 * gates_last / gates_first
-print ring_outp_grounded_pct ring_gates_grounded_pct
 .endc
 .end
