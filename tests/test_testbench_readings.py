@@ -38,3 +38,14 @@ def test_the_pass_takes_its_own_integration(monkeypatch, tmp_path):
     assert f".option {testbench.TRANSIENT_OPTIONS}\n" in deck
     assert ".tran 2p 9.1000e-08 0 2p\n" in deck
     assert ".tran 2p 9.1000e-08 0 0.5p\n" in testbench.transient_deck(tmp_path, 91e-9, "method=trap", 0.5e-12)
+
+
+def test_the_port_load_of_the_pass(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    grounded = testbench.transient_deck(tmp_path, 91e-9)
+    floating = testbench.transient_deck(tmp_path, 91e-9, load="floating")
+    opened = testbench.transient_deck(tmp_path, 91e-9, load="open")
+    assert "rout_p rfout_p 0 50\nrout_n rfout_n 0 50\n" in grounded and "rout_d" not in grounded
+    assert "rout_d rfout_p rfout_n 100\n" in floating and "rout_p" not in floating
+    assert "rout_" not in opened
