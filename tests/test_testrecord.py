@@ -58,3 +58,11 @@ def test_other_figures_beside_the_error(tmp_path):
     assert lines[0].split() == ["run", "phase_error_rms_deg", "dark_mv", "pass_law_pct"]
     assert lines[1].split() == ["tt", "0.3400", "-12.6", "-"]
     assert lines[2].endswith("printed                  232.4                      -")
+
+
+def test_where_ngspice_stopped_in_a_device(tmp_path):
+    write(tmp_path, "ff_cold", "testmode: ngspice failed on /build/x/pass.sp: Timestep too small (see /build/x/pass.log)\n")
+    (tmp_path / "ff_cold" / "pass.log").write_text(
+        "doAnalyses: TRAN:  Timestep too small; time = 1.7975e-08, timestep = 2.5e-24: trouble with "
+        "xdut.xdetector.xq2n:npn13g2_nx_vbic-instance q.xdut.xdetector.xq2n.qnpn13g2\n")
+    assert testrecord.outcome(tmp_path / "ff_cold")[1].endswith("at 17.975 ns on q.xdut.xdetector.xq2n.qnpn13g2")

@@ -14,7 +14,8 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^phase_error_rms_deg = (\S+)$", re.M)
-STOP = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with node \"([^\"]+)\"")
+# ngspice names the node, or the device instance, where the step failed
+STOP = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: trouble with (?:node \"([^\"]+)\"|\S+-instance (\S+))")
 
 
 def names(corners, samples):
@@ -44,7 +45,7 @@ def outcome(folder):
     for simulation in sorted(Path(folder).glob("*.log")):
         stop = STOP.search(simulation.read_text(errors="replace"))
         if stop:
-            reason += f", at {float(stop[1]) * 1e9:.3f} ns on {stop[2]}"
+            reason += f", at {float(stop[1]) * 1e9:.3f} ns on {stop[2] or stop[3]}"
     return None, reason
 
 
