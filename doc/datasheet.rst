@@ -384,6 +384,15 @@ The detector output noise between det_out and det_ref is an estimate from .noise
 
 Under mismatch the pass subtracts the dark reading of its own. The testmode bench on five fixed-seed mismatch samples at each of tt and ff_cold (``make testmode-mismatch`` at commit 1e24534, records/testmode_mismatch.txt, vga_core extracted) recovered the phases within 0.74 to 1.41 degrees RMS at tt and 0.81 to 1.76 degrees at ff_cold, against 4. The law that the recovery measured in those samples departs from the square law by -0.4 to +13.2% at the pass's largest reading, and the recovery that assumes a square law gave 0.81 to 1.93 degrees on the same readings. At ff, 85 C and 1.26 V with fast passives (``make testmode-crossing`` at commit 1e24534, records/testmode_crossing.txt, schematic arrays) it recovered 0.61 degrees RMS.
 
+Port load
+~~~~~~~~~
+
+The test mode is specified with a 100 ohm load at rfout, grounded (50 ohm from each side to ground) or floating (a resistor across the port, a balun or a differential next stage, with no common-mode return). The testmode bench runs the pass into each (rows testmode and testmode_floating, every corner). With test high the detector's first stage hangs on outp and outn, and the 1.5 nH inductor in its tail keeps its common-mode input conductance positive, so the outputs' common mode is damped by the circuit whatever the port's common-mode termination. The stability bench drives each output's common mode with the port open, floating and grounded, and takes the net conductance where the common-mode susceptance rises through zero. It also kicks the circuit (1 mA for 5 ps into rfin_p and a 20 mV supply step) and compares the swing at outp and at the square-law pair's gate 3 to 4 ns later with that of the first nanosecond.
+
+STABILITY_FIGURES
+
+With the port open the outputs see only the tank, the arrays, the detector and the 4.95 kohm rppd. The smallest reading of a pass at -20 dBm is then 28 to 73 mV above dark, 33 to 48 times its level into 100 ohm, the detector compresses, and the recovered phases lie 21 to 103 degrees RMS from the AC phases at tt, ss_cold, ss_hot and ss_hot_fastrc; at ff_cold ngspice stopped the pass at 18 ns with the second stage's npn13G2 deep in saturation (``make testmode-open`` at commit e83933f, records/testmode_open.txt). A tester that reads ref_i more than ten times above its expected level is looking at an open port, not at the states.
+
 Limits of the test mode
 ~~~~~~~~~~~~~~~~~~~~~~~
 
