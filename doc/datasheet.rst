@@ -46,7 +46,7 @@ Pins
      - Detector output and its replica. A reading is det_out - det_ref, taken into a high-impedance meter (1 Mohm in every testbench). With test low the detector is off and both sit at vdd through its loads.
    * - phase[4:0]
      - digital in
-     - Phase code. State k shifts by k times 11.25 degrees. Decoded combinationally while test mode is off.
+     - Phase code. State k advances the phase of Sdd21 by k times 11.25 degrees against state 0 (Q leads I). Decoded combinationally while test mode is off.
    * - test
      - digital in
      - Test mode. High selects the sequencer's word (dark until the pass starts), and the pass starts on the third rising edge of clk after test rises, through two flops. Low returns the gate word to the phase decode at once, without a clock, and holds the sequencer in reset. The drivers buffer test into det_en, which turns the detector on, so the detector runs only in test mode and the tester waits for its start (see Test mode, Timing) before the first edge.
